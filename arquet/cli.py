@@ -1,0 +1,50 @@
+import argparse
+import sys
+
+from arquet.cells import CELLS, cell_name
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="arquet")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    rules = commands.add_parser("rules", help="the rule table")
+    rules.add_argument("action", choices=["check"])
+    rules.add_argument("--table", help="rule table to check (default: rules/sg13g2.toml)")
+
+    build = commands.add_parser("build", help="draw cells and write their views")
+    build.add_argument("kind", nargs="?", help="cell kind, such as pg or tap")
+    build.add_argument("--style", help="circuit style, such as dcvspg")
+    build.add_argument("--all", action="store_true", help="every cell of the library")
+    build.add_argument("--out", help="build folder (default: build)")
+    build.add_argument("--update", action="store_true", help="also copy the views to their committed places")
+
+    args = parser.parse_args(argv)
+    if args.command == "rules":
+        from arquet.rules import main_check
+        return main_check(args.table)
+
+    if args.all:
+        names = list(CELLS)
+    elif args.kind:
+        try:
+            names = [cell_name(args.kind, args.style)]
+        except KeyError as error:
+            print(f"arquet: {error.args[0]}", file=sys.stderr)
+            return 2
+    else:
+        parser.error("build needs a cell kind or --all")
+    from arquet.build import build as run_build
+    from arquet.layout.generator import LayoutError
+    try:
+        layouts = run_build(names, args.out, args.update)
+    except LayoutError as error:
+        print(f"arquet: {error}", file=sys.stderr)
+        return 1
+    for name, (_, layout) in layouts.items():
+        print(f"{name}: {layout.width:.2f} x {layout.height:.2f} um, {len(layout.shapes)} shapes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

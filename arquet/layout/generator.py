@@ -1,0 +1,602 @@
+import itertools
+import math
+from dataclasses import dataclass, field
+from decimal import Decimal, ROUND_CEILING
+
+from arquet.circuit import SUPPLIES
+from arquet.layout.shapes import CellLayout, Label
+
+
+class LayoutError(Exception):
+    pass
+
+
+def gap(first, second):
+    dx = max(first[0] - second[2], second[0] - first[2], 0.0)
+    dy = max(first[1] - second[3], second[1] - first[3], 0.0)
+    if dx > 0 and dy > 0:
+        return math.hypot(dx, dy)
+    return max(dx, dy)
+
+
+def snap_up(value, step=0.005):
+    steps = (Decimal(str(value)) / Decimal(str(step))).to_integral_value(rounding=ROUND_CEILING)
+    return float(steps * Decimal(str(step)))
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    kind: str
+    left: str
+    gate: str
+    right: str
+    width: float
+
+    def flipped(self):
+        return Finger(self.device, self.kind, self.right, self.gate, self.left, self.width)
+
+
+@dataclass
+class Strip:
+    kind: str
+    fingers: list
+    start: int = 0
+
+    @property
+    def width(self):
+        return self.fingers[0].width
+
+    @property
+    def contacts(self):
+        nets = [self.fingers[0].left] + [f.right for f in self.fingers]
+        return [(self.start + 2 * i, net) for i, net in enumerate(nets)]
+
+    @property
+    def gates(self):
+        return [(self.start + 2 * i + 1, f.gate) for i, f in enumerate(self.fingers)]
+
+    @property
+    def end(self):
+        return self.start + 2 * len(self.fingers)
+
+
+@dataclass
+class Terminal:
+    net: str
+    column: int
+    side: str
+    layer: str
+
+
+@dataclass
+class Plan:
+    strips: dict
+    terminals: list
+    spans: dict
+    tracks: dict = field(default_factory=dict)
+    access: dict = field(default_factory=dict)
+    columns: int = 0
+    through: list = field(default_factory=list)
+
+
+class Geometry:
+    """Derived spacings of the row generator, all taken from the rule table."""
+
+    def __init__(self, rules, template):
+        self.rules = rules
+        self.template = template
+        r = rules
+        self.column_pitch = r["column_pitch"]
+        self.gate_length = r["unit_length"]
+        self.unit_width = r["unit_width"]
+        self.cont = r["Cnt.a"]
+        self.cont_space = r["Cnt.b"]
+        self.activ_cont = r["Cnt.c"]
+        self.poly_cont = r["Cnt.d"]
+        self.poly_end = r["Gat.c"]
+        self.activ_space = r["Act.b"]
+        self.m1_width = r["M1.a"]
+        self.m1_space = r["M1.b"]
+        self.m1_end = r["M1.c1"]
+        self.m1_area = r["M1.d"]
+        self.via = r["V1.a"]
+        self.via_side = r["V1.c"]
+        self.via_end = r["V1.c1"]
+        self.m2_width = r["Mn.a"]
+        self.m2_space = r["Mn.b"]
+        self.m2_side = r["Mn.c"]
+        self.m2_end = r["Mn.c1"]
+        self.m2_area = r["Mn.d"]
+        self.well_enclosure = r["NW.c"]
+        self.pitch = template.track_pitch
+
+        self.contact_reach = self.cont / 2 + self.activ_cont
+        self.via_pad_long = self.via / 2 + self.via_end
+        self.via_pad_short = self.via / 2 + self.via_side
+        self.m2_pad_long = self.via / 2 + self.m2_end
+        self.m2_half = max(self.m2_width, self.via + 2 * self.m2_side) / 2
+        self.poly_pad = self.cont / 2 + self.poly_cont
+        self.first_column = snap_up(self.well_enclosure + self.contact_reach)
+        self.access_clearance = self.m2_width + self.m2_space
+
+
+def fold(devices, rules, template):
+    fingers = []
+    unit = rules["unit_width"]
+    for device in devices:
+        count = math.ceil(device.units / template.max_finger_units)
+        units = device.units / count
+        width = round(units * unit, 4)
+        if abs(width * 200 - round(width * 200)) > 1e-6:
+            raise LayoutError(f"{device.name}: {device.units} units do not fold into {count} fingers on the grid")
+        for index in range(count):
+            left, right = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
+            fingers.append(Finger(device.name, device.kind, left, device.gate, right, width))
+    return fingers
+
+
+def trails(fingers, limit=400):
+    """Decompositions of a row's fingers into diffusion strips, fewest strips first."""
+    by_width = {}
+    for finger in fingers:
+        by_width.setdefault(finger.width, []).append(finger)
+
+    def cover(edges):
+        results = []
+        budget = [limit * 20]
+
+        def extend(remaining, current, done):
+            if budget[0] <= 0 or len(results) >= limit:
+                return
+            budget[0] -= 1
+            if not remaining:
+                results.append(done + ([current] if current else []))
+                return
+            if current:
+                tail = current[-1].right
+                moved = False
+                for index, edge in enumerate(remaining):
+                    for oriented in (edge, edge.flipped()):
+                        if oriented.left == tail:
+                            moved = True
+                            extend(remaining[:index] + remaining[index + 1:], current + [oriented], done)
+                            break
+                if moved and len(results) >= 1:
+                    return
+                extend(remaining, [], done + [current])
+                return
+            degree = {}
+            for edge in remaining:
+                degree[edge.left] = degree.get(edge.left, 0) + 1
+                degree[edge.right] = degree.get(edge.right, 0) + 1
+            odd = [net for net, count in degree.items() if count % 2]
+            for index, edge in enumerate(remaining):
+                for oriented in (edge, edge.flipped()):
+                    if odd and oriented.left not in odd:
+                        continue
+                    extend(remaining[:index] + remaining[index + 1:], [oriented], done)
+
+        extend(list(edges), [], [])
+        return results
+
+    per_width = [cover(group) for _, group in sorted(by_width.items())]
+    options = []
+    for combination in itertools.product(*per_width):
+        strips = [strip for part in combination for strip in part]
+        options.append(strips)
+    options.sort(key=len)
+    unique, seen = [], set()
+    for option in options:
+        key = tuple(sorted(tuple((f.device, f.left, f.right) for f in strip) for strip in option))
+        if key not in seen:
+            seen.add(key)
+            unique.append(option)
+    return unique[:limit]
+
+
+class RowGenerator:
+    def __init__(self, rules, template):
+        self.rules = rules
+        self.template = template
+        self.g = Geometry(rules, template)
+
+    def x(self, column):
+        return round(self.g.first_column + column * self.g.column_pitch, 4)
+
+    # placement and channel
+
+    def rail_of(self, side):
+        return "VSS" if side == "bottom" else "VDD"
+
+    def plans(self, cell):
+        nfingers = fold([d for d in cell.devices if d.kind == "nmos"], self.rules, self.template)
+        pfingers = fold([d for d in cell.devices if d.kind == "pmos"], self.rules, self.template)
+        noptions = trails(nfingers) if nfingers else [[]]
+        poptions = trails(pfingers) if pfingers else [[]]
+        tried = 0
+        for nstrips, pstrips in itertools.product(noptions[:40], poptions[:40]):
+            for norder in self._orders(nstrips):
+                for porder in self._orders(pstrips):
+                    nwidth = sum(2 * len(s) + 2 for s in norder)
+                    pwidth = sum(2 * len(s) + 2 for s in porder)
+                    for shift in range(0, abs(nwidth - pwidth) + 1, 2):
+                        tried += 1
+                        if tried > 20000:
+                            return
+                        offsets = (0, shift) if pwidth <= nwidth else (shift, 0)
+                        yield self._place(cell, norder, porder, offsets)
+
+    def _orders(self, strips):
+        if len(strips) <= 1:
+            yield [list(s) for s in strips]
+            if strips and len(strips[0]) > 0:
+                yield [[f.flipped() for f in reversed(strips[0])]]
+            return
+        count = 0
+        for permutation in itertools.permutations(strips):
+            for flips in itertools.product((False, True), repeat=len(strips)):
+                yield [[f.flipped() for f in reversed(s)] if flip else list(s)
+                       for s, flip in zip(permutation, flips)]
+                count += 1
+                if count > 48:
+                    return
+
+    def _place(self, cell, norder, porder, offsets=(0, 0)):
+        strips = {"bottom": [], "top": []}
+        for side, order, column in (("bottom", norder, offsets[0]), ("top", porder, offsets[1])):
+            for fingers in order:
+                strip = Strip("nmos" if side == "bottom" else "pmos", fingers, column)
+                strips[side].append(strip)
+                column = strip.end + 2
+
+        terminals = []
+        for side, row in strips.items():
+            rail = self.rail_of(side)
+            for strip in row:
+                for column, net in strip.contacts:
+                    if net != rail:
+                        terminals.append(Terminal(net, column, side, "Metal2"))
+                for column, net in strip.gates:
+                    terminals.append(Terminal(net, column, side, "GatPoly"))
+
+        # a supply contact in the wrong row joins a rail contact straight above or below it
+        rail_contacts = {(side, column) for side, row in strips.items() for strip in row
+                         for column, net in strip.contacts if net == self.rail_of(side)}
+        through = []
+        for terminal in list(terminals):
+            if terminal.net in SUPPLIES and terminal.layer == "Metal2":
+                other = "top" if terminal.side == "bottom" else "bottom"
+                if terminal.net == self.rail_of(other) and (other, terminal.column) in rail_contacts:
+                    terminals.remove(terminal)
+                    through.append((terminal.net, terminal.column))
+
+        channel_nets = {t.net for t in terminals}
+        for side, row in strips.items():
+            rail = self.rail_of(side)
+            if rail in channel_nets:
+                for strip in row:
+                    for column, net in strip.contacts:
+                        if net == rail:
+                            terminals.append(Terminal(net, column, side, "Metal2"))
+
+        signal = set(cell.signal_ports)
+        counts = {}
+        for terminal in terminals:
+            counts.setdefault(terminal.net, set()).add((terminal.column, terminal.side))
+        routed = [t for t in terminals if len(counts[t.net]) > 1 or t.net in signal]
+        for net in signal:
+            if net not in counts:
+                raise LayoutError(f"{cell.name}: port {net} reaches no device")
+        spans = {}
+        for terminal in routed:
+            low, high = spans.get(terminal.net, (terminal.column, terminal.column))
+            spans[terminal.net] = (min(low, terminal.column), max(high, terminal.column))
+        columns = max([s.end for row in strips.values() for s in row] + [0])
+        return Plan(strips, routed, spans, columns=columns, through=through)
+
+    def channel(self, cell, plan, nland_top, pland_bottom):
+        pitch = self.g.pitch
+        low = math.ceil((nland_top + self.g.m1_space + self.g.m1_width / 2) / pitch - 1e-9)
+        high = math.floor((pland_bottom - self.g.m1_space - self.g.m1_width / 2) / pitch + 1e-9)
+        low = max(low, self.template.signal_tracks[0])
+        high = min(high, self.template.signal_tracks[1])
+        return list(range(low, high + 1))
+
+    def assign(self, plan, tracks, budget=200000):
+        nets = sorted(plan.spans, key=lambda n: (plan.spans[n][0], plan.spans[n][1], n))
+        spans = {}
+        for net in nets:
+            low, high = plan.spans[net]
+            if high - low < 2:
+                low, high = low - 1, high + 1
+            spans[net] = (low, high)
+
+        above = {net: set() for net in nets}
+        columns = {}
+        for terminal in plan.terminals:
+            columns.setdefault((terminal.column, terminal.layer), {}).setdefault(terminal.side, set()).add(terminal.net)
+        for sides in columns.values():
+            for bottom in sides.get("bottom", ()):
+                for top in sides.get("top", ()):
+                    if bottom != top:
+                        above[bottom].add(top)
+
+        # nets with the most vertical constraints first, then by position
+        order = sorted(nets, key=lambda n: (-len(above[n]) - sum(n in s for s in above.values()), spans[n][0], n))
+        assignment = {}
+        steps = [budget]
+
+        def fits(net, track):
+            low, high = spans[net]
+            for other, other_track in assignment.items():
+                if other_track == track:
+                    olow, ohigh = spans[other]
+                    if not (olow >= high + 2 or low >= ohigh + 2):
+                        return False
+                if other in above[net] and other_track < track + 2:
+                    return False
+                if net in above[other] and track < other_track + 2:
+                    return False
+            return True
+
+        def search(index):
+            steps[0] -= 1
+            if steps[0] < 0:
+                return False
+            if index == len(order):
+                return True
+            net = order[index]
+            for track in tracks:
+                if fits(net, track):
+                    assignment[net] = track
+                    if search(index + 1):
+                        return True
+                    del assignment[net]
+            return False
+
+        if search(0):
+            return dict(assignment), spans
+        return None, spans
+
+    # drawing
+
+    def draw(self, cell):
+        failures = []
+        for plan in self.plans(cell):
+            try:
+                layout = self._draw_plan(cell, plan)
+            except LayoutError as error:
+                failures.append(str(error))
+                continue
+            return layout
+        reasons = sorted(set(failures))[:5]
+        raise LayoutError(f"{cell.name}: no placement routes in the template ({'; '.join(reasons) or 'no placement'})")
+
+    def _row_geometry(self, side, width):
+        g = self.g
+        if side == "bottom":
+            low = self.template.nmos_bottom
+            high = round(low + width, 4)
+        else:
+            high = self.template.pmos_top
+            low = round(high - width, 4)
+        count = int((width - 2 * g.activ_cont - g.cont) // (g.cont + g.cont_space + 1e-9)) + 1
+        count = max(count, 1)
+        span = count * g.cont + (count - 1) * g.cont_space
+        first = round((low + high) / 2 - span / 2, 4)
+        contacts = [round(first + i * (g.cont + g.cont_space), 4) for i in range(count)]
+        return low, high, contacts
+
+    def _landing(self, plan, side):
+        g = self.g
+        values = []
+        for strip in plan.strips[side]:
+            low, high, contacts = self._row_geometry(side, strip.width)
+            if side == "bottom":
+                stub_low = contacts[0] - g.m1_end
+                exposed = (g.m1_area - 2 * g.via_pad_short * 2 * g.via_pad_long) / g.m1_width
+                values.append(max(contacts[-1] + g.cont / 2, stub_low + exposed + g.via_pad_long))
+            else:
+                stub_high = contacts[-1] + g.cont + g.m1_end
+                exposed = (g.m1_area - 2 * g.via_pad_short * 2 * g.via_pad_long) / g.m1_width
+                values.append(min(contacts[0] + g.cont / 2, stub_high - exposed - g.via_pad_long))
+        if not values:
+            return None
+        if side == "bottom":
+            return snap_up(max(values))
+        return -snap_up(-min(values))
+
+    def _draw_plan(self, cell, plan):
+        g = self.g
+        t = self.template
+        nland = self._landing(plan, "bottom")
+        pland = self._landing(plan, "top")
+        nland_top = (nland if nland is not None else t.nmos_bottom) + g.via_pad_long
+        pland_bottom = (pland if pland is not None else t.pmos_top) - g.via_pad_long
+        tracks = self.channel(cell, plan, nland_top, pland_bottom)
+        if not tracks:
+            raise LayoutError("no channel track between the rows")
+        assignment, spans = self.assign(plan, tracks)
+        if assignment is None:
+            raise LayoutError(f"channel of {len(tracks)} tracks cannot hold {len(plan.spans)} nets")
+
+        layout = CellLayout(cell.name, 0.0, t.height)
+        self._draw_rows(layout, plan, nland, pland, assignment)
+        self._draw_channel(layout, plan, assignment, spans, nland, pland)
+        wires = self._draw_wires(layout, assignment, spans)
+
+        right = self.x(max(plan.columns, max((s[1] for s in spans.values()), default=0))) + g.contact_reach
+        limit = snap_up(right + g.well_enclosure, t.site_width) + t.site_width
+        access = {}
+        for net in cell.signal_ports:
+            access[net] = self._access(layout, wires, net, assignment[net], limit)
+        layout.access = access
+        reach = max([right + g.well_enclosure] + [w[1] + g.m1_space / 2 for w in wires.values()])
+        layout.width = snap_up(reach, t.site_width)
+        for net, (x0, x1, y) in sorted(wires.items()):
+            layout.add("Metal1", x0, y - g.m1_width / 2, x1, y + g.m1_width / 2, net)
+        self._draw_frame(layout)
+        for net in cell.signal_ports:
+            x0, x1, _ = wires[net]
+            place_pin(layout, t, net, assignment[net], x0, x1)
+        layout.labels.sort(key=lambda label: label.text)
+        return layout
+
+    def _draw_wires(self, layout, assignment, spans):
+        g = self.g
+        wires = {}
+        for net, track in assignment.items():
+            low, high = spans[net]
+            wires[net] = [self.x(low) - g.via_pad_long, self.x(high) + g.via_pad_long, self.template.track_y(track)]
+        return wires
+
+    def _access(self, layout, wires, net, track, limit):
+        """Find a Metal2 track over the pin where a Via1 lands, stretching the pin along its track if needed."""
+        g = self.g
+        t = self.template
+        x0, x1, y = wires[net]
+        pad_m1 = (g.via_pad_long, g.via_pad_short)
+        pad_m2 = (g.m2_half, g.m2_pad_long)
+        metal1 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal1" and s.net != net]
+        metal1 += [(w[0], w[2] - g.m1_width / 2, w[1], w[2] + g.m1_width / 2) for n, w in wires.items() if n != net]
+        metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2"]
+
+        def clear(box, shapes, space):
+            return all(gap(box, other) >= space - 1e-9 for other in shapes)
+
+        candidates = []
+        index = 0
+        while True:
+            x = round(t.site_width / 2 + index * t.site_width, 4)
+            index += 1
+            if x + pad_m1[0] > limit:
+                break
+            if x - pad_m1[0] < g.m1_space / 2:
+                continue
+            candidates.append(x)
+        inside = [x for x in candidates if x0 <= x - pad_m1[0] and x + pad_m1[0] <= x1]
+        outside = sorted((x for x in candidates if x not in inside), key=lambda x: min(abs(x - x0), abs(x - x1)))
+        for x in inside + outside:
+            m1 = (x - pad_m1[0], y - pad_m1[1], x + pad_m1[0], y + pad_m1[1])
+            m2 = (x - pad_m2[0], y - pad_m2[1], x + pad_m2[0], y + pad_m2[1])
+            if not clear(m2, metal2, g.m2_space) or not clear(m1, metal1, g.m1_space):
+                continue
+            stretched = (min(x0, m1[0]), y - g.m1_width / 2, max(x1, m1[2]), y + g.m1_width / 2)
+            if not clear(stretched, metal1, g.m1_space):
+                continue
+            wires[net] = [stretched[0], stretched[2], y]
+            return (x, y)
+        raise LayoutError(f"pin {net} reaches no Metal2 track with a legal Via1 landing")
+
+    def _draw_frame(self, layout):
+        t = self.template
+        half = t.rail_width / 2
+        for net, y in (("VSS", 0.0), ("VDD", t.height)):
+            layout.add("Metal1", 0, y - half, layout.width, y + half, net)
+            layout.add("Metal1", 0, y - half, layout.width, y + half, net, "pin")
+            layout.labels.append(Label(net, round(layout.width / 2, 3), y))
+        layout.add("NWell", 0, t.nwell_bottom, layout.width, t.height)
+        layout.add("pSD", 0, t.psd_bottom, layout.width, t.psd_top)
+        layout.add("prBoundary", 0, 0, layout.width, t.height, purpose="boundary")
+
+    def _draw_rows(self, layout, plan, nland, pland, assignment):
+        g = self.g
+        t = self.template
+        for side, strips in plan.strips.items():
+            rail = self.rail_of(side)
+            land = nland if side == "bottom" else pland
+            for strip in strips:
+                low, high, contacts = self._row_geometry(side, strip.width)
+                left = self.x(strip.start) - g.contact_reach
+                right = self.x(strip.end) + g.contact_reach
+                layout.add("Activ", left, low, right, high)
+
+                for column, net in strip.contacts:
+                    x = self.x(column)
+                    for y in contacts:
+                        layout.add("Cont", x - g.cont / 2, y, x + g.cont / 2, y + g.cont, net)
+                    stub_low = contacts[0] - g.m1_end
+                    stub_high = contacts[-1] + g.cont + g.m1_end
+                    if net == rail:
+                        if side == "bottom":
+                            stub_low = 0
+                        else:
+                            stub_high = t.height
+                    routed = (net, column) in plan.through or any(
+                        term.net == net and term.column == column and term.side == side for term in plan.terminals)
+                    if net != rail or routed:
+                        if side == "bottom":
+                            stub_high = max(stub_high, land + g.via_pad_long)
+                        else:
+                            stub_low = min(stub_low, land - g.via_pad_long)
+                        layout.add("Metal1", x - g.via_pad_short, land - g.via_pad_long,
+                                   x + g.via_pad_short, land + g.via_pad_long, net)
+                    layout.add("Metal1", x - g.m1_width / 2, stub_low, x + g.m1_width / 2, stub_high, net)
+
+                for column, net in strip.gates:
+                    x = self.x(column)
+                    term = assignment.get(net)
+                    if term is None:
+                        raise LayoutError(f"gate net {net} has no channel track")
+                    y = t.track_y(term)
+                    if side == "bottom":
+                        y0, y1 = low - g.poly_end, y + g.poly_pad
+                    else:
+                        y0, y1 = y - g.poly_pad, high + g.poly_end
+                    layout.add("GatPoly", x - g.gate_length / 2, y0, x + g.gate_length / 2, y1, net)
+
+    def _draw_channel(self, layout, plan, assignment, spans, nland, pland):
+        g = self.g
+        t = self.template
+        for terminal in plan.terminals:
+            track = assignment[terminal.net]
+            y = t.track_y(track)
+            x = self.x(terminal.column)
+            if terminal.layer == "GatPoly":
+                layout.add("GatPoly", x - g.poly_pad, y - g.poly_pad, x + g.poly_pad, y + g.poly_pad, terminal.net)
+                layout.add("Cont", x - g.cont / 2, y - g.cont / 2, x + g.cont / 2, y + g.cont / 2, terminal.net)
+                continue
+            land = nland if terminal.side == "bottom" else pland
+            low, high = sorted((land, y))
+            if self._direct(terminal, assignment, spans):
+                layout.add("Metal1", x - g.m1_width / 2, low, x + g.m1_width / 2, high, terminal.net)
+                continue
+            extra = max(0.0, (g.m2_area / g.m2_width - (high - low) - 2 * g.m2_pad_long) / 2)
+            extra = snap_up(extra)
+            layout.add("Metal2", x - g.m2_half, low - g.m2_pad_long - extra,
+                       x + g.m2_half, high + g.m2_pad_long + extra, terminal.net)
+            for via_y in (land, y):
+                layout.add("Via1", x - g.via / 2, via_y - g.via / 2, x + g.via / 2, via_y + g.via / 2, terminal.net)
+            layout.add("Metal1", x - g.via_pad_long, y - g.via_pad_short, x + g.via_pad_long, y + g.via_pad_short,
+                       terminal.net)
+
+        for net, column in plan.through:
+            x = self.x(column)
+            layout.add("Metal2", x - g.m2_half, nland - g.m2_pad_long, x + g.m2_half, pland + g.m2_pad_long, net)
+            for via_y in (nland, pland):
+                layout.add("Via1", x - g.via / 2, via_y - g.via / 2, x + g.via / 2, via_y + g.via / 2, net)
+
+
+    def _direct(self, terminal, assignment, spans):
+        # a stub climbs in Metal1 when no other wire runs beside it, which keeps Metal2 free for pin access
+        track = assignment[terminal.net]
+        for net, other in assignment.items():
+            if net == terminal.net:
+                continue
+            between = other < track if terminal.side == "bottom" else other > track
+            low, high = spans[net]
+            if between and low <= terminal.column + 1 and high >= terminal.column - 1:
+                return False
+        return True
+
+
+def place_pin(layout, template, net, track, x0, x1):
+    """Draw a pin on a Metal1 track, refusing a track outside the signal tracks."""
+    if not template.is_signal_track(track):
+        low, high = template.signal_tracks
+        raise LayoutError(f"pin {net} on track {track} is off the signal tracks {low} to {high}")
+    y = template.track_y(track)
+    half = template.pin_width / 2
+    layout.add("Metal1", x0, y - half, x1, y + half, net, "pin")
+    layout.labels.append(Label(net, round((x0 + x1) / 2, 3), y))

@@ -1,0 +1,439 @@
+import operator
+import re
+import sys
+import tomllib
+from dataclasses import dataclass
+from decimal import Decimal
+from fractions import Fraction
+from pathlib import Path
+
+from arquet import ROOT
+
+DEFAULT_PATH = ROOT / "rules" / "sg13g2.toml"
+
+REQUIRED_KIT = (
+    "Act.a", "Act.b", "Act.d",
+    "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
+    "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
+    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
+    "V1.a", "V1.b", "V1.c", "V1.c1",
+    "Mn.a", "Mn.b", "Mn.c", "Mn.c1", "Mn.d",
+    "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
+    "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j", "pSD.k",
+    "LU.a", "LU.b",
+)
+
+REQUIRED_DESIGN = (
+    "unit_width",
+    "unit_length",
+    "track_pitch",
+    "site_width",
+    "rail_width",
+    "column_pitch",
+    "tap_distance",
+)
+
+KIT_KEYS = ("rule", "value", "layers", "text")
+DESIGN_KEYS = ("name", "value", "cites", "holds", "reason")
+
+RULE_NAME = re.compile(r"[A-Za-z][A-Za-z0-9]*\.[a-z][a-z0-9]*")
+DESIGN_NAME = re.compile(r"[a-z][a-z0-9_]*")
+
+TOKEN = re.compile(
+    r"\s*(?:(?P<number>\d+(?:\.\d+)?)"
+    r"|(?P<name>[A-Za-z][A-Za-z0-9_]*(?:\.[A-Za-z0-9_]+)?)"
+    r"|(?P<op>==|>=|<=|[<>+\-*/]))"
+)
+
+ARITHMETIC = {
+    "+": operator.add,
+    "-": operator.sub,
+    "*": operator.mul,
+    "/": operator.truediv,
+}
+
+COMPARE = {
+    "==": operator.eq,
+    ">=": operator.ge,
+    "<=": operator.le,
+    ">": operator.gt,
+    "<": operator.lt,
+}
+
+
+class RuleError(Exception):
+    pass
+
+
+class _ExpressionError(Exception):
+    pass
+
+
+@dataclass
+class _KitRule:
+    rule: str
+    value: Decimal
+    layers: list
+    text: str
+
+
+@dataclass
+class _DesignValue:
+    name: str
+    value: Decimal
+    cites: list
+    holds: list
+
+
+# expressions
+
+def _tokenize(text):
+    tokens = []
+    position = 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if match is None or match.end() == position:
+            raise _ExpressionError(f"unexpected {text[position:].strip()[:12]!r}")
+        kind = match.lastgroup
+        tokens.append((kind, match.group(kind)))
+        position = match.end()
+    return tokens
+
+
+class _Parser:
+    def __init__(self, text):
+        self.tokens = _tokenize(text)
+        self.index = 0
+
+    def peek(self):
+        if self.index < len(self.tokens):
+            return self.tokens[self.index]
+        return (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.index += 1
+        return token
+
+    def comparison(self):
+        left = self.sum()
+        kind, text = self.take()
+        if kind != "op" or text not in COMPARE:
+            raise _ExpressionError("no comparison")
+        right = self.sum()
+        if self.peek() != (None, None):
+            raise _ExpressionError(f"unexpected {self.peek()[1]!r}")
+        return (text, left, right)
+
+    def sum(self):
+        node = self.term()
+        while self.peek() in (("op", "+"), ("op", "-")):
+            node = (self.take()[1], node, self.term())
+        return node
+
+    def term(self):
+        node = self.factor()
+        while self.peek() in (("op", "*"), ("op", "/")):
+            node = (self.take()[1], node, self.factor())
+        return node
+
+    def factor(self):
+        kind, text = self.take()
+        if kind == "number":
+            return ("number", Fraction(Decimal(text)))
+        if kind == "name":
+            return ("name", text)
+        if (kind, text) == ("op", "-"):
+            return ("negate", self.factor())
+        raise _ExpressionError("missing operand" if kind is None else f"unexpected {text!r}")
+
+
+def _parse_expression(text):
+    return _Parser(text).comparison()
+
+
+def _names_in(node):
+    if node[0] == "name":
+        return {node[1]}
+    if node[0] == "number":
+        return set()
+    found = set()
+    for child in node[1:]:
+        found |= _names_in(child)
+    return found
+
+
+# Values are held as fractions so that a value exactly at its rule compares
+# equal. Binary floats put 0.16 + 2 * 0.07 just above 0.30.
+def _evaluate(node, values):
+    kind = node[0]
+    if kind == "number":
+        return node[1]
+    if kind == "name":
+        return values[node[1]]
+    if kind == "negate":
+        return -_evaluate(node[1], values)
+    return ARITHMETIC[kind](_evaluate(node[1], values), _evaluate(node[2], values))
+
+
+def _show(number):
+    return format(Decimal(number.numerator) / Decimal(number.denominator), "f")
+
+
+# table reading
+
+def _read_value(entry, label, faults):
+    if "value" not in entry:
+        faults.append(f"{label}: no value")
+        return None
+    value = entry["value"]
+    if isinstance(value, bool) or not isinstance(value, (int, Decimal)):
+        faults.append(f"{label}: value {value!r} is not a number")
+        return None
+    value = Decimal(value)
+    if not value.is_finite():
+        faults.append(f"{label}: value {value} is not a finite number")
+        return None
+    if value < 0:
+        faults.append(f"{label}: value {value} is negative")
+        return None
+    return value
+
+
+def _text_list(entry, key):
+    items = entry.get(key)
+    if not isinstance(items, list) or not items:
+        return None
+    if not all(isinstance(item, str) and item.strip() for item in items):
+        return None
+    return items
+
+
+def _entry_name(entry, key, kind, index, pattern, faults):
+    name = entry.get(key)
+    if name is None or name == "":
+        faults.append(f"{kind} entry {index}: no {'rule name' if key == 'rule' else 'name'}")
+        return None
+    if not isinstance(name, str):
+        faults.append(f"{kind} entry {index}: {key} {name!r} is not a string")
+        return None
+    if not pattern.fullmatch(name):
+        faults.append(f"{kind} {name}: {key} is not a valid {'rule name' if key == 'rule' else 'name'}")
+        return None
+    return name
+
+
+def _entries_of(data, kind, faults):
+    entries = data.get(kind, [])
+    if not isinstance(entries, list):
+        faults.append(f"{kind}: not an array of tables")
+        return []
+    return entries
+
+
+def _read_kit(data, faults):
+    kit = {}
+    for index, entry in enumerate(_entries_of(data, "kit", faults), start=1):
+        if not isinstance(entry, dict):
+            faults.append(f"kit entry {index}: not a table")
+            continue
+        rule = _entry_name(entry, "rule", "kit", index, RULE_NAME, faults)
+        label = f"kit {rule}" if rule else f"kit entry {index}"
+
+        for key in entry:
+            if key not in KIT_KEYS:
+                faults.append(f"{label}: unknown key {key}")
+        value = _read_value(entry, label, faults)
+        layers = _text_list(entry, "layers")
+        if layers is None:
+            faults.append(f"{label}: layers is not a non-empty list of layer names")
+        text = entry.get("text")
+        if not isinstance(text, str) or not text.strip():
+            faults.append(f"{label}: no description")
+
+        if rule is None:
+            continue
+        if rule in kit:
+            faults.append(f"{label}: duplicate entry")
+            continue
+        kit[rule] = _KitRule(rule, value, layers or [], text if isinstance(text, str) else "")
+    return kit
+
+
+def _read_design(data, kit, faults):
+    design = {}
+    for index, entry in enumerate(_entries_of(data, "design", faults), start=1):
+        if not isinstance(entry, dict):
+            faults.append(f"design entry {index}: not a table")
+            continue
+        name = _entry_name(entry, "name", "design", index, DESIGN_NAME, faults)
+        label = f"design {name}" if name else f"design entry {index}"
+
+        for key in entry:
+            if key not in DESIGN_KEYS:
+                faults.append(f"{label}: unknown key {key}")
+        value = _read_value(entry, label, faults)
+        reason = entry.get("reason")
+        if not isinstance(reason, str) or not reason.strip():
+            faults.append(f"{label}: no reason")
+
+        cites = entry.get("cites")
+        if cites is None or cites == []:
+            faults.append(f"{label}: cites no kit rule")
+            cites = []
+        elif _text_list(entry, "cites") is None:
+            faults.append(f"{label}: cites is not a list of rule names")
+            cites = []
+        for rule in cites:
+            if rule not in kit:
+                faults.append(f"{label}: cites {rule}, which is not a kit entry of the table")
+
+        holds = []
+        sources = entry.get("holds")
+        if sources is None or sources == []:
+            faults.append(f"{label}: holds no expression")
+        elif _text_list(entry, "holds") is None:
+            faults.append(f"{label}: holds is not a list of expressions")
+        else:
+            for source in sources:
+                try:
+                    holds.append((source, _parse_expression(source)))
+                except _ExpressionError as error:
+                    faults.append(f"{label}: holds '{source}', which does not parse ({error})")
+
+        if name is None:
+            continue
+        if name in design:
+            faults.append(f"{label}: duplicate entry")
+            continue
+        design[name] = _DesignValue(name, value, list(cites), holds)
+    return design
+
+
+def _check_design(design, kit, faults):
+    values = {rule: Fraction(entry.value) for rule, entry in kit.items() if entry.value is not None}
+    values.update(
+        (name, Fraction(entry.value)) for name, entry in design.items() if entry.value is not None
+    )
+
+    for name, entry in design.items():
+        label = f"design {name}"
+        named_rules = set()
+        for source, tree in entry.holds:
+            names = _names_in(tree)
+            unknown = sorted(n for n in names if n not in kit and n not in design)
+            for other in unknown:
+                faults.append(
+                    f"{label}: holds '{source}', which names {other}, "
+                    "not a kit entry or design value of the table"
+                )
+            if name not in names:
+                faults.append(f"{label}: holds '{source}', which does not name {name}")
+            named_rules |= {n for n in names if n in kit}
+            if unknown:
+                continue
+
+            unusable = sorted(n for n in names if n not in values)
+            if unusable:
+                faults.append(
+                    f"{label}: cannot evaluate '{source}' because {', '.join(unusable)} has no usable value"
+                )
+                continue
+            relation, left, right = tree
+            try:
+                lhs = _evaluate(left, values)
+                rhs = _evaluate(right, values)
+            except ZeroDivisionError:
+                faults.append(f"{label}: holds '{source}', which divides by zero")
+                continue
+            if not COMPARE[relation](lhs, rhs):
+                faults.append(
+                    f"{label}: value {entry.value} breaks '{source}' "
+                    f"(left side {_show(lhs)}, right side {_show(rhs)})"
+                )
+
+        cited = {rule for rule in entry.cites if rule in kit}
+        for rule in sorted(named_rules - set(entry.cites)):
+            faults.append(f"{label}: holds names {rule} but does not cite it")
+        for rule in sorted(cited - named_rules):
+            faults.append(f"{label}: cites {rule} but no expression in holds names it")
+
+
+def _read_table(path):
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        return None, None, [f"{path}: no such rule table"]
+    except (OSError, UnicodeDecodeError) as error:
+        return None, None, [f"{path}: cannot be read ({error})"]
+    try:
+        data = tomllib.loads(text, parse_float=Decimal)
+    except tomllib.TOMLDecodeError as error:
+        return None, None, [f"{path}: not a TOML file ({error})"]
+
+    faults = []
+    for key in data:
+        if key not in ("kit", "design"):
+            faults.append(f"{path}: unknown table {key}")
+    kit = _read_kit(data, faults)
+    design = _read_design(data, kit, faults)
+
+    for rule in REQUIRED_KIT:
+        if rule not in kit:
+            faults.append(f"kit {rule}: missing")
+    for name in REQUIRED_DESIGN:
+        if name not in design:
+            faults.append(f"design {name}: missing")
+
+    _check_design(design, kit, faults)
+    return kit, design, faults
+
+
+def check(path):
+    return _read_table(path)[2]
+
+
+class RuleTable:
+    def __init__(self, path, kit, design):
+        self.path = Path(path)
+        self._kit = kit
+        self._design = design
+
+    @classmethod
+    def load(cls, path=None):
+        path = DEFAULT_PATH if path is None else Path(path)
+        kit, design, faults = _read_table(path)
+        if faults:
+            raise RuleError("\n".join(faults))
+        return cls(path, kit, design)
+
+    def __getitem__(self, name):
+        if name in self._kit:
+            return float(self._kit[name].value)
+        if name in self._design:
+            return float(self._design[name].value)
+        raise RuleError(f"{name}: not a kit rule or design value of {self.path}")
+
+    def __contains__(self, name):
+        return name in self._kit or name in self._design
+
+    def layers(self, name):
+        if name in self._kit:
+            return list(self._kit[name].layers)
+        if name in self._design:
+            raise RuleError(f"{name}: a design value binds no layers")
+        raise RuleError(f"{name}: not a kit rule of {self.path}")
+
+
+def main_check(path=None):
+    faults = check(DEFAULT_PATH if path is None else path)
+    for fault in faults:
+        print(fault)
+    print("rules: FAIL" if faults else "rules: PASS")
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main_check(sys.argv[1] if len(sys.argv) > 1 else None))
