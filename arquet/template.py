@@ -61,7 +61,10 @@ class Template:
             except KeyError:
                 raise TemplateError(f"{path}: [{section}] has no '{key}'")
             if isinstance(raw, str):
-                return rules[raw]
+                try:
+                    return rules[raw]
+                except Exception as error:
+                    raise TemplateError(f"{path}: [{section}] {key} = {raw!r}: {error}")
             if isinstance(raw, bool) or not isinstance(raw, (int, float)):
                 raise TemplateError(f"{path}: [{section}] {key} = {raw!r} is not a number or a rule table name")
             return raw

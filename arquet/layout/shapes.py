@@ -15,7 +15,10 @@ def to_nm(value_um):
 
 
 def on_grid(value_um):
-    return to_nm(value_um) % GRID_NM == 0
+    try:
+        return to_nm(value_um) % GRID_NM == 0
+    except GridError:
+        return False
 
 
 @dataclass(frozen=True)
