@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from decimal import Decimal, ROUND_CEILING
 
 from arquet.circuit import SUPPLIES
-from arquet.layout.shapes import CellLayout, Label
+from arquet.layout.shapes import CellLayout, Label, on_grid
 
 
 class LayoutError(Exception):
@@ -74,8 +74,6 @@ class Plan:
     strips: dict
     terminals: list
     spans: dict
-    tracks: dict = field(default_factory=dict)
-    access: dict = field(default_factory=dict)
     columns: int = 0
     through: list = field(default_factory=list)
 
@@ -84,18 +82,14 @@ class Geometry:
     """Derived spacings of the row generator, all taken from the rule table."""
 
     def __init__(self, rules, template):
-        self.rules = rules
-        self.template = template
         r = rules
         self.column_pitch = r["column_pitch"]
         self.gate_length = r["unit_length"]
-        self.unit_width = r["unit_width"]
         self.cont = r["Cnt.a"]
         self.cont_space = r["Cnt.b"]
         self.activ_cont = r["Cnt.c"]
         self.poly_cont = r["Cnt.d"]
         self.poly_end = r["Gat.c"]
-        self.activ_space = r["Act.b"]
         self.m1_width = r["M1.a"]
         self.m1_space = r["M1.b"]
         self.m1_end = r["M1.c1"]
@@ -118,7 +112,6 @@ class Geometry:
         self.m2_half = max(self.m2_width, self.via + 2 * self.m2_side) / 2
         self.poly_pad = self.cont / 2 + self.poly_cont
         self.first_column = snap_up(self.well_enclosure + self.contact_reach)
-        self.access_clearance = self.m2_width + self.m2_space
 
 
 def fold(devices, rules, template):
@@ -128,7 +121,7 @@ def fold(devices, rules, template):
         count = math.ceil(device.units / template.max_finger_units)
         units = device.units / count
         width = round(units * unit, 4)
-        if abs(width * 200 - round(width * 200)) > 1e-6:
+        if not on_grid(width):
             raise LayoutError(f"{device.name}: {device.units} units do not fold into {count} fingers on the grid")
         for index in range(count):
             left, right = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
@@ -137,54 +130,12 @@ def fold(devices, rules, template):
 
 
 def trails(fingers, limit=400):
-    """Decompositions of a row's fingers into diffusion strips, fewest strips first."""
-    by_width = {}
+    """Decompositions of a row's fingers into diffusion strips of one width each, fewest strips first."""
+    groups = {}
     for finger in fingers:
-        by_width.setdefault(finger.width, []).append(finger)
-
-    def cover(edges):
-        results = []
-        budget = [limit * 20]
-
-        def extend(remaining, current, done):
-            if budget[0] <= 0 or len(results) >= limit:
-                return
-            budget[0] -= 1
-            if not remaining:
-                results.append(done + ([current] if current else []))
-                return
-            if current:
-                tail = current[-1].right
-                moved = False
-                for index, edge in enumerate(remaining):
-                    for oriented in (edge, edge.flipped()):
-                        if oriented.left == tail:
-                            moved = True
-                            extend(remaining[:index] + remaining[index + 1:], current + [oriented], done)
-                            break
-                if moved and len(results) >= 1:
-                    return
-                extend(remaining, [], done + [current])
-                return
-            degree = {}
-            for edge in remaining:
-                degree[edge.left] = degree.get(edge.left, 0) + 1
-                degree[edge.right] = degree.get(edge.right, 0) + 1
-            odd = [net for net, count in degree.items() if count % 2]
-            for index, edge in enumerate(remaining):
-                for oriented in (edge, edge.flipped()):
-                    if odd and oriented.left not in odd:
-                        continue
-                    extend(remaining[:index] + remaining[index + 1:], [oriented], done)
-
-        extend(list(edges), [], [])
-        return results
-
-    per_width = [cover(group) for _, group in sorted(by_width.items())]
-    options = []
-    for combination in itertools.product(*per_width):
-        strips = [strip for part in combination for strip in part]
-        options.append(strips)
+        groups.setdefault(finger.width, []).append(finger)
+    per_width = [_cover(group, limit) for _, group in sorted(groups.items())]
+    options = [[strip for part in combination for strip in part] for combination in itertools.product(*per_width)]
     options.sort(key=len)
     unique, seen = [], set()
     for option in options:
@@ -193,6 +144,43 @@ def trails(fingers, limit=400):
             seen.add(key)
             unique.append(option)
     return unique[:limit]
+
+
+def _cover(edges, limit):
+    results = []
+    budget = [limit * 20]
+
+    def extend(remaining, current, done):
+        if budget[0] <= 0 or len(results) >= limit:
+            return
+        budget[0] -= 1
+        if current:
+            tail = current[-1].right
+            steps = [(index, oriented) for index, edge in enumerate(remaining)
+                     for oriented in (edge, edge.flipped()) if oriented.left == tail]
+            if steps:
+                for index, oriented in steps:
+                    extend(remaining[:index] + remaining[index + 1:], current + [oriented], done)
+                return
+            done = done + [current]
+        if not remaining:
+            results.append(done)
+            return
+
+        # a new strip starts on a net of odd degree where there is one
+        degree = {}
+        for edge in remaining:
+            degree[edge.left] = degree.get(edge.left, 0) + 1
+            degree[edge.right] = degree.get(edge.right, 0) + 1
+        odd = [net for net, count in degree.items() if count % 2]
+        for index, edge in enumerate(remaining):
+            for oriented in (edge, edge.flipped()):
+                if odd and oriented.left not in odd:
+                    continue
+                extend(remaining[:index] + remaining[index + 1:], [oriented], done)
+
+    extend(list(edges), [], [])
+    return results
 
 
 class RowGenerator:
@@ -308,8 +296,10 @@ class RowGenerator:
         spans = {}
         for net in nets:
             low, high = plan.spans[net]
+            # a short wire grows to three columns, which meets M1.d, and never past the first column
             if high - low < 2:
-                low, high = low - 1, high + 1
+                low = max(0, low - 1)
+                high = max(high + 1, low + 2)
             spans[net] = (low, high)
 
         above = {net: set() for net in nets}
