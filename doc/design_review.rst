@@ -1,0 +1,130 @@
+Design review table
+===================
+
+Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level, and S1 to S4 are the four cases of a second review of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet.
+The last column names the test that covers a finding now, or else the key of the row that holds it in the pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 27 9 27 15
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - The routed block leaves row cells out.
+     - The routed check fails every row cell that has devices and no instance in the block, and the 8-bit adder used neither rival sum.
+     - blocks release
+     - The demonstrator carries a bank of DCVS sums and a bank of CMOS sums with outputs S_DCVS and S_CMOS, which the Icarus check compares like S.
+     - demo:cla8 and arquet:routed
+   * - R2
+     - Taps placed at the template's tap distance break LU.a and LU.b.
+     - ``tapcell -distance 36`` on seven rows of arq_site put four taps, all near x = 38 um and none in rows 1, 3 and 5, so Activ at the start of a row lay up to 35.5 um from a tie.
+     - blocks release
+     - The block flow runs ``tapcell -distance 18`` with arq_tap_1 as the endcap, which puts a tap at both ends of every row and at most 35.5 um apart.
+     - demo:cla8 and arquet:routed
+   * - R3
+     - The routed block cannot meet the kit's density rules, and signoff does not judge density there.
+     - The kit's density deck on a 40 by 38 um array of kit cells reported GFil.g at 14.6%, M2.j to M5.j at 0% and TM1.c and TM2.c at 0%, and arquet cells are sparser.
+     - blocks release
+     - The routed GDS gets metal, Activ and GatPoly fill from the kit's fill generator, and the project runs the kit's density deck as its own check.
+     - demo:density
+   * - R4
+     - Metal1 tracks 1 and 11 cannot be used beside a 0.44 um rail.
+     - A 0.16 um wire on track 1 is 0.12 um from the rail, where M1.b needs 0.18 um and M1.e needs 0.22 um, and a Via1 landing there leaves 0.095 um.
+     - blocks cell DRC
+     - Signal tracks are 2 to 10, several pins may share a track, and the rail width entry cites M1.e as well as M1.a.
+     - tests/test_layout.py test_pin_off_signal_track_refused
+   * - R5
+     - CI overruns 60 minutes on 2 cores.
+     - 118 side-state runs at each of 49 grid points in two corners make 11,564 transients of 0.15 s (10 ps step) to 1.16 s (1 ps step) each, about 29 CPU-minutes at best.
+     - blocks CI on 2 cores
+     - The 10 ps step is checked against 1 ps, every side state runs at five grid points and the full grid only in the slowest, and the budgets are stated for 2 cores.
+     - command:sim
+   * - R6
+     - OpenROAD stops before routing without a single-input buffer.
+     - ``repair_design`` and ``repair_timing`` on a library of dual-rail cells stopped with RSZ-0022 (no buffers found), also when a dont_use buffer was present.
+     - blocks release
+     - arq_buf_1 joins the library, dual-rail nets are dont_touch, and the block drives CO through arq_buf_1.
+     - cell:arq_buf_1
+   * - R7
+     - Arcs timed from a pair ramped together miss the skew between its rails.
+     - A DCVSPG sum driving arq_drbuf_1 at slow gave S falling at 42 ps, S_N rising at 87 ps and Q falling at 173 ps in ngspice, while Liberty timed from A puts Q at 91 ps.
+     - wrong result
+     - Every pin that drives an output gets its own arc, the function of arq_drbuf_1 reads Q = !A_N, and one ngspice run of the block's critical path checks the timing.
+     - arquet:arcs and demo:sta
+   * - R8
+     - Charge over swing on a pass-data pin measures the output load.
+     - C of the DCVSPG sum drew 3.9 fF at a 0.5 fF load and 26.4 fF at 50 fF while A stayed at 1.8 fF, and the C sources delivered a third of the energy.
+     - wrong result
+     - Gate pins and pass-data pins get separate columns in the comparison, pass pins are measured unloaded for Liberty, and power counts the energy through pass pins.
+     - arquet:liberty and command:compare
+   * - R9
+     - A replica of one load and the tail mis-biases the current-mode XOR2.
+     - With the replica at 50 uA and 0.4 V the XOR2's tail node sat at 0.22 to 0.37 V and its swing at 0.17 to 0.27 V, below the 0.30 V row, so the tail fault could not be shown.
+     - blocks release
+     - The replica is a half circuit of load, A device, B device with its gate at VDD, and tail, probed at 0.37 V at tt and 0.35 V at ss.
+     - cell:arq_mcml_bias_1 and fault:mcml_tail_half
+   * - R10
+     - A three-level current-mode stack cannot meet swing and rate at ss, 1.08 V and 125 C.
+     - With the half-circuit replica the B device sat at a Vds of 0.10 V against a Vdsat of 0.33 V, and a chain gave 0.294 V at a 2 GHz toggle.
+     - blocks release
+     - The B inputs are level-shifted or the gate takes a two-level form, rate is a bit rate with its row at 2 Gb/s, and 5 Gb/s stays a goal. A later change to the plan, which is not part of the design review of the architecture, carries VBN alone on the one bias track, puts the load gates at VSS and lets the replica hold the swing while the tail current follows the loads, so the tail row spans 20 to 80 uA and the delay row is 100 ps.
+     - study:mcml_stack and arquet:spec:mcml_rate
+   * - R11
+     - A tree synthesised product by product duplicates devices.
+     - One chain a product with no shared nodes gives the DCVSPG sum 12 or 16 nMOS instead of the 8 of Lai and Hwang's DCVSPG paper.
+     - wrong result
+     - The true and complement trees are synthesised together and share every pattern node.
+     - tests/test_synth.py test_sum_shares_pattern_nodes
+   * - R12
+     - Ideal input sources overstate the critical charge of pass nodes.
+     - With ideal sources a pass node needed 30 to 100 fC at tt, against 10 to 30 fC at S.
+     - wrong result
+     - The injection bench drives its inputs from arq_drbuf_1 cells.
+     - study:critical_charge
+   * - R13
+     - Verilog models built from the true rails alone cannot see complement wiring faults.
+     - A swapped A_N in the generated adder would pass the Icarus check.
+     - wrong result
+     - Each output is computed from the pins that drive it, and an equal pair gives X.
+     - tests/test_views.py test_verilog_bench_fails_a_model_of_true_rails, with test_verilog_pg_model_in_icarus for the model as generated
+   * - R14
+     - A fault planted in a cell's function cannot fail the logic check.
+     - Swapping G and GI in the description changes schematic, layout and model together.
+     - wrong result
+     - The patch exchanges the pins in the transistor netlist and leaves the function alone.
+     - fault:merge_g_swap
+   * - R15
+     - The worked synthesis example of Lai and Hwang's DCVSPG paper, section II(iii), is inconsistent.
+     - The printed tree implements an bn (c d + cn dn) + (a + b) c, which differs from the printed an bn cn dn + a(b + c + d) at 6 of the 16 inputs, and the latter has four row patterns.
+     - wrong result
+     - arquet reports what the algorithm gives, the printed example stays in as a test case, and the gap is a listed miss.
+     - tests/test_synth.py test_paper_printed_tree_implements_expression (a strict expected failure on the printed case) and test_printed_expression_misses_at_listed_inputs, listed as miss:synth_paper_example
+   * - S1
+     - Liberty hides the output load that a driver sees through a pass pin.
+     - When a buffer drives the C pin of the DCVSPG sum, the 20 fF on S is charged through the pass tree, and neither the buffer's table nor the C-to-S arc holds that load, so block timing is optimistic.
+     - wrong result
+     - Before STA, each pass cell's output load is added to the net that drives its pass pin, the datasheet states that load, and STA is bounded against the ngspice run of the path.
+     - case:pass_pin_load
+   * - S2
+     - The current-mode rows can pass without exercising the slower B input.
+     - Swing, delay and rate measured while only A switches leave the B input untried.
+     - wrong result
+     - Swing, delay and rate are the worst over switching A and switching B, in both states of the other input and on both edges, with every input pair driven by a like gate.
+     - case:mcml_both_inputs
+   * - S3
+     - The block comparison loads the DCVSPG adder with its rivals and leaves out the pg cells.
+     - The rival sum banks hang on the same inputs and carries, and the count takes in only the carry tree, the DCVSPG sum bank and the output cells.
+     - wrong result
+     - A second cla8 without the rival banks is routed for the comparison, and every cell in it is counted.
+     - case:comparison_block
+   * - S4
+     - Carry-out is never checked against integer addition.
+     - The Icarus check compares S, S_DCVS and S_CMOS only, so a wrong CO passes.
+     - wrong result
+     - {CO, S} is compared with the full 9-bit sum over all 2^17 inputs.
+     - case:carry_out
