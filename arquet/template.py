@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from decimal import Decimal
 
 from arquet import ROOT
+from arquet.rules import RuleError
 
 
 class TemplateError(Exception):
@@ -63,7 +64,7 @@ class Template:
             if isinstance(raw, str):
                 try:
                     return rules[raw]
-                except Exception as error:
+                except RuleError as error:
                     raise TemplateError(f"{path}: [{section}] {key} = {raw!r}: {error}")
             if isinstance(raw, bool) or not isinstance(raw, (int, float)):
                 raise TemplateError(f"{path}: [{section}] {key} = {raw!r} is not a number or a rule table name")

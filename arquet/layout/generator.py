@@ -283,7 +283,7 @@ class RowGenerator:
         columns = max([s.end for row in strips.values() for s in row] + [0])
         return Plan(strips, routed, spans, columns=columns, through=through)
 
-    def channel(self, cell, plan, nland_top, pland_bottom):
+    def channel(self, nland_top, pland_bottom):
         pitch = self.g.pitch
         low = math.ceil((nland_top + self.g.m1_space + self.g.m1_width / 2) / pitch - 1e-9)
         high = math.floor((pland_bottom - self.g.m1_space - self.g.m1_width / 2) / pitch + 1e-9)
@@ -404,7 +404,7 @@ class RowGenerator:
         pland = self._landing(plan, "top")
         nland_top = (nland if nland is not None else t.nmos_bottom) + g.via_pad_long
         pland_bottom = (pland if pland is not None else t.pmos_top) - g.via_pad_long
-        tracks = self.channel(cell, plan, nland_top, pland_bottom)
+        tracks = self.channel(nland_top, pland_bottom)
         if not tracks:
             raise LayoutError("no channel track between the rows")
         assignment, spans = self.assign(plan, tracks)
@@ -414,14 +414,12 @@ class RowGenerator:
         layout = CellLayout(cell.name, 0.0, t.height)
         self._draw_rows(layout, plan, nland, pland, assignment)
         self._draw_channel(layout, plan, assignment, spans, nland, pland)
-        wires = self._draw_wires(layout, assignment, spans)
+        wires = self._wires(assignment, spans)
 
         right = self.x(max(plan.columns, max((s[1] for s in spans.values()), default=0))) + g.contact_reach
         limit = snap_up(right + g.well_enclosure, t.site_width) + t.site_width
-        access = {}
         for net in cell.signal_ports:
-            access[net] = self._access(layout, wires, net, assignment[net], limit)
-        layout.access = access
+            layout.access[net] = self._access(layout, wires, net, limit)
         reach = max([right + g.well_enclosure] + [w[1] + g.m1_space / 2 for w in wires.values()])
         layout.width = snap_up(reach, t.site_width)
         for net, (x0, x1, y) in sorted(wires.items()):
@@ -433,7 +431,7 @@ class RowGenerator:
         layout.labels.sort(key=lambda label: label.text)
         return layout
 
-    def _draw_wires(self, layout, assignment, spans):
+    def _wires(self, assignment, spans):
         g = self.g
         wires = {}
         for net, track in assignment.items():
@@ -441,7 +439,7 @@ class RowGenerator:
             wires[net] = [self.x(low) - g.via_pad_long, self.x(high) + g.via_pad_long, self.template.track_y(track)]
         return wires
 
-    def _access(self, layout, wires, net, track, limit):
+    def _access(self, layout, wires, net, limit):
         """Find a Metal2 track over the pin where a Via1 lands, stretching the pin along its track if needed."""
         g = self.g
         t = self.template
