@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 
 timed = TIMEFORMAT="wall time of $(1): %R s"; time { $(2); }
 
-.PHONY: all test setup rules cells views pytest signoff pending clean
+.PHONY: all test setup rules cells extract sim views pytest signoff pending clean
 
 all: signoff pending
 
@@ -20,13 +20,20 @@ rules: setup
 cells: rules
 	@$(call timed,cells,arquet build --all)
 
-views: rules
-	@$(call timed,views,arquet build --all --update)
+extract: cells
+	@$(call timed,extraction,$(SIGNOFF) extract signoff/arquet.toml)
 
-pytest: cells
+sim: extract
+	@$(call timed,characterisation,arquet sim --all)
+
+views: rules
+	@$(call timed,views,arquet build --all --update && $(SIGNOFF) extract signoff/arquet.toml \
+		&& arquet sim --all --update)
+
+pytest: sim
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 
-signoff: cells
+signoff: sim
 	@$(call timed,signoff,$(SIGNOFF) run signoff/arquet.toml)
 
 pending:

@@ -8,14 +8,9 @@ from arquet.layout.generator import RowGenerator
 from arquet.layout.tap import draw_tap
 from arquet.rules import RuleTable
 from arquet.template import Template
-from arquet.views import cdl, lef, liberty, verilog
+from arquet.views import cdl, lef
 
-CORNERS = {
-    "typ": {"name": "typ_1p20V_25C", "process": "tt", "voltage": 1.20, "temperature": 25.0},
-    "slow": {"name": "slow_1p08V_125C", "process": "ss", "voltage": 1.08, "temperature": 125.0},
-}
-
-COMMITTED = {"cdl": "cells", "lef": "lef", "v": "verilog", "lib": "lib"}
+COMMITTED = {"cdl": "cells", "lef": "lef"}
 
 
 def draw(cell, rules, template):
@@ -36,22 +31,25 @@ def build(names, out=None, update=False):
         layouts[name] = (cell, layout)
         gds.write([layout], out / "gds" / f"{name}.gds")
         written += [
-            _write(out / "cdl" / f"{name}.cdl", cdl.write(cell, rules["unit_width"], rules["unit_length"])),
-            _write(out / "lef" / f"{name}.lef", lef.write(layout, cell, template.site_name)),
-            _write(out / "v" / f"{name}.v", verilog.write(cell)),
+            write_view(out / "cdl" / f"{name}.cdl", cdl.write(cell, rules["unit_width"], rules["unit_length"])),
+            write_view(out / "lef" / f"{name}.lef", lef.write(layout, cell, template.site_name)),
         ]
-    written.append(_write(out / "lef" / f"{template.site_name}.lef",
+    written.append(write_view(out / "lef" / f"{template.site_name}.lef",
                           lef.write_site(template.site_name, template.site_width, template.height)))
     if update:
-        for path in written:
-            kind = path.parent.name
-            target = ROOT / COMMITTED[kind] / path.name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(path, target)
+        commit_views(written, COMMITTED)
     return layouts
 
 
-def _write(path, text):
+def write_view(path, text):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
+
+
+def commit_views(paths, places):
+    """Copies each built view to the committed folder that its build folder maps to."""
+    for path in paths:
+        target = ROOT / places[path.parent.name] / path.name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(path, target)

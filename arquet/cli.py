@@ -19,7 +19,18 @@ def main(argv=None):
     build.add_argument("--out", help="build folder (default: build)")
     build.add_argument("--update", action="store_true", help="also copy the views to their committed places")
 
+    sim = commands.add_parser("sim", help="characterise cells and write Liberty, Verilog and datasheets")
+    sim.add_argument("cells", nargs="*", help="cell names, such as arq_pg_dcvspg_1")
+    sim.add_argument("--all", action="store_true", help="every cell of the library")
+    sim.add_argument("--corner", default="typ,slow", help="corners, comma separated (default: typ,slow)")
+    sim.add_argument("--jobs", type=int, help="ngspice sessions at once (default: the number of cores)")
+    sim.add_argument("--out", help="build folder (default: build)")
+    sim.add_argument("--update", action="store_true", help="also copy the views to their committed places")
+
     args = parser.parse_args(argv)
+    if args.command == "sim":
+        from arquet.sim.command import main as run_sim
+        return run_sim(args)
     if args.command == "rules":
         from arquet.rules import main_check
         return main_check(args.table)

@@ -11,8 +11,9 @@ def arquet(*args, cwd=ROOT):
 def test_build_pg_writes_every_view(tmp_path):
     result = arquet("build", "pg", "--style", "dcvspg", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef"), ("v", "v")):
+    for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")):
         assert (tmp_path / folder / f"arq_pg_dcvspg_1.{suffix}").stat().st_size > 0
+    assert not (tmp_path / "v").exists()
     assert "arq_pg_dcvspg_1: 5.76 x 5.04 um" in result.stdout
 
 

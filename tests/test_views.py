@@ -1,8 +1,6 @@
 import os
 import random
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,13 +8,13 @@ import pytest
 from arquet.circuit import Cell, Device, Port
 from arquet.layout.shapes import CellLayout
 from arquet.views import cdl, lef, liberty, verilog
+from common import SUPPLY_PORTS, drbuf_cell, run, tool
 
 CASES = Path(__file__).parent / "cases" / "views"
 UNIT_WIDTH = 0.30
 UNIT_LENGTH = 0.13
 TYP = {"name": "typ", "process": "tt", "voltage": 1.2, "temperature": 25}
 SLOW = {"name": "slow", "process": "ss", "voltage": 1.08, "temperature": 125}
-SUPPLY_PORTS = [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")]
 
 
 def pg_cell(**changes):
@@ -31,31 +29,10 @@ def pg_cell(**changes):
     return Cell(**fields)
 
 
-def drbuf_cell():
-    return Cell(
-        name="arq_drbuf_1",
-        ports=[Port("A", "input"), Port("A_N", "input"), Port("Q", "output"), Port("Q_N", "output")]
-        + SUPPLY_PORTS,
-        devices=[Device("1", "nmos", "Q", "A_N", "VSS"), Device("1", "pmos", "Q", "A_N", "VDD", 2),
-                 Device("2", "nmos", "Q_N", "A", "VSS"), Device("2", "pmos", "Q_N", "A", "VDD", 2)],
-        functions={"Q": "!A_N", "Q_N": "!A"},
-        pairs=[("A", "A_N")])
-
 
 def tap_cell():
     return Cell(name="arq_tap_1", ports=list(SUPPLY_PORTS))
 
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
-
-
-def run(command, cwd):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
 
 
 # CDL

@@ -22,6 +22,18 @@ def number(value, what):
     return "0" if text == "-0" else text
 
 
+def significant(value, what, digits=6):
+    """A number with a fixed count of significant digits and no exponent."""
+    number(value, what)
+    if value == 0:
+        return "0"
+    places = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{places}f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "") else text
+
+
 class Group:
     def __init__(self, kind, name=""):
         self.kind = kind
@@ -34,6 +46,11 @@ class Group:
 
     def call(self, key, *values):
         self.items.append(("complex", key, values))
+        return self
+
+    def table(self, key, rows, what):
+        quoted = ['"' + ", ".join(significant(value, what) for value in row) + '"' for row in rows]
+        self.items.append(("table", key, quoted))
         return self
 
     def add(self, group):
@@ -57,6 +74,14 @@ class Group:
                 found.append(f"{inner}{item[1]} : {item[2]};")
             elif item[0] == "complex":
                 found.append(f"{inner}{item[1]} ({', '.join(str(value) for value in item[2])});")
+            elif item[0] == "table":
+                rows = item[2]
+                if len(rows) == 1:
+                    found.append(f"{inner}{item[1]} ({rows[0]});")
+                else:
+                    found.append(f"{inner}{item[1]} ({rows[0]}, \\")
+                    found.extend(f"{inner}  {row}, \\" for row in rows[1:-1])
+                    found.append(f"{inner}  {rows[-1]});")
             else:
                 found.extend(item[1].lines(inner))
         found.append(f"{indent}}}")

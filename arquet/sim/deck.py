@@ -1,0 +1,194 @@
+import os
+from dataclasses import dataclass, field
+
+from arquet.sim import arcs as arcs_module
+from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, SLEW_HIGH, SLEW_LOW
+
+# a straight ramp whose 20% to 80% time is the Liberty transition
+RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+RAMP_START_NS = 0.02
+SETTLE_NS = 0.4
+SETTLE_NS_PER_FF = 0.06
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+
+
+class DeckError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transient:
+    event: arcs_module.Event
+    slew_ns: float
+    load_ff: float
+
+    @property
+    def ramp_ns(self):
+        return self.slew_ns / RAMP_SHARE
+
+    @property
+    def stop_ns(self):
+        return RAMP_START_NS + self.ramp_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff
+
+
+@dataclass(frozen=True)
+class Measure:
+    name: str
+    run: int
+    kind: str
+    pin: str = ""
+    output: str = ""
+    rises: bool = False
+
+
+@dataclass
+class Deck:
+    text: str
+    measures: list = field(default_factory=list)
+    runs: list = field(default_factory=list)
+
+    def names(self):
+        return [m.name for m in self.measures]
+
+
+def subckt_ports(netlist_text, cell_name):
+    lines = netlist_text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell_name:
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return ports
+    raise DeckError(f"no .subckt {cell_name} in the extracted netlist")
+
+
+def net(name):
+    return name.lower()
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def pwl(points):
+    return "[ " + " ".join(f"{number(t)} {number(v)}" for t, v in points) + " ]"
+
+
+def spiceinit(pdk_root):
+    folder = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set norefvalue"]
+    lines += [f"osdi {folder}/{name}" for name in OSDI]
+    return "\n".join(lines) + "\n"
+
+
+class DeckWriter:
+    def __init__(self, cell, corner, netlist, pdk_root=None, max_step_ps=MAX_STEP_PS):
+        self.cell = cell
+        self.corner = corner
+        self.netlist = os.path.abspath(netlist)
+        self.pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+        self.max_step_ps = max_step_ps
+        self.measures = []
+        self.runs = []
+        self.control = []
+        self.vdd = corner.vdd
+        try:
+            text = open(self.netlist).read()
+        except OSError as error:
+            raise DeckError(f"{cell.name}: cannot read the extracted netlist: {error}") from None
+        self.ports = subckt_ports(text, cell.name)
+        missing = [p.name for p in cell.ports if p.name not in self.ports]
+        if missing:
+            raise DeckError(f"{cell.name}: the extracted netlist has no port {', '.join(missing)}")
+
+    def measure(self, kind, statement, **fields):
+        name = f"m{len(self.measures)}"
+        self.measures.append(Measure(name, len(self.runs) - 1, kind, **fields))
+        self.control.append(statement.format(name=name))
+        return name
+
+    def hold(self, values):
+        for pin in self.cell.inputs:
+            level = self.vdd * values[pin]
+            self.control.append(f"alter @v{net(pin)}[pwl] = {pwl([(0, level), (1, level)])}")
+
+    def transient(self, run, capacitance=False):
+        cell, event = self.cell, run.event
+        self.runs.append(run)
+        start = 0 if event.rising else 1
+        before = arcs_module.pin_values(cell, event.side + ((event.variable, start),))
+        after = arcs_module.pin_values(cell, event.side + ((event.variable, 1 - start),))
+
+        # stimulus
+        t0, t1 = RAMP_START_NS * 1e-9, (RAMP_START_NS + run.ramp_ns) * 1e-9
+        for pin in cell.inputs:
+            low, high = self.vdd * before[pin], self.vdd * after[pin]
+            points = [(0, low), (t0, low), (t1, high), (1, high)] if low != high else [(0, low), (1, low)]
+            self.control.append(f"alter @v{net(pin)}[pwl] = {pwl(points)}")
+        for output in cell.outputs:
+            self.control.append(f"alter cload_{net(output)} = {number(run.load_ff * 1e-15)}")
+        stop = run.stop_ns * 1e-9
+        self.control.append(f"tran 1p {number(stop)} 0 {self.max_step_ps}p")
+
+        # timing
+        half = number(self.vdd * DELAY_THRESHOLD)
+        low, high = number(self.vdd * SLEW_LOW), number(self.vdd * SLEW_HIGH)
+        switched = {}
+        for pin, output, value in arcs_module.switching(cell, event):
+            pin_edge = "rise" if after[pin] else "fall"
+            out_edge = "rise" if value else "fall"
+            switched[output] = value
+            self.measure("delay", f"meas tran {{name}} trig v({net(pin)}) val={half} {pin_edge}=1 "
+                         f"targ v({net(output)}) val={half} {out_edge}=last",
+                         pin=pin, output=output, rises=bool(value))
+        for output, value in switched.items():
+            if value:
+                first, second, edge = low, high, "rise"
+            else:
+                first, second, edge = high, low, "fall"
+            self.measure("slew", f"meas tran {{name}} trig v({net(output)}) val={first} {edge}=last "
+                         f"targ v({net(output)}) val={second} {edge}=last", output=output, rises=bool(value))
+        # ngspice cannot find a value at the very end of the run
+        for output in cell.outputs:
+            self.measure("final", f"meas tran {{name}} find v({net(output)}) at={number(stop - 1e-12)}",
+                         output=output)
+
+        # charge
+        self.measure("supply", f"meas tran {{name}} integ i(vvdd) from=0 to={number(stop)}")
+        if capacitance:
+            variable = arcs_module.variable_of(cell, event.variable)
+            for pin in variable.pins:
+                self.measure("charge", f"meas tran {{name}} integ i(v{net(pin)}) from=0 to={number(stop)}",
+                             pin=pin, rises=bool(after[pin]))
+        self.control.append("destroy all")
+
+    def leakage(self, assignment):
+        self.runs.append(assignment)
+        values = arcs_module.pin_values(self.cell, assignment)
+        self.hold(values)
+        self.control.append("op")
+        for source in ["VDD"] + list(self.cell.inputs):
+            name = self.measure("current", "let {name} = i(v" + net(source) + ")", pin=source)
+            self.control.append(f"print {name}")
+        self.control.append("destroy all")
+
+    def write(self, title):
+        cell = self.cell
+        lines = [f"* {title}"]
+        lines += self.corner.models(self.pdk_root)
+        lines += [f".temp {number(self.corner.temp)}", f'.include "{self.netlist}"']
+        lines.append(f"xcell {' '.join(net(p) for p in self.ports)} {cell.name}")
+        lines += [f"vvdd vdd 0 {number(self.vdd)}", "vvss vss 0 0"]
+        for pin in cell.inputs:
+            lines.append(f"v{net(pin)} {net(pin)} 0 pwl(0 0 1 0)")
+        for output in cell.outputs:
+            lines.append(f"cload_{net(output)} {net(output)} 0 1f")
+        lines.append(".option method=gear noinit")
+        lines.append(".control")
+        lines += self.control
+        lines += ["quit", ".endc", ".end"]
+        return Deck("\n".join(lines) + "\n", list(self.measures), list(self.runs))

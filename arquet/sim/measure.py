@@ -1,0 +1,55 @@
+import math
+import re
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT = re.compile(rf"^(m\d+)\s*=\s*(\S+)(?:\s+(?:targ|from|at)=\s*{NUMBER})*(?:\s+(?:trig|to)=\s*{NUMBER})*\s*$")
+VALUE = re.compile(rf"{NUMBER}\Z")
+
+# what ngspice 45 prints in batch mode when all goes well
+CHATTER = [re.compile(pattern) for pattern in (
+    r"Note: No compatibility mode selected!$",
+    r"Circuit: \* .*$",
+    r"Doing analysis at TEMP = \S+ and TNOM = \S+$",
+    r"Using (?:SPARSE 1\.3|KLU) as Direct Linear Solver$",
+    r"No\. of Data Rows : \d+$",
+    r"ngspice-\d+ done$",
+)]
+
+PROBLEMS = re.compile(r"error|fail|warning|too small|singular|abort|interrupted|not found|cannot|can't|unknown",
+                      re.IGNORECASE)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def parse(log, expected, where=""):
+    """Measured values by name, from the log of one ngspice session."""
+    prefix = f"{where}: " if where else ""
+    values = {}
+    wanted = set(expected)
+    for number, raw in enumerate(log.splitlines(), 1):
+        line = raw.strip()
+        if not line:
+            continue
+        match = RESULT.match(line)
+        if match and match.group(1) in wanted:
+            name, text = match.groups()
+            if not VALUE.match(text):
+                raise SimError(f"{prefix}measure {name} has no number: {line!r}")
+            value = float(text)
+            if not math.isfinite(value):
+                raise SimError(f"{prefix}measure {name} is not finite: {line!r}")
+            if name in values:
+                raise SimError(f"{prefix}measure {name} is printed twice")
+            values[name] = value
+            continue
+        if PROBLEMS.search(line):
+            raise SimError(f"{prefix}ngspice reports at log line {number}: {line}")
+        if not any(pattern.match(line) for pattern in CHATTER):
+            raise SimError(f"{prefix}unparsed log line {number}: {line}")
+    missing = [name for name in expected if name not in values]
+    if missing:
+        shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise SimError(f"{prefix}{len(missing)} measures missing: {shown}")
+    return values
