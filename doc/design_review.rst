@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level, and S1 to S4 are the four cases of a second review of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet.
+Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist.
 The last column names the test that covers a finding now, or else the key of the row that holds it in the pending list of the sign-off configuration.
 
 .. list-table::
@@ -42,8 +42,8 @@ The last column names the test that covers a finding now, or else the key of the
      - CI overruns 60 minutes on 2 cores.
      - 118 side-state runs at each of 49 grid points in two corners make 11,564 transients of 0.15 s (10 ps step) to 1.16 s (1 ps step) each, about 29 CPU-minutes at best.
      - blocks CI on 2 cores
-     - The 10 ps step is checked against 1 ps, every side state runs at five grid points and the full grid only in the slowest, and the budgets are stated for 2 cores.
-     - command:sim
+     - The 10 ps step is checked against 1 ps, every side state runs at five grid points and the full grid only in the slowest, and the budgets are stated for 2 cores. The 1 ps check found that a 10 ps bound moved the A to G rise delay of arq_pg_dcvspg_1 by 1.09%, so ``arquet sim`` bounds the step at 5 ps, which moves it by 0.28%.
+     - tests/test_sim_checks.py test_one_ps_step_moves_a_to_g_delay_under_one_percent, tests/test_sim_units.py test_slowest_picks_the_greater_total_in_either_order and test_slowest_ranks_by_total_not_by_one_point, and the run of ``arquet sim --all`` with 400 transients a corner for arq_pg_dcvspg_1
    * - R6
      - OpenROAD stops before routing without a single-input buffer.
      - ``repair_design`` and ``repair_timing`` on a library of dual-rail cells stopped with RSZ-0022 (no buffers found), also when a dont_use buffer was present.
@@ -55,13 +55,13 @@ The last column names the test that covers a finding now, or else the key of the
      - A DCVSPG sum driving arq_drbuf_1 at slow gave S falling at 42 ps, S_N rising at 87 ps and Q falling at 173 ps in ngspice, while Liberty timed from A puts Q at 91 ps.
      - wrong result
      - Every pin that drives an output gets its own arc, the function of arq_drbuf_1 reads Q = !A_N, and one ngspice run of the block's critical path checks the timing.
-     - arquet:arcs and demo:sta
+     - tests/test_sim_units.py test_pg_timing_groups and test_drbuf_arcs_follow_the_driving_pin, the arcs check of ``signoff run``, which passes every delay and slew of arq_pg_dcvspg_1 at typ and slow, and demo:sta for the path run
    * - R8
      - Charge over swing on a pass-data pin measures the output load.
      - C of the DCVSPG sum drew 3.9 fF at a 0.5 fF load and 26.4 fF at 50 fF while A stayed at 1.8 fF, and the C sources delivered a third of the energy.
      - wrong result
      - Gate pins and pass-data pins get separate columns in the comparison, pass pins are measured unloaded for Liberty, and power counts the energy through pass pins.
-     - arquet:liberty and command:compare
+     - tests/test_sim_units.py test_pin_charge_runs_leave_the_outputs_unloaded for the Liberty capacitance, and command:compare for the comparison
    * - R9
      - A replica of one load and the tail mis-biases the current-mode XOR2.
      - With the replica at 50 uA and 0.4 V the XOR2's tail node sat at 0.22 to 0.37 V and its swing at 0.17 to 0.27 V, below the 0.30 V row, so the tail fault could not be shown.
@@ -128,3 +128,33 @@ The last column names the test that covers a finding now, or else the key of the
      - wrong result
      - {CO, S} is compared with the full 9-bit sum over all 2^17 inputs.
      - case:carry_out
+   * - R16
+     - The kit's global density minimums cannot be met inside the block's core.
+     - The density deck requires Activ at 35%, GatPoly at 15% and TopMetal1 and TopMetal2 at 25% over the whole layout, the PG cell holds 7.6% Activ and 11.9% GatPoly, and the kit's Activ filler needs about 5.6 um of empty sites in two rows, so almost no Activ fill lands in the core.
+     - blocks release
+     - A die frame around the core is sized so that fill lifts each global density to its minimum, TopMetal fill runs too, density is checked on the whole die, and core and die area are both reported.
+     - demo:density
+   * - R17
+     - The CI budget on 2 cores had no margin and left steps out.
+     - The 2-core lines summed to exactly 60 minutes without set-up, the Icarus check, the path runs, the comparison block or the kit baseline, while characterisation, routing and sign-off must run in sequence.
+     - blocks CI
+     - Every step has a line, the lines sum to 45 minutes on 2 cores and 20 on 8, and the sequence is stated.
+     - the wall time that .ci/run prints for each step, and demo:cla8 and demo:baseline for the steps not built
+   * - R18
+     - The work items could not close in the order drafted.
+     - The demonstrator needs Liberty, because ORFS reads it, and a rival sum listed in the sign-off configuration without an instance in the routed block fails the routed check.
+     - blocks release
+     - Cells are characterised before any block, and each rival sum adds its bank to demo/cla8 in the change that adds it.
+     - the Makefile, which characterises every cell before sign-off, and cell:arq_sum_dcvs_1 and cell:arq_sum_cmos_1
+   * - R19
+     - The block comparison gave the DCVSPG adder its complement rails for free.
+     - cla8 took 34 rails from the bench against the baseline's 17, and B is a pass pin, so the B to G rise took 168 ps from sg13g2_inv_1 against 116 ps from an ideal source, while 17 inverters would add about 92 um2.
+     - wrong result
+     - The ports are single-rail through arq_split_1, both blocks are driven by the same kit buffer into the same load, and both get the same ngspice path check.
+     - cell:arq_split_1, case:comparison_block and demo:baseline
+   * - R20
+     - The planted carry-out fault could not show what it was meant to show.
+     - Joining arq_outinv_1's A to G(7), with A_N already on G(7), makes CO X on every vector, which a != comparison never reports.
+     - weak test
+     - The patch exchanges A and A_N, and the bench compares with !== and fails on any X.
+     - case:carry_out and demo:icarus

@@ -4,12 +4,12 @@ arquet reference manual
 The design
 ----------
 
-arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the generate and propagate cell arq_pg_dcvspg_1 and the tap cell arq_tap_1. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
+arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the generate and propagate cell arq_pg_dcvspg_1 and the tap cell arq_tap_1, characterised at the typ and slow corners. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
 
 Data flow
 ---------
 
-Every view of a cell comes from two sources, the rule table and the circuit description, and the flow runs in one direction. The schematic and the Verilog model are written from the circuit description and never from the layout. The LEF abstract is written from the drawn shapes. Views are built under build/, and ``arquet build --update`` also copies the CDL, LEF and Verilog to their committed places in cells/, lef/ and verilog/.
+Every view of a cell comes from two sources, the rule table and the circuit description, and the flow runs in one direction. The schematic and the Verilog model are written from the circuit description and never from the layout. The LEF abstract is written from the drawn shapes, and the timing of the Liberty files and of the Verilog specify blocks from the netlist that ``signoff extract`` takes from the layout. Views are built under build/. ``arquet build --update`` also copies the CDL and LEF to their committed places in cells/ and lef/, and ``arquet sim --update`` copies the Liberty files, the Verilog models and the datasheets to lib/, verilog/ and doc/datasheets/.
 
 .. list-table::
    :header-rows: 1
@@ -43,20 +43,28 @@ Every view of a cell comes from two sources, the rule table and the circuit desc
      - drawn shapes
      - build/lef/CELL.lef and build/lef/arq_site.lef, committed in lef/
      - arquet/views/lef.py
+   * - extraction
+     - layout and schematic
+     - build/extracted/CELL.spice
+     - ``signoff extract signoff/arquet.toml``
+   * - characterisation
+     - extracted netlist
+     - build/lib/arquet_CORNER.lib, committed in lib/
+     - arquet/sim, ``arquet sim``
    * - model
-     - functions and devices
-     - build/v/CELL.v, committed as verilog/CELL.v
-     - arquet/views/verilog.py
-   * - Liberty
-     - functions, pins and area
-     - a library without timing, which no command writes to a file yet
-     - arquet/views/liberty.py
+     - functions, devices and both Liberty files
+     - build/v/CELL.v with its specify block, committed as verilog/CELL.v
+     - arquet/views/verilog.py, ``arquet sim``
+   * - datasheet
+     - Liberty results and layout
+     - build/datasheets/CELL.md, committed in doc/datasheets/, and a picture of the layout
+     - arquet/views/datasheet.py, ``arquet sim``
    * - sign-off
      - all of the above
      - verdict and build/signoff/arquet/report.json
      - ``signoff run``
 
-The schematic uses the sg13_lv_nmos and sg13_lv_pmos models with each device's width given as its number of units times the unit width. The Verilog model computes each output from its function and gives X when the true and complement rails of any pair that drives the output are equal, so that a miswired complement rail shows up in simulation. The Liberty writer gives each cell its function, pins, supply pins and area, and marks a cell without signal pins dont_use and dont_touch. Its tables, pin capacitances and leakage wait for characterisation.
+The schematic uses the sg13_lv_nmos and sg13_lv_pmos models with each device's width given as its number of units times the unit width. The Verilog model computes each output from its function and gives X when the true and complement rails of any pair that drives the output are equal, so that a miswired complement rail shows up in simulation. The Liberty writer gives each cell its function, pins, supply pins and area, and marks a cell without signal pins dont_use and dont_touch. Characterisation adds the tables, pin capacitances and leakage.
 
 Rule table
 ----------
@@ -250,6 +258,110 @@ The signal pins of arq_pg_dcvspg_1 lie on these Metal1 tracks, where G and P_N s
 
 The LEF class of arq_pg_dcvspg_1 is CORE and that of arq_tap_1 is CORE WELLTAP. Both use SITE arq_site.
 
+Characterisation
+----------------
+
+``arquet sim`` characterises each cell on the flat netlist that ``signoff extract signoff/arquet.toml`` writes to build/extracted/CELL.spice, because other extractions differ from the one that sign-off simulates by more than its arcs check allows. It uses ngspice 45 with the kit's sg13_lv models and reads the corners from the locked limits file signoff/arquet.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 16 16 32
+
+   * - corner
+     - process
+     - VDD (V)
+     - temperature (C)
+     - res and cap
+     - Liberty file
+   * - typ
+     - tt
+     - 1.20
+     - 25
+     - typ
+     - lib/arquet_typ_1p20V_25C.lib
+   * - slow
+     - ss
+     - 1.08
+     - 125
+     - wcs
+     - lib/arquet_slow_1p08V_125C.lib
+
+Sessions
+~~~~~~~~
+
+Each cell and corner takes two ngspice sessions, and each session loads the models once and runs all of its transients and operating points in turn from one control block. The screening session runs every side state that could time a group at five points of the table, the four corners and the centre, and it also measures pin charge and leakage. The table session then sweeps the full 7 by 7 grid in the states that the screening picked. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores. The transient step is bounded at 10 ps. The sessions, their decks and their logs stay under build/sim/CELL/CORNER/, beside result.json, which holds the measured tables and the SHA-256 of the netlist they came from.
+
+Arcs and side states
+~~~~~~~~~~~~~~~~~~~~
+
+The two rails of a dual-rail pair switch together, so the pair is one input variable with two pins, and a single-rail input is a variable of its own. Each output has an arc from every input pin that reaches it through a gate or through a pass device's source or drain, so a complement pin has arcs of its own. A side state holds every other variable at 0 or 1. An arc is timed in each side state in which switching its variable changes the output, and its sense there follows from the Liberty function. An arc whose states all have one sense is one timing group without a ``when``. An arc whose sense changes with the state, such as A to P, becomes one group for each sense, with a ``when`` that is the minimal sum of products of the states it covers, written over the true pins.
+
+Each group and output edge takes the slowest of the side states that its ``when`` allows. The slowest is the state whose delays, summed over the five screening points, are greatest, and the first state listed wins a tie. A group with one allowed state skips the screening.
+
+Stimulus and measurements
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pair is driven by straight ramps in opposite directions, and each ramp's 20% to 80% time is the Liberty input transition, so the whole ramp lasts the transition divided by 0.6. Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the ramp ends, and every output must then lie within 2% of VDD of its rail, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - how it is measured
+   * - delay
+     - from the 50% crossing of the arc's own pin to the last 50% crossing of the output in its direction
+   * - output transition
+     - from the last 20% crossing to the last 80% crossing of the output in its direction, with slew_derate_from_library 1
+   * - pin capacitance
+     - the charge that the pin's source delivers over its swing, divided by VDD, at a 0.05 ns transition with the outputs unloaded, the largest over the side states, given as rise_capacitance and fall_capacitance for each edge and as capacitance for the larger of the two
+   * - leakage
+     - the power that every source, VDD and the inputs, delivers at the operating point of each legal input state, with cell_leakage_power the mean of the states
+   * - internal energy
+     - the energy that VDD delivers in one switching, less the leakage over the run and less C VDD\ :sup:`2` for each rising output that VDD charges, split evenly over the arcs that the switching times
+
+A rising output counts as charged by an input when a chain of nMOS devices that are on joins it to an input pin at 1, as B charges G through the device gated by A, and as charged by VDD otherwise. Splitting the energy over the arcs of a switching keeps the sum that OpenSTA takes over the arcs of both rails equal to the simulated energy.
+
+The index of every table is the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Liberty item
+     - value
+   * - input transition index
+     - 0.01, 0.02, 0.05, 0.1, 0.2, 0.5 and 1.0 ns
+   * - output load index
+     - 0.5, 1, 2, 5, 10, 20 and 50 fF
+   * - delay thresholds
+     - 50% in and 50% out
+   * - slew thresholds
+     - 20% and 80%
+   * - tables
+     - cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power in each group, in the templates delay_template_7x7 and energy_template_7x7
+   * - limits
+     - max_capacitance of 50 fF on every output and default_max_transition of 1 ns, the tops of the index
+
+B and B_N of arq_pg_dcvspg_1 pass data. Their capacitance, measured with the outputs unloaded, is 9.1 and 9.6 fF at typ in the run of ``arquet sim --all``, against 4.0 fF or less on A and A_N. A driver of a pass pin also charges the load behind it, which that figure leaves out, and the datasheet says so.
+
+Failures
+~~~~~~~~
+
+The command stops with the cell, corner and session named when ngspice exits with an error, when its log holds an error or a warning, a failed measure or any line that the reader does not know, when a measure is missing or its number does not parse, or when an output does not settle. A Liberty file is written only when every characterised cell has a result for that corner from its current extracted netlist, and the Verilog models and the datasheets only when every cell has both. A result from another netlist is refused.
+
+Verilog and datasheets
+~~~~~~~~~~~~~~~~~~~~~~
+
+The specify block of each Verilog model holds one module path for each timing group, conditional where the group has a ``when``. Its rise and fall delays are min:typ:max triples taken from the tables at 0.05 ns and 2 fF, with min and typ from the typ Liberty and max from the slow Liberty, so each lies within its corner's tables.
+
+doc/datasheets/CELL.md gives the area, the device count, the pins with their capacitances, the delays, slews and energy of every group at 0.05 ns and 2 fF at each corner, and the leakage of every state. ``arquet sim`` also draws the layout with the kit's layer colours at build/datasheets/CELL.png, which is not committed.
+
+Run size
+~~~~~~~~
+
+In the run of ``arquet sim --all`` on 8 cores, arq_pg_dcvspg_1 took 400 transients and 4 operating points at each corner, 8 transients of pin charge and 392 of tables, since each of its groups allows one side state and skips the screening. Both corners ran in parallel in 25 to 30 s of wall time.
+
 Commands
 --------
 
@@ -262,50 +374,40 @@ Commands
    * - ``arquet rules check [--table FILE]``
      - checks the rule table, rules/sg13g2.toml unless another file is given
    * - ``arquet build pg --style dcvspg``
-     - draws arq_pg_dcvspg_1 and writes its GDS, CDL, LEF and Verilog under build/, with the site LEF
+     - draws arq_pg_dcvspg_1 and writes its GDS, CDL and LEF under build/, with the site LEF
    * - ``arquet build tap``
      - the same for arq_tap_1
    * - ``arquet build --all``
      - the same for every cell of the library, printing each cell's width, height and shape count
+   * - ``signoff extract signoff/arquet.toml``
+     - writes the extracted netlist of every cell to build/extracted/
+   * - ``arquet sim CELL [CELL ...] [--corner typ,slow]``
+     - characterises the cells named at the corners named, both by default, then writes the Liberty file of each corner named and, when every cell has results at both corners, the Verilog models and datasheets
+   * - ``arquet sim --all``
+     - the same for every cell of the library
+   * - ``--jobs N``
+     - with any sim, runs at most N ngspice sessions at once
    * - ``--update``
-     - with any build, also copies the CDL, LEF and Verilog to cells/, lef/ and verilog/
+     - with any build, also copies the CDL and LEF to cells/ and lef/, and with any sim, the Liberty files, Verilog models and datasheets to lib/, verilog/ and doc/datasheets/
    * - ``--out DIR``
-     - with any build, writes to DIR instead of build/
+     - with any build or sim, works in DIR instead of build/
+   * - ``make views``
+     - builds every cell, extracts and characterises it, and updates every committed view
    * - ``python -m pytest``
      - runs the tests in tests/
    * - ``signoff run signoff/arquet.toml``
      - signs the library off, from the project's root
 
-``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template.
+``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template. ``arquet sim`` exits with 2 when it is given no cell and with 1 for an unknown cell or corner, a missing extracted netlist and any failed run.
 
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners below and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of arq_pg_dcvspg_1 as (A ^ A_N) & (B ^ B_N), and the rebuilt pairs that compare the committed CDL, LEF and Verilog with the ones just built.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 15 15 15 20 25
-
-   * - corner
-     - process
-     - VDD (V)
-     - temperature (C)
-     - res and cap
-   * - typ
-     - tt
-     - 1.2
-     - 25
-     - not set
-   * - slow
-     - ss
-     - 1.08
-     - 125
-     - wcs
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of arq_pg_dcvspg_1 as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files and datasheets with the ones just built. The Makefile builds, extracts and characterises every cell before ``signoff run``, so the rebuilt check compares fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 
-signoff/pending holds one row for each item that is not met yet, with its key and its reason. Keys of the form arquet:CHECK or arquet:CHECK:ITEM name sign-off checks, such as arquet:liberty, arquet:arcs, arquet:routed and the four arquet:spec rows of the current-mode XOR2. The other keys are the project's own. They list cells not drawn yet (cell:), faults not planted (fault:), commands not built (command:), views not written (view:), studies not run (study:), parts of the demonstrator (demo:), known misses that stay as failing test cases (miss:) and cases that the demonstrator and the current-mode benches must cover (case:). A row under which nothing fails any more is removed, and no release is cut while the list holds a row.
+signoff/pending holds one row for each item that is not met yet, with its key and its reason. Keys of the form arquet:CHECK or arquet:CHECK:ITEM name sign-off checks, such as arquet:routed and the four arquet:spec rows of the current-mode XOR2. A reason that starts with tool: marks an item where signoff itself is wrong or cannot serve the design, and names the project's own check that stands in for it. The other keys are the project's own. They list cells not drawn yet (cell:), faults not planted (fault:), commands not built (command:), studies not run (study:), parts of the demonstrator (demo:), known misses that stay as failing test cases (miss:) and cases that the demonstrator and the current-mode benches must cover (case:). A row under which nothing fails any more is removed, and no release is cut while the list holds a row.
 
 Rules for parts not built yet
 -----------------------------

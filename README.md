@@ -2,7 +2,7 @@
 
 arquet draws dual-rail adder cells for IHP SG13G2 with gdstk, straight from a table of the kit's layout rule values. It asks whether the DCVSPG logic of Lai and Hwang still beats static DCVS and static CMOS at 1.2 V on sg13_lv devices once parasitics are extracted, and it answers on cells that are clean in the kit's DRC and LVS, that abut, and that route in a real block.
 
-The first cells are arq_pg_dcvspg_1 (G = A B and P = A xor B on both rails) and the tap cell arq_tap_1. The reference manual is doc/reference.rst and the design review table is doc/design_review.rst.
+The first cells are arq_pg_dcvspg_1 (G = A B and P = A xor B on both rails) and the tap cell arq_tap_1, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. The reference manual is doc/reference.rst, the datasheets are in doc/datasheets, and the design review table is doc/design_review.rst.
 
 ## Commands
 
@@ -10,10 +10,10 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: checks the rule table, builds every cell that exists and signs the library off |
-| `make test` | the tests: builds every cell, runs pytest and signs the library off |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell that exists and signs the library off |
+| `make test` | the tests: the same build, extraction and characterisation, then pytest, then the sign-off |
 
-`make views` rebuilds the committed CDL, LEF and Verilog in cells/, lef/ and verilog/ after a change to a cell, the rules or the generator. GDS and all other build products stay in build/.
+`make views` rebuilds the committed CDL, LEF, Liberty, Verilog and datasheets in cells/, lef/, lib/, verilog/ and doc/datasheets/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs and all other build products stay in build/.
 
 ## Tools the project needs
 
@@ -21,7 +21,8 @@ Both commands do all set-up on a fresh machine. They install the package and its
 |---|---|
 | `signoff` | the project's sign-off, run as `signoff run signoff/arquet.toml` |
 | the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | layer map, rules document, DRC and models, read by signoff |
-| Python 3.11 with pip | the package, gdstk and pytest |
+| Python 3.11 with pip | the package, gdstk, the KLayout module (for the datasheet pictures) and pytest |
+| ngspice 45 | characterisation, with the kit's sg13_lv models and their PSP 103 OSDI modules |
 | Icarus Verilog, OpenSTA, Yosys | the view tests |
 | pdftotext (poppler-utils) | the test that compares the rule table with the kit's rules document |
 
