@@ -42,7 +42,7 @@ The last column names the test that covers a finding now, or else the key of the
      - CI overruns 60 minutes on 2 cores.
      - 118 side-state runs at each of 49 grid points in two corners make 11,564 transients of 0.15 s (10 ps step) to 1.16 s (1 ps step) each, about 29 CPU-minutes at best.
      - blocks CI on 2 cores
-     - The 10 ps step is checked against 1 ps, every side state runs at five grid points and the full grid only in the slowest, and the budgets are stated for 2 cores. The 1 ps check found that a 10 ps bound moved the A to G rise delay of arq_pg_dcvspg_1 by 1.09%, so ``arquet sim`` bounds the step at 5 ps, which moves it by 0.28%.
+     - The 10 ps step is checked against 1 ps, every side state runs at five grid points and the full grid only in the slowest, and the budgets are stated for 2 cores. The 1 ps check found that a 10 ps bound moved the A to G rise delay of arq_pg_dcvspg_1 by 1.09%, so ``arquet sim`` bounds the step at 5 ps, which moves it by 0.27%.
      - tests/test_sim_checks.py test_one_ps_step_moves_a_to_g_delay_under_one_percent, tests/test_sim_units.py test_slowest_picks_the_greater_total_in_either_order and test_slowest_ranks_by_total_not_by_one_point, and the run of ``arquet sim --all`` with 400 transients a corner for arq_pg_dcvspg_1
    * - R6
      - OpenROAD stops before routing without a single-input buffer.

@@ -289,7 +289,7 @@ Characterisation
 Sessions
 ~~~~~~~~
 
-Each cell and corner takes two ngspice sessions, and each session loads the models once and runs all of its transients and operating points in turn from one control block. The screening session runs every side state that could time a group at five points of the table, the four corners and the centre, and it also measures pin charge and leakage. The table session then sweeps the full 7 by 7 grid in the states that the screening picked. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores. The transient step is bounded at 10 ps. The sessions, their decks and their logs stay under build/sim/CELL/CORNER/, beside result.json, which holds the measured tables and the SHA-256 of the netlist they came from.
+Each cell and corner takes two ngspice sessions, and each session loads the models once and runs all of its transients and operating points in turn from one control block. The screening session runs every side state that could time a group at five points of the table, the four corners and the centre, and it also measures pin charge and leakage. The table session then sweeps the full 7 by 7 grid in the states that the screening picked. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because at 10 ps the A to G rise delay of arq_pg_dcvspg_1 at 0.05 ns and 2 fF lay 1.09% from a run at 1 ps, against 0.27% at 5 ps, in runs of the deck that the step test in tests/test_sim_checks.py builds. The sessions, their decks and their logs stay under build/sim/CELL/CORNER/, beside result.json, which holds the measured tables and the SHA-256 of the netlist they came from.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
@@ -343,7 +343,7 @@ The index of every table is the same.
    * - limits
      - max_capacitance of 50 fF on every output and default_max_transition of 1 ns, the tops of the index
 
-B and B_N of arq_pg_dcvspg_1 pass data. Their capacitance, measured with the outputs unloaded, is 9.1 and 9.6 fF at typ in the run of ``arquet sim --all``, against 4.0 fF or less on A and A_N. A driver of a pass pin also charges the load behind it, which that figure leaves out, and the datasheet says so.
+B and B_N of arq_pg_dcvspg_1 pass data. Their capacitance, measured with the outputs unloaded, is 9.27 and 9.81 fF at typ in the run of ``arquet sim --all`` that wrote the committed Liberty files, against 3.95 fF or less on A and A_N. A driver of a pass pin also charges the load behind it, which that figure leaves out, and the datasheet says so.
 
 Failures
 ~~~~~~~~
@@ -360,7 +360,7 @@ doc/datasheets/CELL.md gives the area, the device count, the pins with their cap
 Run size
 ~~~~~~~~
 
-In the run of ``arquet sim --all`` on 8 cores, arq_pg_dcvspg_1 took 400 transients and 4 operating points at each corner, 8 transients of pin charge and 392 of tables, since each of its groups allows one side state and skips the screening. Both corners ran in parallel in 25 to 30 s of wall time.
+In the run of ``arquet sim --all``, arq_pg_dcvspg_1 took 400 transients and 4 operating points at each corner, 8 transients of pin charge and 392 of tables, since each of its groups allows one side state and skips the screening. Both corners ran in parallel, in 44 to 69 s of wall time on 8 cores, and in 60 s in a CI run on a fresh clone.
 
 Commands
 --------

@@ -99,6 +99,20 @@ def test_parser_fails_on_a_missing_garbled_or_unknown_line(replacement, named):
     assert str(error.value).startswith("short log: ")
 
 
+@pytest.mark.parametrize("problem, named", [
+    ("Error: measure  m0  trig(TARG) : out of interval", "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
+    ("doAnalyses: TRAN:  Timestep too small", "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
+])
+def test_parser_names_the_arc_of_a_failed_run(problem, named):
+    writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
+    writer.transient(Transient(event("A", True, B=1), 0.05, 2))
+    deck = writer.write("one arc")
+    assert deck.measures[0].kind == "delay" and deck.measures[0].output == "G"
+    with pytest.raises(SimError) as error:
+        parse(f"Circuit: * one arc\n{problem}\n", deck.names(), "one arc", deck.describe)
+    assert problem in str(error.value) and named in str(error.value)
+
+
 # side-state pick
 
 RISE_AT_B0, RISE_AT_B1 = event("A", True, B=0), event("A", True, B=1)

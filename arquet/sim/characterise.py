@@ -45,7 +45,7 @@ def run_session(deck, folder, title, pdk_root=None):
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
         raise SimError(f"{title}: ngspice exited with {result.returncode}; see {folder / 'deck.log'}")
-    return parse(log, deck.names(), title)
+    return parse(log, deck.names(), title, deck.describe)
 
 
 def group_events(cell, group, output_rises):

@@ -51,6 +51,22 @@ class Deck:
     def names(self):
         return [m.name for m in self.measures]
 
+    def describe(self, name):
+        """The measure and its run in words, for error messages."""
+        measure = next((m for m in self.measures if m.name == name), None)
+        if measure is None:
+            return f"no measure {name}"
+        run = self.runs[measure.run]
+        if isinstance(run, Transient):
+            where = f"{run.event.label()}, {run.slew_ns} ns, {run.load_ff} fF"
+        else:
+            where = "state " + " ".join(f"{variable}={value}" for variable, value in run)
+        subject = {"delay": f"delay from {measure.pin} to {measure.output}",
+                   "slew": f"slew of {measure.output}", "final": f"final level of {measure.output}",
+                   "supply": "charge from VDD", "charge": f"charge through {measure.pin}",
+                   "current": f"current of {measure.pin}"}[measure.kind]
+        return f"{subject}, {where}"
+
 
 def subckt_ports(netlist_text, cell_name):
     lines = netlist_text.splitlines()

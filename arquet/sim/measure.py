@@ -23,11 +23,12 @@ class SimError(RuntimeError):
     pass
 
 
-def parse(log, expected, where=""):
+def parse(log, expected, where="", describe=None):
     """Measured values by name, from the log of one ngspice session."""
     prefix = f"{where}: " if where else ""
     values = {}
     wanted = set(expected)
+    problem = None
     for number, raw in enumerate(log.splitlines(), 1):
         line = raw.strip()
         if not line:
@@ -36,20 +37,34 @@ def parse(log, expected, where=""):
         if match and match.group(1) in wanted:
             name, text = match.groups()
             if not VALUE.match(text):
-                raise SimError(f"{prefix}measure {name} has no number: {line!r}")
+                raise SimError(f"{prefix}measure {name}{about(describe, name)} has no number: {line!r}")
             value = float(text)
             if not math.isfinite(value):
-                raise SimError(f"{prefix}measure {name} is not finite: {line!r}")
+                raise SimError(f"{prefix}measure {name}{about(describe, name)} is not finite: {line!r}")
             if name in values:
-                raise SimError(f"{prefix}measure {name} is printed twice")
+                raise SimError(f"{prefix}measure {name}{about(describe, name)} is printed twice")
             values[name] = value
             continue
-        if PROBLEMS.search(line):
-            raise SimError(f"{prefix}ngspice reports at log line {number}: {line}")
-        if not any(pattern.match(line) for pattern in CHATTER):
-            raise SimError(f"{prefix}unparsed log line {number}: {line}")
+        if problem is None:
+            if PROBLEMS.search(line):
+                problem = f"ngspice reports at log line {number}: {line}"
+            elif not any(pattern.match(line) for pattern in CHATTER):
+                problem = f"unparsed log line {number}: {line}"
+            if problem:
+                named = [word for word in re.findall(r"\bm\d+\b", line) if word in wanted]
+                culprit = named[0] if named else next((name for name in expected if name not in values), None)
+
+    # the first measure not read places a failed run, which prints no measure name
+    if problem:
+        raise SimError(f"{prefix}{problem}{about(describe, culprit, ' at ')}")
     missing = [name for name in expected if name not in values]
     if missing:
         shown = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
-        raise SimError(f"{prefix}{len(missing)} measures missing: {shown}")
+        raise SimError(f"{prefix}{len(missing)} measures missing: {shown}{about(describe, missing[0], ', first ')}")
     return values
+
+
+def about(describe, name, joint=" "):
+    if describe is None or name is None:
+        return ""
+    return f"{joint}({describe(name)})" if joint == " " else f"{joint}{describe(name)}"
