@@ -364,6 +364,14 @@ def test_leakage_a_not_b_matches_operating_point(tmp_path):
 
 # energy against a supply integral
 
+def assert_settled(log, vdd, **expected):
+    for edge, levels in expected.items():
+        names = [f"{output.lower()}_after_{edge}" for output in OUTPUTS]
+        final = printed(log, names)
+        for name, output in zip(names, OUTPUTS):
+            assert abs(final[name] - vdd * levels[output]) < 0.02 * vdd, name
+
+
 def test_a_n_to_g_n_energy_matches_supply_integral(tmp_path):
     # this is the project's own check of this energy, because signoff's arcs check takes the CV2 of
     # every output load off its reference, which then comes out negative
@@ -374,12 +382,7 @@ def test_a_n_to_g_n_energy_matches_supply_integral(tmp_path):
     timed_arcs = 8
 
     # settled outputs after each window
-    expected = {"rise": {"G": 1, "G_N": 0, "P": 0, "P_N": 1}, "fall": {"G": 0, "G_N": 1, "P": 1, "P_N": 0}}
-    for edge, levels in expected.items():
-        names = [f"{output.lower()}_after_{edge}" for output in OUTPUTS]
-        final = printed(log, names)
-        for name, output in zip(names, OUTPUTS):
-            assert abs(final[name] - VDD * levels[output]) < 0.02 * VDD, name
+    assert_settled(log, VDD, rise={"G": 1, "G_N": 0, "P": 0, "P_N": 1}, fall={"G": 0, "G_N": 1, "P": 1, "P_N": 0})
 
     # A rising: G and P_N rise, charged from B through nMOS, so no load is taken off
     energy = -VDD * charge["vdd_charge_a_rise"] - leakage_value("A&B") * 1e-9 * window_s
@@ -407,12 +410,8 @@ def test_a_to_p_n_energy_at_slow_matches_supply_integral(tmp_path):
     assert own_attribute(timing, "timing_sense") == "negative_unate"
 
     # settled outputs after each window
-    expected = {"rise": {"G": 0, "G_N": 1, "P": 1, "P_N": 0}, "fall": {"G": 0, "G_N": 1, "P": 0, "P_N": 1}}
-    for edge, levels in expected.items():
-        names = [f"{output.lower()}_after_{edge}" for output in OUTPUTS]
-        final = printed(log, names)
-        for name, output in zip(names, OUTPUTS):
-            assert abs(final[name] - SLOW_VDD * levels[output]) < 0.02 * SLOW_VDD, name
+    assert_settled(log, SLOW_VDD, rise={"G": 0, "G_N": 1, "P": 1, "P_N": 0},
+                   fall={"G": 0, "G_N": 1, "P": 0, "P_N": 1})
 
     # with B=0, G and G_N hold, and the one output that rises, P as A rises or P_N as A falls, is
     # charged from B_N through the nMOS on A or A_N, so no load is taken off; each switching times
