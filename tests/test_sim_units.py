@@ -296,6 +296,17 @@ def test_pin_charge_runs_leave_the_outputs_unloaded():
         assert loads and all(load == "0" for load in loads), run
 
 
+def test_deck_finds_a_measure_by_run_and_fails_on_one_it_lacks():
+    writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
+    writer.transient(Transient(event("A", True, B=1), 0.05, 2))
+    deck = writer.write("one arc")
+    assert deck.find(0, "delay", "A", "G") == "m0"
+    assert deck.find(0, "supply") != deck.find(0, "slew", output="G")
+    for arguments in ((0, "delay", "B_N", "G"), (1, "delay"), (0, "charge")):
+        with pytest.raises(DeckError):
+            deck.find(*arguments)
+
+
 def test_deck_measure_names_are_unique():
     writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
     writer.transient(Transient(event("A", True, B=1), 0.05, 2))

@@ -52,11 +52,8 @@ def group_events(cell, group, output_rises):
     return [arcs_module.event_for(cell, group, side, output_rises) for side in group.states]
 
 
-def delay_measure(measures, run, pin, output):
-    for measure in measures:
-        if measure.run == run and measure.kind == "delay" and measure.pin == pin and measure.output == output:
-            return measure.name
-    raise SimError(f"no delay from {pin} to {output} in run {run}")
+def measured(deck, values, run, kind, pin=None, output=None):
+    return values[deck.find(run, kind, pin, output)]
 
 
 def slowest(candidates, delays):
@@ -176,7 +173,7 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
         if len(candidates) == 1:
             picks[(group, rises)] = candidates[0]
             continue
-        delays = {event: [values[delay_measure(screen.measures, run, group.pin, group.output)]
+        delays = {event: [measured(screen, values, run, "delay", group.pin, group.output)
                           for run in screened[event]] for event in candidates}
         picks[(group, rises)] = slowest(candidates, delays)
 
@@ -192,17 +189,6 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
     check_settled(cell, corner, table, values, f"{title}, table session")
     count["transients"] += len(table.runs)
 
-    measures_by_run = {}
-    for measure in table.measures:
-        measures_by_run.setdefault(measure.run, []).append(measure)
-
-    def run_values(run, kind, pin=None, output=None):
-        for measure in measures_by_run[run]:
-            if measure.kind == kind and (pin is None or measure.pin == pin) and \
-                    (output is None or measure.output == output):
-                return values[measure.name]
-        raise SimError(f"{title}: run {run} has no {kind} measure for {pin} {output}")
-
     results = []
     for group in groups:
         entry = {"pin": group.pin, "output": group.output, "sense": group.sense, "when": group.when}
@@ -213,10 +199,10 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
                 line = {"delay": [], "slew": [], "energy": []}
                 for column in range(len(LOADS_FF)):
                     run = index[(event, row, column)]
-                    line["delay"].append(run_values(run, "delay", group.pin, group.output) * 1e9)
-                    line["slew"].append(run_values(run, "slew", output=group.output) * 1e9)
+                    line["delay"].append(measured(table, values, run, "delay", group.pin, group.output) * 1e9)
+                    line["slew"].append(measured(table, values, run, "slew", output=group.output) * 1e9)
                     line["energy"].append(internal_energy(cell, corner, table.runs[run],
-                                                          run_values(run, "supply"), leakage))
+                                                          measured(table, values, run, "supply"), leakage))
                 for key in grid:
                     grid[key].append(line[key])
             entry["rise" if rises else "fall"] = {"state": event.label(), **grid}

@@ -1,5 +1,6 @@
 import os
 from dataclasses import dataclass, field
+from functools import cached_property
 
 from arquet.sim import arcs as arcs_module
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, SLEW_HIGH, SLEW_LOW
@@ -50,6 +51,20 @@ class Deck:
 
     def names(self):
         return [m.name for m in self.measures]
+
+    @cached_property
+    def by_run(self):
+        found = {}
+        for measure in self.measures:
+            found.setdefault(measure.run, []).append(measure)
+        return found
+
+    def find(self, run, kind, pin=None, output=None):
+        """The name of one run's measure of a kind, for a pin or an output where given."""
+        for measure in self.by_run.get(run, []):
+            if measure.kind == kind and pin in (None, measure.pin) and output in (None, measure.output):
+                return measure.name
+        raise DeckError(f"run {run} has no {kind} measure for {pin or 'any pin'} and {output or 'any output'}")
 
     def describe(self, name):
         """The measure and its run in words, for error messages."""

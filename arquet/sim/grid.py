@@ -20,6 +20,11 @@ MAX_STEP_PS = 5
 LIMITS = ROOT / "signoff" / "arquet.limits.toml"
 
 
+def at_nominal(table):
+    """The table entry at the nominal transition and load."""
+    return table[SLEWS_NS.index(NOMINAL_SLEW_NS)][LOADS_FF.index(NOMINAL_LOAD_FF)]
+
+
 class CornerError(ValueError):
     pass
 

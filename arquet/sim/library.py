@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from arquet.sim.characterise import FORMAT, digest
-from arquet.sim.grid import LOADS_FF, NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, SLEWS_NS
+from arquet.sim.grid import LOADS_FF, SLEWS_NS, at_nominal
 from arquet.sim.measure import SimError
 from arquet.views import liberty
 from arquet.views.verilog import VERILOG, parse, render
@@ -118,12 +118,6 @@ def liberty_text(cells, corner, results, areas):
     return liberty.render_library(top)
 
 
-def nominal(entry, edge, item):
-    row = SLEWS_NS.index(NOMINAL_SLEW_NS)
-    column = LOADS_FF.index(NOMINAL_LOAD_FF)
-    return entry[edge][item][row][column]
-
-
 def specify(cell, typical, slow):
     """Module paths with min:typ:max delays at the nominal point, min and typ from typical, max from slow."""
     lines = []
@@ -135,7 +129,7 @@ def specify(cell, typical, slow):
         other = slow_entries[key]
         triples = []
         for edge in ("rise", "fall"):
-            fast, late = nominal(entry, edge, "delay"), nominal(other, edge, "delay")
+            fast, late = at_nominal(entry[edge]["delay"]), at_nominal(other[edge]["delay"])
             triples.append(f"{fast:.3f}:{fast:.3f}:{late:.3f}")
         path = f"({entry['pin']} => {entry['output']}) = ({triples[0]}, {triples[1]});"
         if entry["when"]:

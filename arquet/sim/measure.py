@@ -64,7 +64,7 @@ def parse(log, expected, where="", describe=None):
     return values
 
 
-def about(describe, name, joint=" "):
+def about(describe, name, joint=" ("):
     if describe is None or name is None:
         return ""
-    return f"{joint}({describe(name)})" if joint == " " else f"{joint}{describe(name)}"
+    return f"{joint}{describe(name)}" + (")" if joint == " (" else "")

@@ -1,7 +1,7 @@
 import os
 from pathlib import Path
 
-from arquet.sim.grid import LOADS_FF, NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, SLEWS_NS
+from arquet.sim.grid import NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, at_nominal
 
 PICTURE_SIZE = (900, 800)
 
@@ -45,7 +45,7 @@ def pico(value):
 
 
 def point(entry, edge, item):
-    return entry[edge][item][SLEWS_NS.index(NOMINAL_SLEW_NS)][LOADS_FF.index(NOMINAL_LOAD_FF)]
+    return at_nominal(entry[edge][item])
 
 
 def escaped(text):
