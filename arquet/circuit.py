@@ -38,6 +38,7 @@ class Cell:
     row: bool = True
     width_sites: int = 0
     about: str = ""
+    trees: dict = field(default_factory=dict)
 
     def port(self, name):
         for port in self.ports:

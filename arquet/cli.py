@@ -27,7 +27,14 @@ def main(argv=None):
     sim.add_argument("--out", help="build folder (default: build)")
     sim.add_argument("--update", action="store_true", help="also copy the views to their committed places")
 
+    synth = commands.add_parser("synth", help="pass-gate trees by recursive Karnaugh-map minimisation")
+    synth.add_argument("expression", help="function in the paper's notation, such as 'an bn (c d + cn dn) + (a + b) c'")
+    synth.add_argument("--control", required=True, help="control variables, comma separated")
+    synth.add_argument("--tree", help="a tree to check against the expression instead of synthesising one")
+
     args = parser.parse_args(argv)
+    if args.command == "synth":
+        return run_synth(args)
     if args.command == "sim":
         from arquet.sim.command import main as run_sim
         return run_sim(args)
@@ -55,6 +62,31 @@ def main(argv=None):
     for name, (_, layout) in layouts.items():
         print(f"{name}: {layout.width:.2f} x {layout.height:.2f} um, {len(layout.shapes)} shapes")
     return 0
+
+
+def run_synth(args):
+    from arquet.synth import MismatchError, SynthError, compare, report, synthesize
+    control = [name.strip() for name in args.control.split(",")]
+    try:
+        if args.tree is None:
+            print(report(synthesize(args.expression, control)))
+            return 0
+        variables, rows = compare(args.expression, args.tree, control)
+    except MismatchError as error:
+        print(f"arquet synth: {error}", file=sys.stderr)
+        return 1
+    except SynthError as error:
+        print(f"arquet synth: {error}", file=sys.stderr)
+        return 2
+    total = 1 << len(variables)
+    if not rows:
+        print(f"the tree equals the expression at all {total} inputs")
+        return 0
+    print(f"the tree differs from the expression at {len(rows)} of {total} inputs")
+    print(f"  {' '.join(variables)}  tree  expression")
+    for bits, tree_value, expression_value in rows:
+        print(f"  {' '.join(str(bit) for bit in bits)}  {int(tree_value)}     {int(expression_value)}")
+    return 1
 
 
 if __name__ == "__main__":

@@ -18,7 +18,9 @@ Map rows and pattern bits are listed in Karnaugh (reflected Gray) order with
 the first variable most significant, and groups and products are listed in
 the order of the first row they select. A pattern is a leaf when it is
 constant or has one variable left. Any other pattern drops its leading
-variables that it does not depend on and is split on the next one.
+variables that it does not depend on and is split on the next one. A
+dual-rail network maps each output over the variables that its own
+expression names, in the order of the cell's inputs.
 """
 
 import itertools
@@ -39,6 +41,10 @@ TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([0-9]+)|(\S))")
 
 
 class SynthError(Exception):
+    pass
+
+
+class MismatchError(SynthError):
     pass
 
 
@@ -268,6 +274,12 @@ def evaluate(expr, assignment):
     raise SynthError(f"unknown operator {expr.op!r}")
 
 
+def names_in(expr):
+    if expr.op == "var":
+        return {expr.name}
+    return set().union(*(names_in(operand) for operand in expr.operands))
+
+
 def infer_variables(text, control):
     names = [token.text for token in tokenize(text) if token.kind == "name"]
     alone = set(names)
@@ -437,7 +449,8 @@ def synthesize(text, control, variables=None):
         raise SynthError("no control variables")
     if len(control) > MAX_CONTROL:
         raise SynthError(f"{len(control)} control variables, at most {MAX_CONTROL} allowed")
-    if variables is None:
+    inferred = variables is None
+    if inferred:
         variables = infer_variables(text, control)
     variables = check_names(variables, "variable")
     for name in control:
@@ -447,13 +460,19 @@ def synthesize(text, control, variables=None):
         raise SynthError(f"{len(variables)} variables, at most {MAX_VARIABLES} allowed")
 
     expression = parse(text, variables)
+    if len(variables) == len(control):
+        raise SynthError(f"control {', '.join(control)} leaves no data variable")
+    if inferred:
+        for name in control:
+            if name not in names_in(expression):
+                raise SynthError(f"control variable {name} is not in the expression")
     order = control + tuple(v for v in variables if v not in control)
     root = Builder().split(order, truth_table(expression, order), control)
     tree = Tree(text, expression, variables, control, root)
 
     misses = differences(tree, text, variables)
     if misses:
-        raise SynthError(f"tree differs from {text!r} at {len(misses)} inputs, first {misses[0]}")
+        raise MismatchError(f"tree differs from {text!r} at {len(misses)} inputs, first {misses[0]}")
     return tree
 
 
@@ -507,6 +526,55 @@ def render(node, variables):
 
 def format_tree(tree, output="F"):
     return f"{output} = {render(tree.root, tree.variables)}"
+
+
+def report(tree, output="F"):
+    """The map, its patterns with their selectors, each pattern's subtree and the checked tree."""
+    data = tree.root.variables[len(tree.control):]
+    names = {id(group): f"x{index}" for index, group in enumerate(tree.root.groups, start=1)}
+    row_group = {row: group for group in tree.root.groups for row in group.rows}
+    width = len(tree.control)
+    columns = " ".join(format(code, f"0{len(data)}b") for code in gray(len(data)))
+    lines = [
+        f"expression {tree.text.strip()}",
+        f"control {', '.join(tree.control)}, data {', '.join(data)}",
+        "",
+        f"map in Karnaugh order, rows {' '.join(tree.control)}, columns {' '.join(data)} = {columns}",
+    ]
+    for row in gray(width):
+        group = row_group[row]
+        lines.append(f"  {format(row, f'0{width}b')}  {bits_text(group.pattern)}  {names[id(group)]}")
+    lines.append("")
+    for group in tree.root.groups:
+        selector = " + ".join(selector_text(product, tree.variables) for product in group.products)
+        lines.append(f"{names[id(group)]} = {bits_text(group.pattern)}  selector {selector}")
+    lines.append("")
+    for group in tree.root.groups:
+        lines.append(f"{names[id(group)]} = {render(group.child, tree.variables)}")
+    lines += [
+        "",
+        format_tree(tree, output),
+        f"{count_devices(tree)} pass devices, equal to the expression at all "
+        f"{1 << len(tree.variables)} inputs",
+    ]
+    return "\n".join(lines)
+
+
+def compare(text, tree_text, control):
+    """Inputs where a tree in the paper's notation differs from an expression."""
+    control = check_names(control, "control variable")
+    tree_text = tree_text.partition("=")[2] if "=" in tree_text else tree_text
+    variables = check_names(infer_variables(f"{text} + {tree_text}", control), "variable")
+    if len(variables) > MAX_VARIABLES:
+        raise SynthError(f"{len(variables)} variables, at most {MAX_VARIABLES} allowed")
+    expression, tree = parse(text, variables), parse(tree_text, variables)
+    rows = []
+    for bits in itertools.product((0, 1), repeat=len(variables)):
+        assignment = dict(zip(variables, bits))
+        want, have = evaluate(expression, assignment), evaluate(tree, assignment)
+        if want != have:
+            rows.append((bits, have, want))
+    return variables, rows
 
 
 def trie(products):
@@ -621,21 +689,26 @@ def dual_rail(outputs, variables, pin, prefix="N", control=None, share=True):
     builder = Builder()
     roots, tables = [], {}
     for true_net, complement_net, text in outputs:
-        table = truth_table(parse(text, variables), order)
-        for net, rail in ((true_net, table), (complement_net, tuple(not v for v in table))):
+        expression = parse(text, variables)
+        used = names_in(expression)
+        support = tuple(v for v in order if v in used or v in (control or ()))
+        part, whole = truth_table(expression, support), truth_table(expression, order)
+        for net, invert in ((true_net, False), (complement_net, True)):
+            rail = tuple(value != invert for value in part)
             if not share:
                 builder = Builder()
             if control is None:
-                root = builder.root(order, rail, net)
+                root = builder.root(support, rail, net)
             else:
-                root = builder.split(order, rail, control)
+                root = builder.split(support, rail, control)
                 if any(not product for group in root.groups for product in group.products):
                     raise SynthError(f"{net} does not depend on its control variables")
+            expected = tuple(value != invert for value in whole)
             for index, bits in enumerate(itertools.product((0, 1), repeat=len(order))):
-                if node_value(root, dict(zip(order, bits))) != rail[index]:
-                    raise SynthError(f"tree of {net} differs from its expression at {bits}")
+                if node_value(root, dict(zip(order, bits))) != expected[index]:
+                    raise MismatchError(f"tree of {net} differs from its expression at {bits}")
             roots.append((net, root))
-            tables[net] = rail
+            tables[net] = expected
 
     # pattern node nets, breadth first from the outputs
     named, nodes = {}, []
@@ -722,7 +795,7 @@ def dual_rail(outputs, variables, pin, prefix="N", control=None, share=True):
         values = resolve(network, inputs)
         for net in output_nets:
             if values[net] != tables[net][index]:
-                raise SynthError(f"pass network drives {net} wrong at {dict(zip(order, bits))}")
+                raise MismatchError(f"pass network drives {net} wrong at {dict(zip(order, bits))}")
     return network
 
 

@@ -79,7 +79,7 @@ The last column names the test that covers a finding now, or else the key of the
      - One chain a product with no shared nodes gives the DCVSPG sum 12 or 16 nMOS instead of the 8 of Lai and Hwang's DCVSPG paper.
      - wrong result
      - The true and complement trees are synthesised together and share every pattern node.
-     - tests/test_synth.py test_sum_shares_pattern_nodes
+     - tests/test_synth.py test_sum_shares_pattern_nodes and tests/test_layout.py test_device_counts_of_the_dcvspg_cells, which finds 8 nMOS and 2 pMOS in arq_sum_dcvspg_1, and the lvs check of ``signoff run`` on that cell
    * - R12
      - Ideal input sources overstate the critical charge of pass nodes.
      - With ideal sources a pass node needed 30 to 100 fC at tt, against 10 to 30 fC at S.
@@ -97,13 +97,13 @@ The last column names the test that covers a finding now, or else the key of the
      - Swapping G and GI in the description changes schematic, layout and model together.
      - wrong result
      - The patch exchanges the pins in the transistor netlist and leaves the function alone.
-     - fault:merge_g_swap
+     - the fault merge_g_swap in signoff/arquet.toml, whose patch tests/faults/merge_g_swap.patch exchanges G and GI in the devices of arq_merge_dcvspg_1, so that schematic and layout follow and LVS passes, and which the logic check of ``signoff run`` catches
    * - R15
      - The worked synthesis example of Lai and Hwang's DCVSPG paper, section II(iii), is inconsistent.
      - The printed tree implements an bn (c d + cn dn) + (a + b) c, which differs from the printed an bn cn dn + a(b + c + d) at 6 of the 16 inputs, and the latter has four row patterns.
      - wrong result
      - arquet reports what the algorithm gives, the printed example stays in as a test case, and the gap is a listed miss.
-     - tests/test_synth.py test_paper_printed_tree_implements_expression (a strict expected failure on the printed case) and test_printed_expression_misses_at_listed_inputs, listed as miss:synth_paper_example
+     - tests/test_synth.py test_paper_printed_tree_implements_expression (a strict expected failure on the printed case) and test_printed_expression_misses_at_listed_inputs, tests/test_synth_command.py test_printed_expression_gives_four_patterns and test_tree_option_lists_the_differing_inputs, listed as miss:synth_paper_example
    * - S1
      - Liberty hides the output load that a driver sees through a pass pin.
      - When a buffer drives the C pin of the DCVSPG sum, the 20 fF on S is charged through the pass tree, and neither the buffer's table nor the C-to-S arc holds that load, so block timing is optimistic.

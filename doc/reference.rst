@@ -4,7 +4,7 @@ arquet reference manual
 The design
 ----------
 
-arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the generate and propagate cell arq_pg_dcvspg_1 and the tap cell arq_tap_1, characterised at the typ and slow corners. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
+arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the three DCVSPG logic cells of the adder, the generate and propagate cell arq_pg_dcvspg_1, the merge cell arq_merge_dcvspg_1 and the sum cell arq_sum_dcvspg_1, and the tap cell arq_tap_1, characterised at the typ and slow corners. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
 
 Data flow
 ---------
@@ -168,22 +168,38 @@ template/arquet12t.toml fixes the geometry that every row cell shares, so that a
 Row generator
 -------------
 
-arquet/layout/generator.py draws a row cell from its devices. The steps below run in order for each candidate placement, and the generator takes the first placement that routes.
+arquet/layout/generator.py draws a row cell from its devices. It scores many candidate placements, sorts them, and routes the best 400 in turn until one passes every step below.
 
-Each device folds into equal fingers no wider than the template's finger limit, with source and drain swapped on every other finger. The fingers of each width are chained into diffusion strips along Euler trails of the diffusion graph, so that fingers that share a source or drain net sit on one strip of Activ, and decompositions with the fewest strips come first. The nMOS strips lie near VSS from the template's nMOS row edge, and the pMOS strips lie near VDD up to its pMOS row edge. Strips are placed in turn in their orders and flips, with the shorter row shifted along the longer one, and at most 20,000 placements are tried.
+Placement
+~~~~~~~~~
 
-Columns run at the table's column_pitch from the first column, which leaves NW.c between the cell's left edge and its Activ. Contacts stand in every other column and gates in the columns between them, each gate a vertical GatPoly column that extends Gat.c past its Activ and reaches its channel track. Between the two rows lies a channel of Metal1 tracks. It holds every signal track above the nMOS landings and below the pMOS landings with M1.b to spare, and each net takes one channel track. A source or drain contact climbs to its net's track in Metal1 where no other net's wire runs across or beside its path between the row and that track, and in Metal2 with a Via1 at each end elsewhere. Gate contacts sit on the channel tracks. A supply contact in the opposite row, such as the VDD source of an nMOS pass device, is joined by a Metal2 strap straight through to a rail contact that stands above or below it in the same column.
+Each device folds into equal fingers no wider than the template's finger limit, with source and drain swapped on every other finger. The fingers of each width are chained into diffusion strips along Euler trails of the diffusion graph, so that fingers that share a source or drain net sit on one strip of Activ, and decompositions with the fewest strips come first. The nMOS strips lie near VSS from the template's nMOS row edge, and the pMOS strips lie near VDD up to its pMOS row edge.
+
+The nMOS strips are laid end to end, two columns apart, in up to 6,000 orders and flips of the first 12 decompositions, and the 24 orders with the least wire along the row go on. Over each of them the pMOS strips are placed in their orders and flips at every start that keeps them two columns apart inside the nMOS row's width, up to 200 sets of starts an order. At most 20,000 placements are scored. A placement's score is, in order of weight, the largest number of nets that a column holds beyond the tracks free in it, the largest number of nets in any column, the total length of the nets' spans and the number of columns.
+
+Channel
+~~~~~~~
+
+Columns run at the table's column_pitch from the first column, which leaves NW.c between the cell's left edge and its Activ. Contacts stand in every other column and gates in the columns between them, each gate a vertical GatPoly column that extends Gat.c past its Activ and reaches its channel track. Between the two rows lies a channel of Metal1 tracks. It holds every signal track above the nMOS landings and below the pMOS landings with M1.b to spare. A signal track beside a row, above the pMOS landings or below the nMOS landings, also serves a net whose span stays two columns clear of that row's strips, so a cell whose pMOS row is short gains a track over the rest of its width. Each net takes one track.
+
+A source or drain contact has its Via1 landing on the contact nearest the channel. Where the landing and its Metal1 stub would fall short of M1.d, the stub reaches toward its row's rail, no closer than M1.e to it, before the landing moves toward the channel. A contact climbs to its net's track in Metal1 where no other net's wire runs across or beside its path between the row and that track, and in Metal2 with a Via1 at each end elsewhere. Gate contacts sit on the channel tracks. A supply contact in the opposite row, such as the VDD source of an nMOS pass device, is joined by a Metal2 strap straight through to a rail contact that stands above or below it in the same column. Where no such contact stands in line, the supply takes a channel track to the rail contact of its own row nearest to it.
 
 The track assignment is a depth-first search within a step count. It takes first the nets that meet the most other nets in a shared column, lets two nets share a track only where their spans leave a column between them, and keeps a net that meets another in a column from below at least two tracks under it. A placement that fails this search or any later step is dropped, and the next one is tried.
 
+Pins and frame
+~~~~~~~~~~~~~~
+
 Each signal pin then needs a Metal2 track with a legal Via1 landing on its Metal1 wire. The generator tries the Metal2 tracks over the wire first and the nearest ones beside it next, and takes the first where the Via1 pad keeps M1.b from other Metal1 and the Metal2 pad keeps Mn.b from other Metal2. Where the landing lies beside the wire, the pin is stretched along its track to reach it. The cell width is rounded up to whole sites, and the rails, NWell, pSD and the prBoundary are drawn across it. place_pin draws each pin on the Metal1 pin purpose with a label of the pin's name on Metal1 text purpose, and it refuses a pin off the signal tracks. Every shape is checked in arquet/layout/shapes.py, which refuses a shape off the 5 nm grid or with no area.
 
-arquet/layout/tap.py draws arq_tap_1 without devices, in the number of sites that the template gives the tap. Its substrate tie straddles the VSS edge inside pSD and its NWell tie straddles the VDD edge inside NWell, so the ties of a flipped neighbour row coincide with its own. arquet/layout/gds.py writes the GDS with the layer and datatype of each layer and purpose read by name from the kit's KLayout layer properties file. Metal1 pins go to 8/2 and Metal1 labels to 8/25.
+Tap cell
+~~~~~~~~
+
+arquet/layout/tap.py draws arq_tap_1 without devices, in the number of sites that the template gives the tap. Its substrate tie straddles the VSS edge inside pSD and its NWell tie straddles the VDD edge inside NWell, so the ties of a flipped neighbour row coincide with its own. The contacts of each tie stand one site apart about the cell's centre, one contact a tie in the two-site tap. A tap in the flipped row a whole number of sites along then either covers a contact exactly or keeps a site between contacts, where contacts 0.34 um apart merged into a contact bar and broke CntB.a1 and CntB.b2 in the abutment check. arquet/layout/gds.py writes the GDS with the layer and datatype of each layer and purpose read by name from the kit's KLayout layer properties file. Metal1 pins go to 8/2 and Metal1 labels to 8/25.
 
 Cells built so far
 ------------------
 
-The widths below are those that ``arquet build --all`` prints. Both cells have the template's height.
+The widths below are those that ``arquet build --all`` prints. Every cell has the template's height. Every nMOS device of a DCVSPG cell is as many units wide as the deepest stack of pass devices through it, and every pMOS load is one unit.
 
 .. list-table::
    :header-rows: 1
@@ -192,71 +208,110 @@ The widths below are those that ``arquet build --all`` prints. Both cells have t
    * - cell
      - function
      - pins
-     - devices and sizing
+     - devices
      - width
    * - arq_pg_dcvspg_1
      - G = A B and P = A xor B, both rails
-     - inputs A, A_N, B, B_N, outputs G, G_N, P, P_N, supplies VDD, VSS
-     - 8 nMOS pass devices and 4 cross-coupled pMOS loads, all of one unit
+     - inputs A, A_N, B, B_N, outputs G, G_N, P, P_N
+     - 8 nMOS and 4 pMOS, all of one unit
      - 12 sites, 5.76 um
+   * - arq_merge_dcvspg_1
+     - GO = G + GI P and PO = P PI, both rails
+     - inputs G, G_N, P, P_N, GI, GI_N, PI, PI_N, outputs GO, GO_N, PO, PO_N
+     - 12 nMOS, 8 of them two units wide, and 4 pMOS
+     - 21 sites, 10.08 um
+   * - arq_sum_dcvspg_1
+     - S = A xor B xor C, both rails
+     - inputs A, A_N, B, B_N, C, C_N, outputs S, S_N
+     - 8 nMOS of two units and 2 pMOS
+     - 11 sites, 5.28 um
    * - arq_tap_1
      - NWell tie to VDD and substrate tie to VSS
-     - VDD, VSS
+     - none besides the supplies
      - none
      - 2 sites, 0.96 um
 
-The pass trees of arq_pg_dcvspg_1 come from the dual-rail synthesis with the true and complement trees sharing their pattern nodes. In the tree notation, a selector followed by the value it passes in brackets, they read as follows.
+Each cell also has the supply pins VDD and VSS. The pass trees come from the dual-rail synthesis, with the true and complement trees sharing their pattern nodes. Each output is mapped over the inputs that its expression names, in the cell's input order, so the merge's GO tree never sees PI. In the tree notation, a selector followed by the value it passes in brackets, they read as follows, where n1 and n2 are the shared nodes inside each cell.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 35
+   :widths: 22 12 40
 
-   * - output
+   * - cell
+     - net
      - tree
-   * - G
-     - A_N(0) + A(B)
-   * - G_N
-     - A_N(1) + A(B_N)
-   * - P
-     - A_N(B) + A(B_N)
-   * - P_N
-     - A_N(B_N) + A(B)
+   * - arq_pg_dcvspg_1
+     - G, G_N
+     - A_N(0) + A(B), A_N(1) + A(B_N)
+   * - arq_pg_dcvspg_1
+     - P, P_N
+     - A_N(B) + A(B_N), A_N(B_N) + A(B)
+   * - arq_merge_dcvspg_1
+     - GO, GO_N
+     - G_N(n1) + G(1), G_N(n2) + G(0)
+   * - arq_merge_dcvspg_1
+     - n1, n2
+     - P_N(0) + P(GI), P_N(1) + P(GI_N)
+   * - arq_merge_dcvspg_1
+     - PO, PO_N
+     - P_N(0) + P(PI), P_N(1) + P(PI_N)
+   * - arq_sum_dcvspg_1
+     - S, S_N
+     - A_N(n1) + A(n2), A_N(n2) + A(n1)
+   * - arq_sum_dcvspg_1
+     - n1, n2
+     - B_N(C) + B(C_N), B_N(C_N) + B(C)
 
-The signal pins of arq_pg_dcvspg_1 lie on these Metal1 tracks, where G and P_N share a track at different x.
+Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes. The LEF class of the DCVSPG cells is CORE and that of arq_tap_1 is CORE WELLTAP. All use SITE arq_site.
+
+Pass-gate synthesis
+-------------------
+
+``arquet synth 'EXPR' --control a,b`` runs the recursive Karnaugh-map minimisation of section II(iii) of Lai and Hwang's DCVSPG paper on one expression. The cells are built through the same code, arquet/synth.py, so the command and the cells cannot drift apart.
+
+An expression is written as the paper writes it. Juxtaposition and & are AND, + and | are OR, ^ is XOR, and ! or ~ complements the operand that follows. Round and square brackets group, and 0 and 1 are the constants. A name ending in n, such as an, is the complement of its stem when the stem is a control variable or appears on its own elsewhere. The variables are the control variables followed by the other names in order of first appearance.
+
+The control variables split the map into rows. Each row's sub-function over the remaining variables is a pattern, printed with its bits in Karnaugh (reflected Gray) order, so that over c, d the columns run 00, 01, 11, 10. Rows with equal patterns form a group, and each group's selector is the minimal sum of products of the control variables that is true on exactly those rows. Each product becomes a series chain of pass devices. A pattern that is constant or has one variable left is a leaf. Any other pattern drops the leading variables that it does not depend on and is split again on the next one, which is why the paper's [0011] over c, d becomes cn(0) + c(1).
+
+The command prints the map row by row with each row's pattern name, then each pattern x1, x2 and so on with its bits and its selector, then each pattern's own tree, and last the whole tree with its count of pass devices. It checks the tree against the expression at every input before it prints anything, and fails on a mismatch. For the paper's worked example it prints the following.
+
+.. code-block:: text
+
+   $ arquet synth 'an bn (c d + cn dn) + (a + b) c' --control a,b
+   expression an bn (c d + cn dn) + (a + b) c
+   control a, b, data c, d
+
+   map in Karnaugh order, rows a b, columns c d = 00 01 11 10
+     00  [1010]  x1
+     01  [0011]  x2
+     11  [0011]  x2
+     10  [0011]  x2
+
+   x1 = [1010]  selector an bn
+   x2 = [0011]  selector b + a
+
+   x1 = cn(dn) + c(d)
+   x2 = cn(0) + c(1)
+
+   F = an bn[cn(dn) + c(d)] + b[cn(0) + c(1)] + a[cn(0) + c(1)]
+   8 pass devices, equal to the expression at all 16 inputs
+
+The paper prints this tree beside the expression an bn cn dn + a(b + c + d), which it does not implement. The tree differs from that expression at 6 of the 16 inputs, and that expression's map has four distinct row patterns, for which the command prints a 12-device tree. ``--tree 'TREE'`` compares a tree in the same notation, with or without a leading F =, against the expression at every input, and lists each input where they differ.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 15 15
+   :widths: 12 88
 
-   * - pin
-     - direction
-     - track
-   * - A_N
-     - input
-     - 3
-   * - B_N
-     - input
-     - 4
-   * - A
-     - input
-     - 5
-   * - G_N
-     - output
-     - 6
-   * - B
-     - input
-     - 7
-   * - P
-     - output
-     - 8
-   * - G
-     - output
-     - 9
-   * - P_N
-     - output
-     - 9
+   * - exit
+     - meaning
+   * - 0
+     - the tree was printed, or the tree given with --tree equals the expression
+   * - 1
+     - the synthesised tree differs from the expression, or the tree given with --tree differs at the inputs listed
+   * - 2
+     - the input is malformed, with the reason on standard error: an unbalanced bracket, an unknown token, an empty expression, a control variable named twice or not in the expression, a control set that leaves no data variable, or more than 4 control variables or 10 variables in all
 
-The LEF class of arq_pg_dcvspg_1 is CORE and that of arq_tap_1 is CORE WELLTAP. Both use SITE arq_site.
+Over every function of three inputs the synthesis meets the 6 devices of a plain multiplexer tree with any one control variable. With any two control variables, 84 of the 256 functions take 8 devices, because chains share devices only when they pass the same pattern, and these stay as listed misses in tests/cases/synth/sweep.txt.
 
 Characterisation
 ----------------
@@ -360,7 +415,30 @@ doc/datasheets/CELL.md gives the area, the device count, the pins with their cap
 Run size
 ~~~~~~~~
 
-In the run of ``arquet sim --all``, arq_pg_dcvspg_1 took 400 transients and 4 operating points at each corner, 8 transients of pin charge and 392 of tables, since each of its groups allows one side state and skips the screening. Both corners ran in parallel, in 44 to 69 s of wall time on 8 cores, and in 60 s in a CI run on a fresh clone.
+The run of ``arquet sim --all --update`` in ``make views`` for this library took the transients and operating points below at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - cell
+     - transients at typ
+     - transients at slow
+     - operating points a corner
+   * - arq_pg_dcvspg_1
+     - 400
+     - 400
+     - 4
+   * - arq_merge_dcvspg_1
+     - 724
+     - 773
+     - 16
+   * - arq_sum_dcvspg_1
+     - 781
+     - 781
+     - 8
+
+The six sessions ran in parallel in 161 s of wall time and about 10 CPU-minutes on 8 cores, which comes to about 5 minutes on 2 cores against the 12 minutes that the architecture budgets for characterisation. The groups of arq_pg_dcvspg_1 each allow one side state and skip the screening, while the merge and sum cells screen every group with more than one allowed state.
 
 Commands
 --------
@@ -375,6 +453,8 @@ Commands
      - checks the rule table, rules/sg13g2.toml unless another file is given
    * - ``arquet build pg --style dcvspg``
      - draws arq_pg_dcvspg_1 and writes its GDS, CDL and LEF under build/, with the site LEF
+   * - ``arquet build merge --style dcvspg``, ``arquet build sum --style dcvspg``
+     - the same for arq_merge_dcvspg_1 and arq_sum_dcvspg_1
    * - ``arquet build tap``
      - the same for arq_tap_1
    * - ``arquet build --all``
@@ -391,6 +471,10 @@ Commands
      - with any build, also copies the CDL and LEF to cells/ and lef/, and with any sim, the Liberty files, Verilog models and datasheets to lib/, verilog/ and doc/datasheets/
    * - ``--out DIR``
      - with any build or sim, works in DIR instead of build/
+   * - ``arquet synth 'EXPR' --control a,b``
+     - prints the map, the patterns with their selectors and the checked pass tree of one expression
+   * - ``--tree 'TREE'``
+     - with synth, compares the tree given with the expression instead and lists the inputs where they differ
    * - ``make views``
      - builds every cell, extracts and characterises it, and updates every committed view
    * - ``python -m pytest``
@@ -398,16 +482,38 @@ Commands
    * - ``signoff run signoff/arquet.toml``
      - signs the library off, from the project's root
 
-``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template. ``arquet sim`` exits with 2 when it is given no cell and with 1 for an unknown cell or corner, a missing extracted netlist and any failed run.
+``arquet synth`` exits as the table under Pass-gate synthesis gives. ``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template. ``arquet sim`` exits with 2 when it is given no cell and with 1 for an unknown cell or corner, a missing extracted netlist and any failed run.
 
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of arq_pg_dcvspg_1 as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files and datasheets with the ones just built. The Makefile builds, extracts and characterises every cell before ``signoff run``, so the rebuilt check compares fresh views.
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each DCVSPG cell as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files and datasheets with the ones just built. The Makefile builds, extracts and characterises every cell before ``signoff run``, so the rebuilt check compares fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 
 signoff/pending holds one row for each item that is not met yet, with its key and its reason. Keys of the form arquet:CHECK or arquet:CHECK:ITEM name sign-off checks, such as arquet:routed and the four arquet:spec rows of the current-mode XOR2. A reason that starts with tool: marks an item where signoff itself is wrong or cannot serve the design, and names the project's own check that stands in for it. The other keys are the project's own. They list cells not drawn yet (cell:), faults not planted (fault:), commands not built (command:), studies not run (study:), parts of the demonstrator (demo:), known misses that stay as failing test cases (miss:) and cases that the demonstrator and the current-mode benches must cover (case:). A row under which nothing fails any more is removed, and no release is cut while the list holds a row.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each [[fault]] entry of signoff/arquet.toml names a patch in tests/faults whose first lines say that it is a deliberate test bug. The faults check of ``signoff run`` applies each patch to a copy of the project, runs the entry's build there and requires the named check to fail where it passes on the project itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - fault
+     - what the patch does
+     - check that must fail
+   * - merge_g_swap
+     - exchanges G and GI in the devices of arq_merge_dcvspg_1, so that its schematic and layout both follow while its function, Verilog model and Liberty stay as they are
+     - logic
+   * - sum_node_cut
+     - leaves the Metal1 channel wire of the pass-tree node n1 out of the layout of arq_sum_dcvspg_1
+     - lvs
+   * - sum_q_swap
+     - exchanges S and S_N in the device lines of the committed schematic of arq_sum_dcvspg_1
+     - lvs
 
 Rules for parts not built yet
 -----------------------------

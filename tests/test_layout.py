@@ -4,7 +4,9 @@ import pytest
 
 from arquet.build import draw
 from arquet.cells import CELLS
-from arquet.layout.generator import LayoutError, gap, place_pin
+from arquet.layout.generator import (
+    LayoutError, Plan, RowGenerator, Strip, Finger, gap, grown, place_pin, spread)
+from arquet.layout.tap import _contacts
 from arquet.layout.shapes import CellLayout, GridError
 from arquet.rules import RuleTable
 from arquet.synth import resolve
@@ -21,9 +23,22 @@ def template(rules):
     return Template.load(rules)
 
 
+ROW_CELLS = ["arq_pg_dcvspg_1", "arq_merge_dcvspg_1", "arq_sum_dcvspg_1"]
+
+
 @pytest.fixture(scope="module")
-def pg_layout(rules, template):
-    return draw(CELLS["arq_pg_dcvspg_1"](), rules, template)
+def layouts(rules, template):
+    return {name: draw(CELLS[name](), rules, template) for name in ROW_CELLS}
+
+
+@pytest.fixture(scope="module", params=ROW_CELLS)
+def row_cell(request, layouts):
+    return request.param, layouts[request.param]
+
+
+@pytest.fixture(scope="module")
+def pg_layout(layouts):
+    return layouts["arq_pg_dcvspg_1"]
 
 
 @pytest.mark.parametrize("track", [0, 1, 11, 12])
@@ -70,14 +85,15 @@ def test_pg_pass_trees_match_function():
         assert values["P"] == (a ^ b) and values["P_N"] == 1 - (a ^ b)
 
 
-def test_pins_reach_metal2(pg_layout, rules, template):
-    cell = CELLS["arq_pg_dcvspg_1"]()
-    assert set(pg_layout.access) == set(cell.signal_ports)
-    metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in pg_layout.shapes if s.layer == "Metal2"]
+def test_pins_reach_metal2(row_cell, rules, template):
+    name, layout = row_cell
+    cell = CELLS[name]()
+    assert set(layout.access) == set(cell.signal_ports)
+    metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2"]
     half_via = rules["V1.a"] / 2
-    for net, (x, y) in pg_layout.access.items():
+    for net, (x, y) in layout.access.items():
         assert round((x - template.site_width / 2) / template.site_width, 6).is_integer(), net
-        pins = [s for s in pg_layout.shapes if s.purpose == "pin" and s.net == net]
+        pins = [s for s in layout.shapes if s.purpose == "pin" and s.net == net]
         reach = half_via + rules["V1.c1"] - 1e-9
         assert any(p.x0 <= x - reach and x + reach <= p.x1
                    and p.y0 <= y <= p.y1 for p in pins), net
@@ -86,23 +102,40 @@ def test_pins_reach_metal2(pg_layout, rules, template):
         assert all(gap(pad, other) >= rules["Mn.b"] - 1e-9 for other in metal2), net
 
 
-def test_pins_on_signal_tracks(pg_layout, template):
-    for shape in pg_layout.shapes:
+def test_pins_on_signal_tracks(row_cell, template):
+    _, layout = row_cell
+    for shape in layout.shapes:
         if shape.purpose == "pin" and shape.net not in ("VDD", "VSS"):
             track = round((shape.y0 + shape.y1) / 2 / template.track_pitch, 6)
             assert track.is_integer() and template.is_signal_track(int(track)), shape
 
 
-def test_cell_fits_the_site_grid(pg_layout, template):
-    sites = pg_layout.width / template.site_width
+def test_cell_fits_the_site_grid(row_cell, template):
+    _, layout = row_cell
+    sites = layout.width / template.site_width
     assert abs(sites - round(sites)) < 1e-9
-    rails = [s for s in pg_layout.shapes if s.layer == "Metal1" and s.net in ("VDD", "VSS") and s.purpose == "pin"]
+    rails = [s for s in layout.shapes if s.layer == "Metal1" and s.net in ("VDD", "VSS") and s.purpose == "pin"]
     assert sorted((s.net, s.x0, s.x1, s.height) for s in rails) == [
-        ("VDD", 0, pg_layout.width, template.rail_width), ("VSS", 0, pg_layout.width, template.rail_width)]
+        ("VDD", 0, layout.width, template.rail_width), ("VSS", 0, layout.width, template.rail_width)]
 
 
-def test_no_metal3_in_row_cells(pg_layout):
-    assert not [s for s in pg_layout.shapes if s.layer == "Metal3"]
+def test_no_metal3_in_row_cells(row_cell):
+    assert not [s for s in row_cell[1].shapes if s.layer == "Metal3"]
+
+
+def test_stubs_meet_metal1_area_and_keep_off_the_rails(row_cell, rules, template):
+    _, layout = row_cell
+    reach = template.rail_width / 2 + rules["M1.e"]
+    for shape in layout.on("Metal1"):
+        if shape.net in ("VDD", "VSS") or shape.width > shape.height:
+            continue
+        assert shape.y0 >= reach - 1e-9 and shape.y1 <= template.height - reach + 1e-9, shape
+
+
+def test_device_counts_of_the_dcvspg_cells():
+    counts = {name: (sum(d.kind == "nmos" for d in CELLS[name]().devices),
+                     sum(d.kind == "pmos" for d in CELLS[name]().devices)) for name in ROW_CELLS}
+    assert counts == {"arq_pg_dcvspg_1": (8, 4), "arq_merge_dcvspg_1": (12, 4), "arq_sum_dcvspg_1": (8, 2)}
 
 
 def test_layout_is_deterministic(rules, template):
@@ -117,3 +150,67 @@ def test_tap_ties_straddle_the_edges(rules, template):
     assert activ[0].y0 < 0 < activ[0].y1
     assert activ[1].y0 < template.height < activ[1].y1
     assert tap.width == template.tap_sites * template.site_width
+
+
+@pytest.mark.parametrize("shift", [1, 2, 3])
+def test_tap_contacts_meet_a_shifted_tap_cleanly(rules, template, shift):
+    tap = draw(CELLS["arq_tap_1"](), rules, template)
+    offset = shift * template.site_width
+    for edge in (0.0, template.height):
+        own = [s.x0 for s in tap.on("Cont") if s.y0 < edge < s.y1]
+        moved = [x + offset for x in own]
+        for x in own:
+            for other in moved:
+                apart = abs(x - other)
+                assert apart < 1e-9 or apart - rules["Cnt.a"] >= rules["Cnt.b"] - 1e-9, (edge, x, other)
+
+
+def test_tap_tie_too_short_for_a_contact_refused(rules, template):
+    layout = CellLayout("probe", 0.96, template.height)
+    with pytest.raises(ValueError, match="holds no contact"):
+        _contacts(layout, 0.1, 0.35, 0.0, rules["Cnt.a"], template.site_width, rules["Cnt.c"], "VSS")
+
+
+def test_spread_keeps_strips_apart_and_inside():
+    order = [[None] * 2, [None] * 1]
+    found = spread(order, 12, 100)
+    assert found[0] == [0, 6]
+    assert all(second >= first + 4 + 2 for first, second in found)
+    assert all(second + 2 <= 12 for _, second in found)
+    assert len(spread(order, 12, 3)) == 3
+    assert spread(order, 0, 10) == [[0, 6]]
+
+
+def test_grown_spans_reach_three_columns():
+    assert grown({"a": (4, 4), "b": (0, 1), "c": (2, 9)}) == {"a": (3, 5), "b": (0, 2), "c": (2, 9)}
+
+
+def finger(device, left, gate, right):
+    return Finger(device, "nmos", left, gate, right, 0.3)
+
+
+def probe_plan(top_start, spans=None):
+    bottom = Strip("nmos", [finger("N1", "X", "A", "Y"), finger("N2", "Y", "B", "Z")], 0)
+    top = Strip("pmos", [Finger("P1", "pmos", "X", "Z", "VDD", 0.3)], top_start)
+    spans = spans or {"X": (0, 8), "Y": (2, 2)}
+    return Plan({"bottom": [bottom], "top": [top]}, [], spans, columns=10)
+
+
+def test_track_over_the_top_row_is_free_beside_its_strips(rules, template):
+    generator = RowGenerator(rules, template)
+    tracks, blocked = generator.channel(probe_plan(8))
+    over = [track for track in blocked if track > max(t for t in tracks if t not in blocked)]
+    assert over == [template.signal_tracks[1]]
+    assert blocked[over[0]] == set(range(7, 12))
+
+
+@pytest.mark.parametrize("starts", [(0, 8), (8, 0)])
+def test_cost_prefers_the_plan_with_more_room(rules, template, starts):
+    generator = RowGenerator(rules, template)
+    tracks, blocked = generator.channel(probe_plan(0))
+    crowded = {f"net{index}": (0, 4) for index in range(len(tracks))}
+    plans = [probe_plan(start, crowded) for start in starts]
+    costs = [generator.cost(plan) for plan in plans]
+    best = min(range(2), key=lambda index: costs[index])
+    assert costs[0] != costs[1]
+    assert plans[best].strips["top"][0].start == 8

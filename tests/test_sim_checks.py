@@ -57,12 +57,12 @@ def spice_number(text):
 
 # ngspice runs
 
-def hand_deck(name):
+def hand_deck(name, netlist=NETLIST):
     text = required(CASES / name).read_text()
     for placeholder in ("{pdk_root}", "{netlist}"):
         if placeholder not in text:
             pytest.fail(f"{name} has no {placeholder}")
-    text = text.replace("{pdk_root}", PDK_ROOT).replace("{netlist}", str(required(NETLIST)))
+    text = text.replace("{pdk_root}", PDK_ROOT).replace("{netlist}", str(required(netlist)))
     if "{" in text:
         pytest.fail(f"{name} has a placeholder left after filling in the paths")
     return text
@@ -156,13 +156,13 @@ def table(body, kind, template_kind, library, slew_ns, load_pf):
     return rows[row[0]][column[0]]
 
 
-def cell_body(liberty=TYP_LIBERTY):
+def cell_body(liberty=TYP_LIBERTY, cell=CELL):
     library = required(liberty).read_text()
-    return library, group(library, "cell", CELL)
+    return library, group(library, "cell", cell)
 
 
-def arc_group(kind, output, related_pin, when=None, liberty=TYP_LIBERTY):
-    library, cell = cell_body(liberty)
+def arc_group(kind, output, related_pin, when=None, liberty=TYP_LIBERTY, cell=CELL):
+    library, cell = cell_body(liberty, cell)
     found = [body for _, body in groups(group(cell, "pin", output), kind)
              if own_attribute(body, "related_pin") == related_pin
              and (when is None or own_attribute(body, "when") == when)]
@@ -177,13 +177,13 @@ def timing_value(output, related_pin, kind, slew_ns, load_pf):
     return table(body, kind, "lu_table_template", library, slew_ns, load_pf)
 
 
-def energy_value(output, related_pin, kind, slew_ns, load_pf, when=None, liberty=TYP_LIBERTY):
-    library, body = arc_group("internal_power", output, related_pin, when, liberty)
+def energy_value(output, related_pin, kind, slew_ns, load_pf, when=None, liberty=TYP_LIBERTY, cell=CELL):
+    library, body = arc_group("internal_power", output, related_pin, when, liberty, cell)
     return table(body, kind, "power_lut_template", library, slew_ns, load_pf)
 
 
-def leakage_value(when, liberty=TYP_LIBERTY):
-    _, cell = cell_body(liberty)
+def leakage_value(when, liberty=TYP_LIBERTY, cell=CELL):
+    _, cell = cell_body(liberty, cell)
     found = [float(attribute(body, "value")) for _, body in groups(cell, "leakage_power")
              if attribute(body, "when") == when]
     if len(found) != 1:
@@ -364,11 +364,11 @@ def test_leakage_a_not_b_matches_operating_point(tmp_path):
 
 # energy against a supply integral
 
-def assert_settled(log, vdd, **expected):
+def assert_settled(log, vdd, outputs=OUTPUTS, **expected):
     for edge, levels in expected.items():
-        names = [f"{output.lower()}_after_{edge}" for output in OUTPUTS]
+        names = [f"{output.lower()}_after_{edge}" for output in outputs]
         final = printed(log, names)
-        for name, output in zip(names, OUTPUTS):
+        for name, output in zip(names, outputs):
             assert abs(final[name] - vdd * levels[output]) < 0.02 * vdd, name
 
 
@@ -436,3 +436,72 @@ def test_a_to_p_n_energy_at_slow_matches_supply_integral(tmp_path):
     rise_power = energy / timed_arcs * 1e12
     liberty_rise = energy_value("P_N", "A", "rise_power", ENERGY_SLEW_NS, ENERGY_LOAD_PF, "!B", SLOW_LIBERTY)
     assert relative_error(rise_power, liberty_rise) < 0.05, (rise_power, liberty_rise)
+
+
+# sum energy against a supply integral
+
+SUM_CELL = "arq_sum_dcvspg_1"
+SUM_NETLIST = ROOT / "build" / "extracted" / f"{SUM_CELL}.spice"
+SUM_OUTPUTS = ("S", "S_N")
+
+
+def sum_switchings(variable, side):
+    """Each switching of one sum input, with the one output that rises and the arcs that it times."""
+    cell = CELLS[SUM_CELL]()
+    found = []
+    for rising in (True, False):
+        event = Event(variable, rising, side)
+        before, after = before_after(cell, event)
+        rises = [name for name in SUM_OUTPUTS if after[name] and not before[name]]
+        assert len(rises) == 1
+        assignment = dict(side, **{variable: int(rising)})
+        assert charged_by_input(cell, rises[0], tuple(assignment.items()))
+        found.append((rising, rises[0], len(switching(cell, event))))
+    return found
+
+
+@pytest.mark.parametrize("deck, liberty, vdd, variable, side", [
+    ("sum_energy_typ.sp", TYP_LIBERTY, VDD, "C", (("A", 1), ("B", 0))),
+    ("sum_energy_slow.sp", SLOW_LIBERTY, SLOW_VDD, "A", (("B", 0), ("C", 0))),
+], ids=["typ-from-C", "slow-from-A"])
+def test_sum_energy_matches_supply_integral(tmp_path, deck, liberty, vdd, variable, side):
+    # this is the project's own check of these energies, because signoff's arcs check takes the CV2 of
+    # the output that rises off its reference although an input charges it through pass devices
+    log = ngspice(hand_deck(deck, SUM_NETLIST), tmp_path)
+    edges = {True: "rise", False: "fall"}
+    charge = printed(log, [f"vdd_charge_{variable.lower()}_{edge}" for edge in edges.values()])
+    window_s = 5e-9
+    values = dict(side)
+
+    for rising, output, timed_arcs in sum_switchings(variable, side):
+        levels = {name: int(name == output) for name in SUM_OUTPUTS}
+        assert_settled(log, vdd, SUM_OUTPUTS, **{edges[rising]: levels})
+
+        # no load is taken off, since the output that rises is charged from an input
+        state = dict(values, **{variable: int(rising)})
+        when = "&".join(name if state[name] else f"!{name}" for name in ("A", "B", "C"))
+        energy = (-vdd * charge[f"vdd_charge_{variable.lower()}_{edges[rising]}"]
+                  - leakage_value(when, liberty, SUM_CELL) * 1e-9 * window_s)
+        share = energy / timed_arcs * 1e12
+
+        # every arc of this switching carries the same share on its output's edge
+        for pin in (variable, f"{variable}_N"):
+            for name in SUM_OUTPUTS:
+                kind = "rise_power" if name == output else "fall_power"
+                conditions = [body for _, body in groups(group(cell_body(liberty, SUM_CELL)[1], "pin", name),
+                                                               "internal_power")
+                              if own_attribute(body, "related_pin") == pin]
+                matching = [body for body in conditions if arc_applies(own_attribute(body, "when"), values)]
+                assert len(matching) == 1, (pin, name)
+                library = cell_body(liberty, SUM_CELL)[0]
+                value = table(matching[0], kind, "power_lut_template", library, ENERGY_SLEW_NS, ENERGY_LOAD_PF)
+                assert relative_error(share, value) < 0.05, (pin, name, kind, share, value)
+
+
+def arc_applies(when, values):
+    """Whether a Liberty when of products like (!A&B)|(A&!B) holds for the given side pins."""
+    for product in when.split("|"):
+        literals = product.strip("() ").split("&")
+        if all(values[name.lstrip("!")] == (0 if name.startswith("!") else 1) for name in literals):
+            return True
+    return False

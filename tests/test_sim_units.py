@@ -456,7 +456,9 @@ def test_liberty_read_by_yosys_without_warning(tmp_path, results):
     code, output = run([tool("yosys"), "-p", f"read_liberty -lib {path}"], tmp_path)
     assert code == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
-    assert "Imported 2 cell types from liberty file." in output
+    cells = len(re.findall(r"^  cell \(", path.read_text(), re.M))
+    assert cells >= 2
+    assert f"Imported {cells} cell types from liberty file." in output
 
 
 def test_liberty_tables_groups_and_capacitance(results):

@@ -213,7 +213,9 @@ def test_units_take_the_deepest_path(order):
 def test_dual_rail_rejects_an_output_without_a_tree():
     with pytest.raises(SynthError, match="Y is the literal B and needs no pass network"):
         dual_rail([("Y", "Y_N", "B")], ["A", "B"], rail_pin("_N"))
-    network = dual_rail([("Y", "Y_N", "A")], ["A", "B"], rail_pin("_N"))
+    with pytest.raises(SynthError, match="Y is the literal A and needs no pass network"):
+        dual_rail([("Y", "Y_N", "A")], ["A", "B"], rail_pin("_N"))
+    network = dual_rail([("Y", "Y_N", "A (B + Bn)")], ["A", "B"], rail_pin("_N"))
     assert network.trees == {"Y": "A_N(0) + A(1)", "Y_N": "A_N(1) + A(0)"}
     with pytest.raises(SynthError, match="Y is the constant 1"):
         dual_rail([("Y", "Y_N", "A + An")], ["A"], rail_pin("_N"))
@@ -227,6 +229,16 @@ def test_dual_rail_rejects_clashing_nets():
     with pytest.raises(SynthError, match="internal net n1 clashes"):
         dual_rail([("S", "S_N", "a ^ b ^ n")], ["a", "b", "n"],
                   lambda variable, positive: variable if positive else variable + "1")
+
+
+def test_each_output_is_mapped_over_its_own_inputs():
+    outputs = [("GO", "GO_N", "G + GI P"), ("PO", "PO_N", "P PI")]
+    network = dual_rail(outputs, ["G", "P", "GI", "PI"], rail_pin("_N"))
+    assert network.trees["GO"] == "G_N(n1) + G(1)"
+    assert network.trees["n1"] == "P_N(0) + P(GI)"
+    assert network.trees["PO"] == "P_N(0) + P(PI)"
+    assert len(network.devices) == 12
+    assert not any("PI" in (d.gate, d.drain, d.source) for d in network.devices if d.drain in ("GO", "n1"))
 
 
 # switch-level evaluator
@@ -283,7 +295,7 @@ def test_malformed_input_fails(record):
 
 def test_limits_are_reachable():
     control = [chr(ord("a") + index) for index in range(MAX_CONTROL)]
-    tree = synthesize(" ^ ".join(control), control)
+    tree = synthesize(" ^ ".join(control + ["z"]), control)
     assert len(patterns(tree)) == 1 << MAX_CONTROL
     variables = [chr(ord("a") + index) for index in range(MAX_VARIABLES)]
     tree = synthesize(" ".join(variables), ["a"])
@@ -304,9 +316,9 @@ def test_expression_syntax(text, assignment, value):
 
 
 def test_inferred_variables_keep_first_appearance():
-    tree = synthesize("dn c + x", ["a"])
+    tree = synthesize("dn c + x a", ["a"])
     assert tree.variables == ("a", "dn", "c", "x")
-    tree = synthesize("d dn c + x", ["a"])
+    tree = synthesize("d dn c + x a", ["a"])
     assert tree.variables == ("a", "d", "c", "x")
 
 
@@ -360,6 +372,20 @@ def sweep_params():
             else:
                 params.append(pytest.param(*case, id=label))
     return params
+
+
+def test_three_input_sweep_miss_count():
+    counted = {}
+    for record in SWEEP:
+        misses = record["misses"].split()
+        counted[record["control"]] = len(misses)
+        found = 0
+        for function in range(256):
+            tree = synthesize(minterms(function, "abc"), names(record["control"]), ["a", "b", "c"])
+            found += count_devices(tree) > int(record["multiplexer"])
+        assert found == len(misses)
+    print("three-input functions over a plain multiplexer tree, by control:",
+          ", ".join(f"{control} {count}" for control, count in counted.items()))
 
 
 def test_three_input_sweep_checks():

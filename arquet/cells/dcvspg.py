@@ -6,11 +6,12 @@ def complement(name):
     return f"{name}_N"
 
 
-def dcvspg_cell(name, inputs, outputs, about=""):
+def dcvspg_cell(name, inputs, outputs, control=None, about=""):
     def pin(variable, positive):
         return variable if positive else complement(variable)
 
-    network = dual_rail([(out, complement(out), expression) for out, expression in outputs], inputs, pin)
+    network = dual_rail([(out, complement(out), expression) for out, expression in outputs], inputs, pin,
+                         control=control)
 
     # cross-coupled pMOS loads of one unit on every output pair
     loads = []
@@ -23,4 +24,5 @@ def dcvspg_cell(name, inputs, outputs, about=""):
     ports += [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")]
     functions = {net: network.functions[net] for out, _ in outputs for net in (out, complement(out))}
     return Cell(name, ports, list(network.devices) + loads, functions,
-                [(variable, complement(variable)) for variable in inputs], about=about)
+                [(variable, complement(variable)) for variable in inputs], about=about,
+                trees=dict(network.trees))

@@ -7,6 +7,15 @@ from arquet.circuit import SUPPLIES
 from arquet.layout.shapes import CellLayout, Label, on_grid
 
 
+STRIP_OPTIONS = 12
+ROW_ORDERS = 6000
+BOTTOM_ORDERS = 24
+TOP_ORDERS = 48
+TOP_PLACES = 200
+PLACEMENT_LIMIT = 20000
+ROUTED_PLANS = 400
+
+
 class LayoutError(Exception):
     pass
 
@@ -22,6 +31,10 @@ def gap(first, second):
 def snap_up(value, step=0.005):
     steps = (Decimal(str(value)) / Decimal(str(step))).to_integral_value(rounding=ROUND_CEILING)
     return float(steps * Decimal(str(step)))
+
+
+def snap_down(value, step=0.005):
+    return -snap_up(-value, step)
 
 
 @dataclass(frozen=True)
@@ -94,6 +107,7 @@ class Geometry:
         self.m1_space = r["M1.b"]
         self.m1_end = r["M1.c1"]
         self.m1_area = r["M1.d"]
+        self.m1_wide_space = r["M1.e"]
         self.via = r["V1.a"]
         self.via_side = r["V1.c"]
         self.via_end = r["V1.c1"]
@@ -112,6 +126,8 @@ class Geometry:
         self.m2_half = max(self.m2_width, self.via + 2 * self.m2_side) / 2
         self.poly_pad = self.cont / 2 + self.poly_cont
         self.first_column = snap_up(self.well_enclosure + self.contact_reach)
+        self.stub_reach = snap_up(template.rail_width / 2 + self.m1_wide_space)
+        self.pad_area = 2 * self.via_pad_short * 2 * self.via_pad_long
 
 
 def fold(devices, rules, template):
@@ -183,6 +199,64 @@ def _cover(edges, limit):
     return results
 
 
+def contiguous(order):
+    starts, column = [], 0
+    for fingers in order:
+        starts.append(column)
+        column += 2 * len(fingers) + 2
+    return starts
+
+
+def spread(order, width, limit):
+    """Starts of a row's strips in order, two columns apart at least, inside the other row's width."""
+    sizes = [2 * len(fingers) for fingers in order]
+    room = max(width, sum(sizes) + 2 * (len(sizes) - 1))
+    found = []
+
+    def place(index, column, starts):
+        if len(found) >= limit:
+            return
+        if index == len(sizes):
+            found.append(list(starts))
+            return
+        rest = sum(sizes[index:]) + 2 * (len(sizes) - index - 1)
+        for start in range(column, room - rest + 1, 2):
+            place(index + 1, start + sizes[index] + 2, starts + [start])
+
+    place(0, 0, [])
+    return found
+
+
+def row_wire(order, starts, rail):
+    spans = {}
+    for fingers, start in zip(order, starts):
+        strip = Strip("", fingers, start)
+        for column, net in strip.contacts + strip.gates:
+            if net != rail:
+                low, high = spans.get(net, (column, column))
+                spans[net] = (min(low, column), max(high, column))
+    return sum(high - low for low, high in spans.values())
+
+
+def grown(spans):
+    """Each net's columns in the channel, a short wire grown to three columns for M1.d."""
+    result = {}
+    for net, (low, high) in spans.items():
+        if high - low < 2:
+            low = max(0, low - 1)
+            high = max(high + 1, low + 2)
+        result[net] = (low, high)
+    return result
+
+
+def placement_key(norder, nstarts, porder, pstarts):
+    rows = []
+    for order, starts in ((norder, nstarts), (porder, pstarts)):
+        rows.append(tuple(sorted((start, tuple((f.device, f.left, f.right) for f in fingers))
+                                 for fingers, start in zip(order, starts))))
+    return tuple(rows)
+
+
 class RowGenerator:
     def __init__(self, rules, template):
         self.rules = rules
@@ -198,45 +272,56 @@ class RowGenerator:
         return "VSS" if side == "bottom" else "VDD"
 
     def plans(self, cell):
+        """Placements, best first by their cost."""
         nfingers = fold([d for d in cell.devices if d.kind == "nmos"], self.rules, self.template)
         pfingers = fold([d for d in cell.devices if d.kind == "pmos"], self.rules, self.template)
-        noptions = trails(nfingers) if nfingers else [[]]
-        poptions = trails(pfingers) if pfingers else [[]]
-        tried = 0
-        for nstrips, pstrips in itertools.product(noptions[:40], poptions[:40]):
-            for norder in self._orders(nstrips):
-                for porder in self._orders(pstrips):
-                    nwidth = sum(2 * len(s) + 2 for s in norder)
-                    pwidth = sum(2 * len(s) + 2 for s in porder)
-                    for shift in range(0, abs(nwidth - pwidth) + 1, 2):
-                        tried += 1
-                        if tried > 20000:
-                            return
-                        offsets = (0, shift) if pwidth <= nwidth else (shift, 0)
-                        yield self._place(cell, norder, porder, offsets)
+        noptions = trails(nfingers)[:STRIP_OPTIONS] if nfingers else [[]]
+        poptions = trails(pfingers)[:STRIP_OPTIONS] if pfingers else [[]]
 
-    def _orders(self, strips):
-        if len(strips) <= 1:
-            yield [list(s) for s in strips]
-            if strips and len(strips[0]) > 0:
-                yield [[f.flipped() for f in reversed(strips[0])]]
-            return
+        # bottom orders by their own wire length
+        bottoms = []
+        for nstrips in noptions:
+            for norder in self._orders(nstrips, ROW_ORDERS):
+                starts = contiguous(norder)
+                bottoms.append((row_wire(norder, starts, self.rail_of("bottom")), len(bottoms), norder, starts))
+        bottoms.sort(key=lambda item: item[:2])
+
+        scored = []
+        for norder, nstarts, porder, pstarts in itertools.islice(
+                self._placements(bottoms[:BOTTOM_ORDERS], poptions), PLACEMENT_LIMIT):
+            plan = self._place(cell, norder, porder, nstarts, pstarts)
+            scored.append((self.cost(plan), len(scored), plan))
+        scored.sort(key=lambda item: item[:2])
+        for _, _, plan in scored:
+            yield plan
+
+    def _placements(self, bottoms, poptions):
+        seen = set()
+        for _, _, norder, nstarts in bottoms:
+            nwidth = max((start + 2 * len(s) for start, s in zip(nstarts, norder)), default=0)
+            for pstrips in poptions:
+                for porder in self._orders(pstrips, TOP_ORDERS):
+                    for pstarts in spread(porder, nwidth, TOP_PLACES):
+                        key = placement_key(norder, nstarts, porder, pstarts)
+                        if key not in seen:
+                            seen.add(key)
+                            yield norder, nstarts, porder, pstarts
+
+    def _orders(self, strips, limit):
         count = 0
         for permutation in itertools.permutations(strips):
             for flips in itertools.product((False, True), repeat=len(strips)):
                 yield [[f.flipped() for f in reversed(s)] if flip else list(s)
                        for s, flip in zip(permutation, flips)]
                 count += 1
-                if count > 48:
+                if count >= limit:
                     return
 
-    def _place(self, cell, norder, porder, offsets=(0, 0)):
+    def _place(self, cell, norder, porder, nstarts, pstarts):
         strips = {"bottom": [], "top": []}
-        for side, order, column in (("bottom", norder, offsets[0]), ("top", porder, offsets[1])):
-            for fingers in order:
-                strip = Strip("nmos" if side == "bottom" else "pmos", fingers, column)
-                strips[side].append(strip)
-                column = strip.end + 2
+        for side, order, starts in (("bottom", norder, nstarts), ("top", porder, pstarts)):
+            for fingers, start in zip(order, starts):
+                strips[side].append(Strip("nmos" if side == "bottom" else "pmos", fingers, start))
 
         terminals = []
         for side, row in strips.items():
@@ -259,14 +344,17 @@ class RowGenerator:
                     terminals.remove(terminal)
                     through.append((terminal.net, terminal.column))
 
-        channel_nets = {t.net for t in terminals}
+        # a supply in the channel joins the rail contact of its own row nearest to it
         for side, row in strips.items():
             rail = self.rail_of(side)
-            if rail in channel_nets:
-                for strip in row:
-                    for column, net in strip.contacts:
-                        if net == rail:
-                            terminals.append(Terminal(net, column, side, "Metal2"))
+            columns = [t.column for t in terminals if t.net == rail]
+            if not columns:
+                continue
+            low, high = min(columns), max(columns)
+            own = [column for strip in row for column, net in strip.contacts if net == rail]
+            if own:
+                nearest = min(own, key=lambda c: (max(low - c, c - high, 0), c))
+                terminals.append(Terminal(rail, nearest, side, "Metal2"))
 
         signal = set(cell.signal_ports)
         counts = {}
@@ -283,24 +371,43 @@ class RowGenerator:
         columns = max([s.end for row in strips.values() for s in row] + [0])
         return Plan(strips, routed, spans, columns=columns, through=through)
 
-    def channel(self, nland_top, pland_bottom):
-        pitch = self.g.pitch
-        low = math.ceil((nland_top + self.g.m1_space + self.g.m1_width / 2) / pitch - 1e-9)
-        high = math.floor((pland_bottom - self.g.m1_space - self.g.m1_width / 2) / pitch + 1e-9)
-        low = max(low, self.template.signal_tracks[0])
-        high = min(high, self.template.signal_tracks[1])
-        return list(range(low, high + 1))
+    def channel(self, plan):
+        """Channel tracks and, for a track beside a row, the columns where that row's strips block it."""
+        g = self.g
+        t = self.template
+        nland = self._landing(plan, "bottom")
+        pland = self._landing(plan, "top")
+        nland_top = (nland if nland is not None else t.nmos_bottom) + g.via_pad_long
+        pland_bottom = (pland if pland is not None else t.pmos_top) - g.via_pad_long
+        low = math.ceil((nland_top + g.m1_space + g.m1_width / 2) / g.pitch - 1e-9)
+        high = math.floor((pland_bottom - g.m1_space - g.m1_width / 2) / g.pitch + 1e-9)
+        low = max(low, t.signal_tracks[0])
+        high = min(high, t.signal_tracks[1])
 
-    def assign(self, plan, tracks, budget=200000):
+        # a track over a row is free two columns clear of that row's strips
+        blocked = {}
+        for side, tracks in (("bottom", range(t.signal_tracks[0], low)),
+                             ("top", range(high + 1, t.signal_tracks[1] + 1))):
+            columns = {column for strip in plan.strips[side]
+                       for column in range(strip.start - 1, strip.end + 2)}
+            for track in tracks:
+                blocked[track] = columns
+        return list(range(low, high + 1)) + sorted(blocked), blocked
+
+    def cost(self, plan):
+        tracks, blocked = self.channel(plan)
+        spans = grown(plan.spans)
+        overflow = density = 0
+        for column in range(plan.columns + 1):
+            count = sum(low - 1 <= column <= high + 1 for low, high in spans.values())
+            room = sum(column not in blocked.get(track, ()) for track in tracks)
+            overflow = max(overflow, count - room)
+            density = max(density, count)
+        return (overflow, density, sum(high - low for low, high in spans.values()), plan.columns)
+
+    def assign(self, plan, tracks, blocked=None, budget=200000):
         nets = sorted(plan.spans, key=lambda n: (plan.spans[n][0], plan.spans[n][1], n))
-        spans = {}
-        for net in nets:
-            low, high = plan.spans[net]
-            # a short wire grows to three columns, which meets M1.d, and never past the first column
-            if high - low < 2:
-                low = max(0, low - 1)
-                high = max(high + 1, low + 2)
-            spans[net] = (low, high)
+        spans = grown(plan.spans)
 
         above = {net: set() for net in nets}
         columns = {}
@@ -317,8 +424,12 @@ class RowGenerator:
         assignment = {}
         steps = [budget]
 
+        blocked = blocked or {}
+
         def fits(net, track):
             low, high = spans[net]
+            if any(column in blocked.get(track, ()) for column in range(low, high + 1)):
+                return False
             for other, other_track in assignment.items():
                 if other_track == track:
                     olow, ohigh = spans[other]
@@ -353,7 +464,7 @@ class RowGenerator:
 
     def draw(self, cell):
         failures = []
-        for plan in self.plans(cell):
+        for plan in itertools.islice(self.plans(cell), ROUTED_PLANS):
             try:
                 layout = self._draw_plan(cell, plan)
             except LayoutError as error:
@@ -378,19 +489,29 @@ class RowGenerator:
         contacts = [round(first + i * (g.cont + g.cont_space), 4) for i in range(count)]
         return low, high, contacts
 
-    def _landing(self, plan, side):
+    def _stub(self, side, contacts, land=None):
+        """Metal1 over a contact column and its Via1 landing, the stub reaching toward the rail for M1.d."""
         g = self.g
+        low, high = contacts[0] - g.m1_end, contacts[-1] + g.cont + g.m1_end
+        exposed = max(0.0, (g.m1_area - g.pad_area) / g.m1_width)
+        if side == "bottom":
+            land = contacts[-1] + g.cont / 2 if land is None else land
+            low = max(g.stub_reach, min(low, snap_down(land - g.via_pad_long - exposed)))
+            if land - g.via_pad_long - low < exposed - 1e-9:
+                land = snap_up(low + exposed + g.via_pad_long)
+            return land, low, max(high, land + g.via_pad_long)
+        land = contacts[0] + g.cont / 2 if land is None else land
+        ceiling = self.template.height - g.stub_reach
+        high = min(ceiling, max(high, snap_up(land + g.via_pad_long + exposed)))
+        if high - land - g.via_pad_long < exposed - 1e-9:
+            land = snap_down(high - exposed - g.via_pad_long)
+        return land, min(low, land - g.via_pad_long), high
+
+    def _landing(self, plan, side):
         values = []
         for strip in plan.strips[side]:
-            low, high, contacts = self._row_geometry(side, strip.width)
-            if side == "bottom":
-                stub_low = contacts[0] - g.m1_end
-                exposed = (g.m1_area - 2 * g.via_pad_short * 2 * g.via_pad_long) / g.m1_width
-                values.append(max(contacts[-1] + g.cont / 2, stub_low + exposed + g.via_pad_long))
-            else:
-                stub_high = contacts[-1] + g.cont + g.m1_end
-                exposed = (g.m1_area - 2 * g.via_pad_short * 2 * g.via_pad_long) / g.m1_width
-                values.append(min(contacts[0] + g.cont / 2, stub_high - exposed - g.via_pad_long))
+            _, _, contacts = self._row_geometry(side, strip.width)
+            values.append(self._stub(side, contacts)[0])
         if not values:
             return None
         if side == "bottom":
@@ -402,12 +523,10 @@ class RowGenerator:
         t = self.template
         nland = self._landing(plan, "bottom")
         pland = self._landing(plan, "top")
-        nland_top = (nland if nland is not None else t.nmos_bottom) + g.via_pad_long
-        pland_bottom = (pland if pland is not None else t.pmos_top) - g.via_pad_long
-        tracks = self.channel(nland_top, pland_bottom)
+        tracks, blocked = self.channel(plan)
         if not tracks:
             raise LayoutError("no channel track between the rows")
-        assignment, spans = self.assign(plan, tracks)
+        assignment, spans = self.assign(plan, tracks, blocked)
         if assignment is None:
             raise LayoutError(f"channel of {len(tracks)} tracks cannot hold {len(plan.spans)} nets")
 
@@ -504,22 +623,20 @@ class RowGenerator:
                     x = self.x(column)
                     for y in contacts:
                         layout.add("Cont", x - g.cont / 2, y, x + g.cont / 2, y + g.cont, net)
-                    stub_low = contacts[0] - g.m1_end
-                    stub_high = contacts[-1] + g.cont + g.m1_end
+                    routed = (net, column) in plan.through or any(
+                        term.net == net and term.column == column and term.side == side for term in plan.terminals)
+                    if net != rail or routed:
+                        _, stub_low, stub_high = self._stub(side, contacts, land)
+                        layout.add("Metal1", x - g.via_pad_short, land - g.via_pad_long,
+                                   x + g.via_pad_short, land + g.via_pad_long, net)
+                    else:
+                        stub_low = contacts[0] - g.m1_end
+                        stub_high = contacts[-1] + g.cont + g.m1_end
                     if net == rail:
                         if side == "bottom":
                             stub_low = 0
                         else:
                             stub_high = t.height
-                    routed = (net, column) in plan.through or any(
-                        term.net == net and term.column == column and term.side == side for term in plan.terminals)
-                    if net != rail or routed:
-                        if side == "bottom":
-                            stub_high = max(stub_high, land + g.via_pad_long)
-                        else:
-                            stub_low = min(stub_low, land - g.via_pad_long)
-                        layout.add("Metal1", x - g.via_pad_short, land - g.via_pad_long,
-                                   x + g.via_pad_short, land + g.via_pad_long, net)
                     layout.add("Metal1", x - g.m1_width / 2, stub_low, x + g.m1_width / 2, stub_high, net)
 
                 for column, net in strip.gates:

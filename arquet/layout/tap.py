@@ -1,3 +1,5 @@
+import math
+
 from arquet.layout.generator import snap_up
 from arquet.layout.shapes import CellLayout, Label
 
@@ -15,7 +17,7 @@ def draw_tap(name, rules, template):
 
     # ties straddle the rail edges, so the tie of a flipped neighbour row coincides with this one
     cont = rules["Cnt.a"]
-    space = rules["Cnt.b"]
+    pitch = template.site_width
     tie_half = cont / 2 + rules["Cnt.c"]
 
     # substrate tie under VSS
@@ -24,23 +26,25 @@ def draw_tap(name, rules, template):
     layout.add("Activ", left, -tie_half, right, tie_half)
     psd = tie_half + rules["pSD.c1"]
     layout.add("pSD", 0, -psd, width, psd)
-    _contacts(layout, left, right, 0.0, cont, space, rules["Cnt.c"], "VSS")
+    _contacts(layout, left, right, 0.0, cont, pitch, rules["Cnt.c"], "VSS")
 
     # nwell tie under VDD
     enclosure = rules["NW.e"]
     left, right = enclosure, round(width - enclosure, 4)
     layout.add("Activ", left, height - tie_half, right, height + tie_half)
     layout.add("NWell", 0, template.nwell_bottom, width, round(height + tie_half + enclosure, 4))
-    _contacts(layout, left, right, height, cont, space, rules["Cnt.c"], "VDD")
+    _contacts(layout, left, right, height, cont, pitch, rules["Cnt.c"], "VDD")
     return layout
 
 
-def _contacts(layout, left, right, y, cont, space, enclosure, net):
+def _contacts(layout, left, right, y, cont, pitch, enclosure, net):
+    # contacts sit one site apart about the cell centre, so a tap in the flipped row a whole
+    # number of sites away either covers them exactly or keeps a site between them
     room = right - left - 2 * enclosure
-    count = max(1, int((room - cont) // (cont + space) + 1e-9) + 1)
-    span = count * cont + (count - 1) * space
-    first = round((left + right) / 2 - span / 2, 4)
-    first = snap_up(first)
+    count = math.floor((room - cont) / pitch + 1e-9) + 1
+    if count < 1:
+        raise ValueError(f"{net} tie of {right - left:.3f} um holds no contact")
+    first = round((left + right) / 2 - (count - 1) * pitch / 2 - cont / 2, 4)
     for index in range(count):
-        x = round(first + index * (cont + space), 4)
+        x = round(first + index * pitch, 4)
         layout.add("Cont", x, round(y - cont / 2, 4), round(x + cont, 4), round(y + cont / 2, 4), net)

@@ -90,6 +90,14 @@ def write(cell, area, results, corners, picture_path):
                   "transistors. Their capacitance is measured with the outputs unloaded, so in a block each "
                   "also carries the charge of the load behind it.", ""]
 
+    if cell.trees:
+        lines += ["## Pass trees", "",
+                  "Each output's pass tree comes from the synthesis code behind `arquet synth`, written in the "
+                  "notation of Lai and Hwang. A term "
+                  "selector(x) passes x where the selector's devices conduct, 1 and 0 are VDD and VSS, and n1, "
+                  "n2 and so on are nodes inside the cell that the true and complement trees share.", ""]
+        lines += table(["net", "tree"], [[net, tree] for net, tree in cell.trees.items()]) + [""]
+
     if named:
         lines += ["## Timing", "",
                   f"Delays and output slews are taken at an input transition of {NOMINAL_SLEW_NS} ns and a load of "

@@ -1,0 +1,102 @@
+import re
+
+import pytest
+
+from arquet import synth
+from arquet.cli import main
+from tests.test_synth import PAPER
+
+
+def run(capsys, *argv):
+    code = main(["synth", *argv])
+    out, err = capsys.readouterr()
+    return code, out, err
+
+
+def pattern_lines(out):
+    return re.findall(r"^(x\d+) = (\[[01]+\])  selector (.+)$", out, re.M)
+
+
+def test_worked_example(capsys):
+    worked = PAPER[0]
+    code, out, _ = run(capsys, worked["expression"], "--control", "a,b")
+    assert code == 0
+    assert pattern_lines(out) == [("x1", "[1010]", "an bn"), ("x2", "[0011]", "b + a")]
+    assert "x1 = cn(dn) + c(d)" in out
+    assert "x2 = cn(0) + c(1)" in out
+    tree = re.search(r"^F = .*$", out, re.M).group(0)
+    assert tree == worked["tree"]
+    assert synth.compare(worked["printed"].partition("=")[2], tree, ["a", "b"])[1] == []
+    assert "8 pass devices, equal to the expression at all 16 inputs" in out
+
+
+def test_map_rows_in_karnaugh_order(capsys):
+    _, out, _ = run(capsys, PAPER[0]["expression"], "--control", "a,b")
+    assert "columns c d = 00 01 11 10" in out
+    rows = re.findall(r"^  ([01]{2})  (\[[01]+\])  (x\d)$", out, re.M)
+    assert rows == [("00", "[1010]", "x1"), ("01", "[0011]", "x2"), ("11", "[0011]", "x2"),
+                    ("10", "[0011]", "x2")]
+
+
+def test_printed_expression_gives_four_patterns(capsys):
+    printed = PAPER[1]
+    code, out, _ = run(capsys, printed["expression"], "--control", "a,b")
+    assert code == 0
+    assert pattern_lines(out) == [("x1", "[1000]", "an bn"), ("x2", "[0000]", "an b"),
+                                  ("x3", "[1111]", "a b"), ("x4", "[0111]", "a bn")]
+    assert re.search(r"^F = .*$", out, re.M).group(0) == printed["tree"]
+    assert printed["printed"] not in out
+
+
+def test_tree_option_lists_the_differing_inputs(capsys):
+    printed = PAPER[1]
+    code, out, _ = run(capsys, printed["expression"], "--control", "a,b", "--tree", printed["printed"])
+    assert code == 1
+    assert "differs from the expression at 6 of 16 inputs" in out
+    rows = re.findall(r"^  ([01] [01] [01] [01])  ([01])     ([01])$", out, re.M)
+    assert rows == [("0 0 1 1", "1", "0"), ("0 1 1 0", "1", "0"), ("0 1 1 1", "1", "0"),
+                    ("1 0 0 1", "0", "1"), ("1 1 0 0", "0", "1"), ("1 1 0 1", "0", "1")]
+
+
+def test_tree_option_accepts_an_equal_tree(capsys):
+    worked = PAPER[0]
+    code, out, _ = run(capsys, worked["expression"], "--control", "a,b", "--tree", worked["printed"])
+    assert code == 0
+    assert "equals the expression at all 16 inputs" in out
+
+
+@pytest.mark.parametrize("expression, control, message", [
+    ("a b", "a,b", "control a, b leaves no data variable"),
+    ("(a + b c", "a", "unbalanced bracket: '(' at column 1 is never closed"),
+    ("a + b]", "a", "unbalanced bracket: ']' at column 6 has no opening bracket"),
+    ("a # b", "a", "unknown token '#' at column 3"),
+    ("", "a", "empty expression"),
+    ("a b", "a,a", "control variable a is named twice"),
+    ("a b", "e", "control variable e is not in the expression"),
+    ("a b", "a,", "'' is not a usable control variable name"),
+])
+def test_malformed_input_exits_with_its_message(capsys, expression, control, message):
+    code, out, err = run(capsys, expression, "--control", control)
+    assert code == 2
+    assert out == ""
+    assert err.strip() == f"arquet synth: {message}"
+
+
+def test_garbled_tree_exits(capsys):
+    code, _, err = run(capsys, "a b", "--control", "a", "--tree", "a[b")
+    assert code == 2
+    assert "unbalanced bracket" in err
+
+
+def test_tree_over_another_variable_differs(capsys):
+    code, out, _ = run(capsys, "a b", "--control", "a", "--tree", "a(q)")
+    assert code == 1
+    assert "differs from the expression at 2 of 8 inputs" in out
+
+
+def test_wrong_tree_fails_the_command(capsys, monkeypatch):
+    monkeypatch.setattr(synth.Builder, "node", lambda self, variables, table: synth.Constant(False))
+    code, out, err = run(capsys, "a b c", "--control", "a")
+    assert code == 1
+    assert out == ""
+    assert "tree differs from 'a b c'" in err

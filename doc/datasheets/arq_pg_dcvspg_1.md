@@ -13,10 +13,10 @@ Generate G = A B and propagate P = A xor B, both rails.
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 3.95 | 3.89 |
-| A_N | input |  | 3.12 | 3.06 |
-| B | input |  | 9.27 | 9.37 |
-| B_N | input |  | 9.81 | 9.93 |
+| A | input |  | 4.61 | 4.56 |
+| A_N | input |  | 3.95 | 3.90 |
+| B | input |  | 8.37 | 8.50 |
+| B_N | input |  | 9.43 | 9.53 |
 | G | output | A & B |  |  |
 | G_N | output | A_N \| (A & B_N) |  |  |
 | P | output | (A_N & B) \| (A & B_N) |  |  |
@@ -26,6 +26,17 @@ Generate G = A B and propagate P = A xor B, both rails.
 
 B, B_N pass data through pass transistors. Their capacitance is measured with the outputs unloaded, so in a block each also carries the charge of the load behind it.
 
+## Pass trees
+
+Each output's pass tree comes from the synthesis code behind `arquet synth`, written in the notation of Lai and Hwang. A term selector(x) passes x where the selector's devices conduct, 1 and 0 are VDD and VSS, and n1, n2 and so on are nodes inside the cell that the true and complement trees share.
+
+| net | tree |
+|---|---|
+| G | A_N(0) + A(B) |
+| G_N | A_N(1) + A(B_N) |
+| P | A_N(B) + A(B_N) |
+| P_N | A_N(B_N) + A(B) |
+
 ## Timing
 
 Delays and output slews are taken at an input transition of 0.05 ns and a load of 2 fF on every output, from the run `arquet sim --all`. Each dual-rail pair is ramped together in opposite directions, and each arc is timed from its own pin.
@@ -34,55 +45,55 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | G | any | 95.4 | 55.4 | 92.7 | 42.0 | 2.99 |
-| A_N | G | any | 95.4 | 55.4 | 92.7 | 42.0 | 2.99 |
-| B | G | any | 83.8 | 50.0 | 135.1 | 37.5 | 3.16 |
-| A | G_N | any | 94.4 | 60.0 | 91.6 | 45.7 | 2.99 |
-| A_N | G_N | any | 94.4 | 60.0 | 91.6 | 45.7 | 2.99 |
-| B_N | G_N | any | 81.9 | 56.9 | 129.1 | 40.7 | 3.16 |
-| A | P | B | 96.4 | 58.5 | 95.5 | 46.4 | 2.99 |
-| A | P | !B | 98.9 | 61.2 | 99.9 | 49.7 | 3.14 |
-| A_N | P | !B | 98.9 | 61.2 | 99.9 | 49.7 | 3.14 |
-| A_N | P | B | 96.4 | 58.5 | 95.5 | 46.4 | 2.99 |
-| B | P | A | 89.3 | 59.4 | 133.8 | 40.8 | 3.16 |
-| B | P | !A | 86.5 | 55.5 | 141.4 | 45.9 | 2.52 |
-| B_N | P | !A | 86.5 | 55.5 | 141.4 | 45.9 | 2.52 |
-| B_N | P | A | 89.3 | 59.4 | 133.8 | 40.8 | 3.16 |
-| A | P_N | !B | 99.0 | 56.4 | 98.4 | 44.1 | 3.14 |
-| A | P_N | B | 95.8 | 56.0 | 94.5 | 43.5 | 2.99 |
-| A_N | P_N | B | 95.8 | 56.0 | 94.5 | 43.5 | 2.99 |
-| A_N | P_N | !B | 99.0 | 56.4 | 98.4 | 44.1 | 3.14 |
-| B | P_N | !A | 88.4 | 54.7 | 136.0 | 37.7 | 2.52 |
-| B | P_N | A | 89.3 | 53.3 | 139.8 | 39.7 | 3.16 |
-| B_N | P_N | A | 89.3 | 53.3 | 139.8 | 39.7 | 3.16 |
-| B_N | P_N | !A | 88.4 | 54.7 | 136.0 | 37.7 | 2.52 |
+| A | G | any | 94.2 | 54.9 | 91.3 | 41.9 | 2.97 |
+| A_N | G | any | 94.2 | 54.9 | 91.3 | 41.9 | 2.97 |
+| B | G | any | 86.2 | 54.1 | 131.3 | 35.9 | 3.15 |
+| A | G_N | any | 92.9 | 57.2 | 93.7 | 46.2 | 2.97 |
+| A_N | G_N | any | 92.9 | 57.2 | 93.7 | 46.2 | 2.97 |
+| B_N | G_N | any | 82.3 | 53.8 | 134.4 | 42.4 | 3.15 |
+| A | P | B | 94.4 | 54.5 | 91.5 | 41.6 | 2.97 |
+| A | P | !B | 95.8 | 55.4 | 94.4 | 42.6 | 2.90 |
+| A_N | P | !B | 95.8 | 55.4 | 94.4 | 42.6 | 2.90 |
+| A_N | P | B | 94.4 | 54.5 | 91.5 | 41.6 | 2.97 |
+| B | P | A | 90.0 | 51.4 | 140.7 | 38.6 | 3.15 |
+| B | P | !A | 84.2 | 54.1 | 129.1 | 35.4 | 2.34 |
+| B_N | P | !A | 84.2 | 54.1 | 129.1 | 35.4 | 2.34 |
+| B_N | P | A | 90.0 | 51.4 | 140.7 | 38.6 | 3.15 |
+| A | P_N | !B | 95.4 | 61.1 | 92.2 | 46.0 | 2.90 |
+| A | P_N | B | 93.2 | 56.6 | 97.2 | 48.1 | 2.97 |
+| A_N | P_N | B | 93.2 | 56.6 | 97.2 | 48.1 | 2.97 |
+| A_N | P_N | !B | 95.4 | 61.1 | 92.2 | 46.0 | 2.90 |
+| B | P_N | !A | 81.7 | 53.2 | 135.9 | 43.8 | 2.34 |
+| B | P_N | A | 86.3 | 60.4 | 130.0 | 41.5 | 3.15 |
+| B_N | P_N | A | 86.3 | 60.4 | 130.0 | 41.5 | 3.15 |
+| B_N | P_N | !A | 81.7 | 53.2 | 135.9 | 43.8 | 2.34 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | G | any | 149.4 | 77.4 | 156.4 | 69.2 | 2.39 |
-| A_N | G | any | 149.4 | 77.4 | 156.4 | 69.2 | 2.39 |
-| B | G | any | 135.2 | 68.1 | 199.4 | 63.1 | 2.73 |
-| A | G_N | any | 146.5 | 85.4 | 152.8 | 76.1 | 2.39 |
-| A_N | G_N | any | 146.5 | 85.4 | 152.8 | 76.1 | 2.39 |
-| B_N | G_N | any | 130.3 | 80.2 | 185.9 | 69.5 | 2.73 |
-| A | P | B | 150.1 | 82.7 | 159.6 | 77.0 | 2.39 |
-| A | P | !B | 154.4 | 87.4 | 166.6 | 82.9 | 2.52 |
-| A_N | P | !B | 154.4 | 87.4 | 166.6 | 82.9 | 2.52 |
-| A_N | P | B | 150.1 | 82.7 | 159.6 | 77.0 | 2.39 |
-| B | P | A | 141.9 | 84.8 | 189.8 | 70.4 | 2.73 |
-| B | P | !A | 139.9 | 77.8 | 210.9 | 78.6 | 2.17 |
-| B_N | P | !A | 139.9 | 77.8 | 210.9 | 78.6 | 2.17 |
-| B_N | P | A | 141.9 | 84.8 | 189.8 | 70.4 | 2.73 |
-| A | P_N | !B | 155.8 | 79.2 | 166.1 | 72.9 | 2.52 |
-| A | P_N | B | 149.8 | 78.4 | 158.9 | 72.0 | 2.39 |
-| A_N | P_N | B | 149.8 | 78.4 | 158.9 | 72.0 | 2.39 |
-| A_N | P_N | !B | 155.8 | 79.2 | 166.1 | 72.9 | 2.52 |
-| B | P_N | !A | 141.8 | 76.5 | 197.6 | 64.3 | 2.17 |
-| B | P_N | A | 143.9 | 74.2 | 206.7 | 67.9 | 2.73 |
-| B_N | P_N | A | 143.9 | 74.2 | 206.7 | 67.9 | 2.73 |
-| B_N | P_N | !A | 141.8 | 76.5 | 197.6 | 64.3 | 2.17 |
+| A | G | any | 146.9 | 76.4 | 153.6 | 68.7 | 2.36 |
+| A_N | G | any | 146.9 | 76.4 | 153.6 | 68.7 | 2.36 |
+| B | G | any | 137.0 | 75.5 | 188.6 | 61.1 | 2.71 |
+| A | G_N | any | 144.0 | 80.5 | 156.8 | 76.6 | 2.36 |
+| A_N | G_N | any | 144.0 | 80.5 | 156.8 | 76.6 | 2.36 |
+| B_N | G_N | any | 132.5 | 74.9 | 198.5 | 72.1 | 2.71 |
+| A | P | B | 147.1 | 75.6 | 153.9 | 68.0 | 2.36 |
+| A | P | !B | 150.3 | 77.5 | 159.4 | 70.2 | 2.32 |
+| A_N | P | !B | 150.3 | 77.5 | 159.4 | 70.2 | 2.32 |
+| A_N | P | B | 147.1 | 75.6 | 153.9 | 68.0 | 2.36 |
+| B | P | A | 145.0 | 70.9 | 208.7 | 65.5 | 2.71 |
+| B | P | !A | 134.0 | 75.5 | 184.3 | 60.3 | 2.02 |
+| B_N | P | !A | 134.0 | 75.5 | 184.3 | 60.3 | 2.02 |
+| B_N | P | A | 145.0 | 70.9 | 208.7 | 65.5 | 2.71 |
+| A | P_N | !B | 148.3 | 87.3 | 153.7 | 76.8 | 2.32 |
+| A | P_N | B | 144.4 | 79.3 | 163.2 | 79.7 | 2.36 |
+| A_N | P_N | B | 144.4 | 79.3 | 163.2 | 79.7 | 2.36 |
+| A_N | P_N | !B | 148.3 | 87.3 | 153.7 | 76.8 | 2.32 |
+| B | P_N | !A | 132.1 | 73.7 | 201.8 | 74.2 | 2.02 |
+| B | P_N | A | 137.1 | 86.5 | 182.5 | 71.6 | 2.71 |
+| B_N | P_N | A | 137.1 | 86.5 | 182.5 | 71.6 | 2.71 |
+| B_N | P_N | !A | 132.1 | 73.7 | 201.8 | 74.2 | 2.02 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
