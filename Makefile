@@ -5,7 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 
 timed = TIMEFORMAT="wall time of $(1): %R s"; time { $(2); }
 
-.PHONY: all test setup rules cells extract sim views pytest signoff pending clean
+.PHONY: all test setup rules cells extract sim study views pytest signoff pending clean
 
 all: signoff pending
 
@@ -26,14 +26,17 @@ extract: cells
 sim: extract
 	@$(call timed,characterisation,arquet sim --all)
 
+study: extract
+	@$(call timed,study,arquet study drbuf-depth)
+
 views: rules
 	@$(call timed,views,arquet build --all --update && $(SIGNOFF) extract signoff/arquet.toml \
-		&& arquet sim --all --update)
+		&& arquet sim --all --update && arquet study drbuf-depth --update)
 
 pytest: sim
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 
-signoff: sim
+signoff: sim study
 	@$(call timed,signoff,$(SIGNOFF) run signoff/arquet.toml)
 
 pending:

@@ -4,6 +4,7 @@ from pathlib import Path
 from arquet import ROOT
 from arquet.cells import CELLS
 from arquet.layout import gds
+from arquet.layout.fill import draw_fill
 from arquet.layout.generator import RowGenerator
 from arquet.layout.tap import draw_tap
 from arquet.rules import RuleTable
@@ -14,9 +15,11 @@ COMMITTED = {"cdl": "cells", "lef": "lef"}
 
 
 def draw(cell, rules, template):
-    if not cell.devices:
-        return draw_tap(cell.name, rules, template)
-    return RowGenerator(rules, template).draw(cell)
+    if cell.devices:
+        return RowGenerator(rules, template).draw(cell)
+    if "fill" in cell.name:
+        return draw_fill(cell.name, cell.width_sites, template)
+    return draw_tap(cell.name, rules, template)
 
 
 def build(names, out=None, update=False):

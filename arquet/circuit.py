@@ -77,20 +77,22 @@ class Cell:
         return None
 
     def driving_pins(self, output):
-        """Input pins that reach an output through a gate or a pass transistor's diffusion."""
+        """Input pins that reach an output through gates, pass transistors' diffusion and inner nets."""
         inputs = set(self.inputs)
         reached, frontier, drivers = {output}, [output], set()
+
+        def follow(net):
+            if net in inputs:
+                drivers.add(net)
+            elif net not in reached and net not in SUPPLIES and net not in self.outputs:
+                reached.add(net)
+                frontier.append(net)
+
         while frontier:
             net = frontier.pop()
             for device in self.devices:
                 if net not in device.diffusion:
                     continue
-                if device.gate in inputs:
-                    drivers.add(device.gate)
-                other = device.source if device.drain == net else device.drain
-                if other in inputs:
-                    drivers.add(other)
-                elif other not in reached and other not in SUPPLIES and other not in self.outputs:
-                    reached.add(other)
-                    frontier.append(other)
+                follow(device.gate)
+                follow(device.source if device.drain == net else device.drain)
         return [p for p in self.inputs if p in drivers]

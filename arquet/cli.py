@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from arquet.cells import CELLS, cell_name
+from arquet.cells import CELLS, cell_names
 
 
 def main(argv=None):
@@ -32,7 +32,15 @@ def main(argv=None):
     synth.add_argument("--control", required=True, help="control variables, comma separated")
     synth.add_argument("--tree", help="a tree to check against the expression instead of synthesising one")
 
+    study = commands.add_parser("study", help="run a study and write its results page")
+    study.add_argument("name", choices=["drbuf-depth"])
+    study.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
+    study.add_argument("--out", help="build folder (default: build)")
+    study.add_argument("--update", action="store_true", help="also copy the results to doc/results")
+
     args = parser.parse_args(argv)
+    if args.command == "study":
+        return run_study(args)
     if args.command == "synth":
         return run_synth(args)
     if args.command == "sim":
@@ -46,7 +54,7 @@ def main(argv=None):
         names = list(CELLS)
     elif args.kind:
         try:
-            names = [cell_name(args.kind, args.style)]
+            names = cell_names(args.kind, args.style)
         except KeyError as error:
             print(f"arquet: {error.args[0]}", file=sys.stderr)
             return 2
@@ -87,6 +95,35 @@ def run_synth(args):
     for bits, tree_value, expression_value in rows:
         print(f"  {' '.join(str(bit) for bit in bits)}  {int(tree_value)}     {int(expression_value)}")
     return 1
+
+
+def run_study(args):
+    from pathlib import Path
+
+    from arquet import ROOT
+    from arquet.build import commit_views, write_view
+    from arquet.sim.grid import CornerError, corners
+    from arquet.sim.measure import SimError
+    from arquet.studies import drbuf_depth
+
+    out = Path(args.out or ROOT / "build")
+    try:
+        chosen_corners = list(corners().values())
+        results = drbuf_depth.run_study(chosen_corners, out, args.jobs)
+        chosen = drbuf_depth.choose(results)
+    except (SimError, CornerError) as error:
+        print(f"arquet study: {error}", file=sys.stderr)
+        return 1
+    folder = out / "results"
+    written = [write_view(folder / "drbuf_depth.rst", drbuf_depth.report(results, chosen_corners, chosen)),
+               write_view(folder / "drbuf_depth.toml", drbuf_depth.choice_text(chosen))]
+    for (depth, corner), result in sorted(results.items()):
+        state = "" if not result["unsettled"] else f", does not settle: {result['unsettled']}"
+        print(f"depth {depth} at {corner}: rising {result['rise']:.1f} ps, falling {result['fall']:.1f} ps{state}")
+    print(f"chosen depth: {chosen}")
+    if args.update:
+        commit_views(written, {"results": "doc/results"})
+    return 0
 
 
 if __name__ == "__main__":

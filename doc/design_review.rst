@@ -49,13 +49,13 @@ The last column names the test that covers a finding now, or else the key of the
      - ``repair_design`` and ``repair_timing`` on a library of dual-rail cells stopped with RSZ-0022 (no buffers found), also when a dont_use buffer was present.
      - blocks release
      - arq_buf_1 joins the library, dual-rail nets are dont_touch, and the block drives CO through arq_buf_1.
-     - cell:arq_buf_1
+     - arq_buf_1 passes drc, lvs, logic, liberty and arcs in ``signoff run``, and demo:cla8 and arquet:routed hold the block that must use it
    * - R7
      - Arcs timed from a pair ramped together miss the skew between its rails.
      - A DCVSPG sum driving arq_drbuf_1 at slow gave S falling at 42 ps, S_N rising at 87 ps and Q falling at 173 ps in ngspice, while Liberty timed from A puts Q at 91 ps.
      - wrong result
      - Every pin that drives an output gets its own arc, the function of arq_drbuf_1 reads Q = !A_N, and one ngspice run of the block's critical path checks the timing.
-     - tests/test_sim_units.py test_pg_timing_groups and test_drbuf_arcs_follow_the_driving_pin, the arcs check of ``signoff run``, which passes every delay and slew of arq_pg_dcvspg_1 at typ and slow, and demo:sta for the path run
+     - tests/test_sim_units.py test_pg_timing_groups and test_drbuf_arcs_follow_the_driving_pin, tests/test_views.py test_drbuf_arcs_follow_the_cross_wiring on the library's arq_drbuf_1, the arcs check of ``signoff run``, which passes every delay and slew of the logic cells at typ and slow, and demo:sta for the path run
    * - R8
      - Charge over swing on a pass-data pin measures the output load.
      - C of the DCVSPG sum drew 3.9 fF at a 0.5 fF load and 26.4 fF at 50 fF while A stayed at 1.8 fF, and the C sources delivered a third of the energy.
@@ -91,7 +91,7 @@ The last column names the test that covers a finding now, or else the key of the
      - A swapped A_N in the generated adder would pass the Icarus check.
      - wrong result
      - Each output is computed from the pins that drive it, and an equal pair gives X.
-     - tests/test_views.py test_verilog_bench_fails_a_model_of_true_rails, with test_verilog_pg_model_in_icarus for the model as generated
+     - tests/test_views.py test_verilog_bench_fails_a_model_of_true_rails and test_verilog_drbuf_bench_fails_a_model_without_the_pair, with test_verilog_pg_model_in_icarus and test_verilog_drbuf_model_in_icarus for the models as generated
    * - R14
      - A fault planted in a cell's function cannot fail the logic check.
      - Swapping G and GI in the description changes schematic, layout and model together.
@@ -151,7 +151,7 @@ The last column names the test that covers a finding now, or else the key of the
      - cla8 took 34 rails from the bench against the baseline's 17, and B is a pass pin, so the B to G rise took 168 ps from sg13g2_inv_1 against 116 ps from an ideal source, while 17 inverters would add about 92 um2.
      - wrong result
      - The ports are single-rail through arq_split_1, both blocks are driven by the same kit buffer into the same load, and both get the same ngspice path check.
-     - cell:arq_split_1, case:comparison_block and demo:baseline
+     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ for the input stage, and case:comparison_block and demo:baseline for the blocks
    * - R20
      - The planted carry-out fault could not show what it was meant to show.
      - Joining arq_outinv_1's A to G(7), with A_N already on G(7), makes CO X on every vector, which a != comparison never reports.

@@ -4,7 +4,7 @@ arquet reference manual
 The design
 ----------
 
-arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the three DCVSPG logic cells of the adder, the generate and propagate cell arq_pg_dcvspg_1, the merge cell arq_merge_dcvspg_1 and the sum cell arq_sum_dcvspg_1, and the tap cell arq_tap_1, characterised at the typ and slow corners. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
+arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the three DCVSPG logic cells of the adder, the generate and propagate cell arq_pg_dcvspg_1, the merge cell arq_merge_dcvspg_1 and the sum cell arq_sum_dcvspg_1, the static cells that the adder needs around them, which are the dual-rail buffer arq_drbuf_1, the output inverter arq_outinv_1, the single-rail buffer arq_buf_1, the input stage arq_split_1 and the tie cells arq_tiehi_1 and arq_tielo_1, and the tap and fill cells, characterised at the typ and slow corners. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
 
 Data flow
 ---------
@@ -225,11 +225,46 @@ The widths below are those that ``arquet build --all`` prints. Every cell has th
      - inputs A, A_N, B, B_N, C, C_N, outputs S, S_N
      - 8 nMOS of two units and 2 pMOS
      - 11 sites, 5.28 um
+   * - arq_drbuf_1
+     - Q = !A_N and Q_N = !A, a static inverter on each rail, cross-wired
+     - inputs A, A_N, outputs Q, Q_N
+     - 2 nMOS of one unit and 2 pMOS of two
+     - 5 sites, 2.40 um
+   * - arq_outinv_1
+     - Y = !A, dual-rail to single-rail
+     - inputs A, A_N, output Y
+     - an inverter on A, and a dummy gate of the same size on A_N
+     - 6 sites, 2.88 um
+   * - arq_buf_1
+     - X = A, the resizer's buffer
+     - input A, output X
+     - two inverters
+     - 5 sites, 2.40 um
+   * - arq_split_1
+     - Q = A and Q_N = !A, single-rail to dual-rail
+     - input A, outputs Q, Q_N
+     - two inverters on Q, one on Q_N, and a dummy gate six inverters wide on Q_N
+     - 12 sites, 5.76 um
+   * - arq_tiehi_1
+     - Y = 1
+     - output Y
+     - a pMOS to VDD whose gate a diode-connected nMOS holds low, one unit each
+     - 4 sites, 1.92 um
+   * - arq_tielo_1
+     - Y = 0
+     - output Y
+     - an nMOS to VSS whose gate a diode-connected pMOS holds high, one unit each
+     - 4 sites, 1.92 um
    * - arq_tap_1
      - NWell tie to VDD and substrate tie to VSS
      - none besides the supplies
      - none
      - 2 sites, 0.96 um
+   * - arq_fill_1, arq_fill_2, arq_fill_4, arq_fill_8
+     - rails, NWell and pSD only
+     - none besides the supplies
+     - none
+     - 1, 2, 4 and 8 sites
 
 Each cell also has the supply pins VDD and VSS. The pass trees come from the dual-rail synthesis, with the true and complement trees sharing their pattern nodes. Each output is mapped over the inputs that its expression names, in the cell's input order, so the merge's GO tree never sees PI. In the tree notation, a selector followed by the value it passes in brackets, they read as follows, where n1 and n2 are the shared nodes inside each cell.
 
@@ -262,7 +297,16 @@ Each cell also has the supply pins VDD and VSS. The pass trees come from the dua
      - n1, n2
      - B_N(C) + B(C_N), B_N(C_N) + B(C)
 
-Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes. The LEF class of the DCVSPG cells is CORE and that of arq_tap_1 is CORE WELLTAP. All use SITE arq_site.
+Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes.
+
+The static cells use an nMOS of one unit and a pMOS of two in every inverter. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, at typ with 5 fF on each rail and a 0.05 ns input transition, and it must stay within 10% on both edges of A. The second inverter of Q takes its time, so the inverter of Q_N drives a dummy gate six inverters wide. arquet/sim/skew.py measures the skew on the extracted netlist, and tests/test_split_skew.py runs it. In the run of that test for this library the worst skew at typ was 5.0%, on the falling edge of A with Q later (Q 97.5 ps, Q_N 92.6 ps). At slow it reached 11.0%, which the specification does not bound. The tie cells drive Y through a device whose gate is an inner net, so that no gate in a block sits on a rail. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
+
+The LEF class of the logic cells is CORE, that of arq_tap_1 is CORE WELLTAP, that of the fill cells is CORE SPACER and those of the tie cells are CORE TIEHIGH and CORE TIELOW. All use SITE arq_site.
+
+Buffer depth
+------------
+
+``arquet study drbuf-depth`` times chains of 8 arq_merge_dcvspg_1 on the carry path, with an arq_drbuf_1 after every 1, 2, 3 or 4 merges, at typ and slow on the extracted netlists, and picks the depth that the demonstrator uses. doc/results/drbuf_depth.rst gives the bench, every chain's delays with the run that made them, and the choice. The run writes the depth to doc/results/drbuf_depth.toml as well, and the demonstrator's generator reads it from there through ``arquet.studies.drbuf_depth.chosen_depth``. A chain whose carry does not come within 2% of its rail is never chosen. tests/test_drbuf_depth.py checks the choice with unequal figures in both orders, the settling band just past its limit, and the delay of one merge between two buffers against a hand-written deck.
 
 Pass-gate synthesis
 -------------------
@@ -349,7 +393,7 @@ Each cell and corner takes two ngspice sessions, and each session loads the mode
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
 
-The two rails of a dual-rail pair switch together, so the pair is one input variable with two pins, and a single-rail input is a variable of its own. Each output has an arc from every input pin that reaches it through a gate or through a pass device's source or drain, so a complement pin has arcs of its own. A side state holds every other variable at 0 or 1. An arc is timed in each side state in which switching its variable changes the output, and its sense there follows from the Liberty function. An arc whose states all have one sense is one timing group without a ``when``. An arc whose sense changes with the state, such as A to P, becomes one group for each sense, with a ``when`` that is the minimal sum of products of the states it covers, written over the true pins.
+The two rails of a dual-rail pair switch together, so the pair is one input variable with two pins, and a single-rail input is a variable of its own. Each output has an arc from every input pin that reaches it through a gate or through a pass device's source or drain, also by way of the cell's inner nets, such as the node between the two inverters of arq_buf_1, so a complement pin has arcs of its own and a dummy gate has none. A side state holds every other variable at 0 or 1. An arc is timed in each side state in which switching its variable changes the output, and its sense there follows from the Liberty function. An arc whose states all have one sense is one timing group without a ``when``. An arc whose sense changes with the state, such as A to P, becomes one group for each sense, with a ``when`` that is the minimal sum of products of the states it covers, written over the true pins.
 
 Each group and output edge takes the slowest of the side states that its ``when`` allows. The slowest is the state whose delays, summed over the five screening points, are greatest, and the first state listed wins a tie. A group with one allowed state skips the screening.
 
@@ -403,7 +447,7 @@ B and B_N of arq_pg_dcvspg_1 pass data. Their capacitance, measured with the out
 Failures
 ~~~~~~~~
 
-The command stops with the cell, corner and session named when ngspice exits with an error, when its log holds an error or a warning, a failed measure or any line that the reader does not know, when a measure is missing or its number does not parse, or when an output does not settle. A Liberty file is written only when every characterised cell has a result for that corner from its current extracted netlist, and the Verilog models and the datasheets only when every cell has both. A result from another netlist is refused.
+The command stops with the cell, corner and session named when ngspice exits with an error, when its log holds an error or a warning (the notes that dynamic gmin stepping started and completed are not warnings), a failed measure or any line that the reader does not know, when a measure is missing or its number does not parse, or when an output does not settle. A Liberty file is written only when every characterised cell has a result for that corner from its current extracted netlist, and the Verilog models and the datasheets only when every cell has both. A result from another netlist is refused.
 
 Verilog and datasheets
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -437,8 +481,16 @@ The run of ``arquet sim --all --update`` in ``make views`` for this library took
      - 781
      - 781
      - 8
+   * - arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, each
+     - 100
+     - 100
+     - 2
+   * - arq_tiehi_1, arq_tielo_1, each
+     - 0
+     - 0
+     - 1
 
-The six sessions ran in parallel in 161 s of wall time and about 10 CPU-minutes on 8 cores, which comes to about 5 minutes on 2 cores against the 12 minutes that the architecture budgets for characterisation. The groups of arq_pg_dcvspg_1 each allow one side state and skip the screening, while the merge and sum cells screen every group with more than one allowed state.
+The sessions ran in parallel in 144 s of wall time on 8 cores, and the whole of ``make views`` took about 12 CPU-minutes, which comes to about 6 minutes on 2 cores against the 12 minutes that the architecture budgets for characterisation. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and sum cells screen every group with more than one allowed state. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
 
 Commands
 --------
@@ -455,6 +507,10 @@ Commands
      - draws arq_pg_dcvspg_1 and writes its GDS, CDL and LEF under build/, with the site LEF
    * - ``arquet build merge --style dcvspg``, ``arquet build sum --style dcvspg``
      - the same for arq_merge_dcvspg_1 and arq_sum_dcvspg_1
+   * - ``arquet build drbuf``, ``outinv``, ``buf``, ``split``
+     - the same for arq_drbuf_1, arq_outinv_1, arq_buf_1 and arq_split_1
+   * - ``arquet build tie``, ``arquet build fill``
+     - the same for both tie cells and for the four fill cells
    * - ``arquet build tap``
      - the same for arq_tap_1
    * - ``arquet build --all``
@@ -475,6 +531,8 @@ Commands
      - prints the map, the patterns with their selectors and the checked pass tree of one expression
    * - ``--tree 'TREE'``
      - with synth, compares the tree given with the expression instead and lists the inputs where they differ
+   * - ``arquet study drbuf-depth [--jobs N] [--update]``
+     - runs the buffer depth study and writes build/results/drbuf_depth.rst and .toml, with --update also to doc/results/
    * - ``make views``
      - builds every cell, extracts and characterises it, and updates every committed view
    * - ``python -m pytest``
@@ -487,7 +545,7 @@ Commands
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each DCVSPG cell as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files and datasheets with the ones just built. The Makefile builds, extracts and characterises every cell before ``signoff run``, so the rebuilt check compares fresh views.
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files and datasheets with the ones just built. The Makefile builds, extracts and characterises every cell before ``signoff run``, so the rebuilt check compares fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 
@@ -514,6 +572,9 @@ Each [[fault]] entry of signoff/arquet.toml names a patch in tests/faults whose 
    * - sum_q_swap
      - exchanges S and S_N in the device lines of the committed schematic of arq_sum_dcvspg_1
      - lvs
+   * - drbuf_q_swap
+     - exchanges Q and Q_N in the devices of arq_drbuf_1, so that its schematic and layout both follow while its function, Verilog model and Liberty stay as they are
+     - logic
 
 Rules for parts not built yet
 -----------------------------

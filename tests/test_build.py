@@ -1,5 +1,8 @@
+import re
 import subprocess
 import sys
+
+import pytest
 
 from arquet import ROOT
 
@@ -22,6 +25,33 @@ def test_build_tap_writes_every_view(tmp_path):
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "gds" / "arq_tap_1.gds").exists()
     assert (tmp_path / "lef" / "arq_site.lef").exists()
+
+
+@pytest.mark.parametrize("kind, names", [
+    ("drbuf", ["arq_drbuf_1"]), ("outinv", ["arq_outinv_1"]), ("buf", ["arq_buf_1"]), ("split", ["arq_split_1"]),
+    ("tie", ["arq_tiehi_1", "arq_tielo_1"]),
+    ("fill", ["arq_fill_1", "arq_fill_2", "arq_fill_4", "arq_fill_8"]),
+])
+def test_build_static_and_fill_kinds(tmp_path, kind, names):
+    result = arquet("build", kind, "--out", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    for name in names:
+        for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")):
+            assert (tmp_path / folder / f"{name}.{suffix}").stat().st_size > 0, (name, folder)
+        assert f"{name}: " in result.stdout
+    assert len(result.stdout.splitlines()) == len(names)
+
+
+def test_fill_widths_follow_their_sites(tmp_path):
+    result = arquet("build", "fill", "--out", str(tmp_path))
+    widths = dict(re.findall(r"^(arq_fill_\d+): (\S+) x", result.stdout, re.M))
+    assert widths == {"arq_fill_1": "0.48", "arq_fill_2": "0.96", "arq_fill_4": "1.92", "arq_fill_8": "3.84"}
+
+
+def test_unknown_kind_fails(tmp_path):
+    result = arquet("build", "nokit", "--out", str(tmp_path))
+    assert result.returncode == 2
+    assert "no cell of kind 'nokit'" in result.stderr
 
 
 def test_unknown_style_fails(tmp_path):

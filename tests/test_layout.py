@@ -23,7 +23,9 @@ def template(rules):
     return Template.load(rules)
 
 
-ROW_CELLS = ["arq_pg_dcvspg_1", "arq_merge_dcvspg_1", "arq_sum_dcvspg_1"]
+DCVSPG_CELLS = ["arq_pg_dcvspg_1", "arq_merge_dcvspg_1", "arq_sum_dcvspg_1"]
+ROW_CELLS = DCVSPG_CELLS + ["arq_drbuf_1", "arq_outinv_1", "arq_buf_1", "arq_split_1", "arq_tiehi_1",
+                            "arq_tielo_1"]
 
 
 @pytest.fixture(scope="module")
@@ -134,7 +136,7 @@ def test_stubs_meet_metal1_area_and_keep_off_the_rails(row_cell, rules, template
 
 def test_device_counts_of_the_dcvspg_cells():
     counts = {name: (sum(d.kind == "nmos" for d in CELLS[name]().devices),
-                     sum(d.kind == "pmos" for d in CELLS[name]().devices)) for name in ROW_CELLS}
+                     sum(d.kind == "pmos" for d in CELLS[name]().devices)) for name in DCVSPG_CELLS}
     assert counts == {"arq_pg_dcvspg_1": (8, 4), "arq_merge_dcvspg_1": (12, 4), "arq_sum_dcvspg_1": (8, 2)}
 
 
@@ -214,3 +216,27 @@ def test_cost_prefers_the_plan_with_more_room(rules, template, starts):
     best = min(range(2), key=lambda index: costs[index])
     assert costs[0] != costs[1]
     assert plans[best].strips["top"][0].start == 8
+
+
+@pytest.mark.parametrize("sites", [1, 2, 4, 8])
+def test_fill_holds_the_frame_only(rules, template, sites):
+    fill = draw(CELLS[f"arq_fill_{sites}"](), rules, template)
+    assert fill.width == round(sites * template.site_width, 4)
+    assert sorted({(s.layer, s.purpose) for s in fill.shapes}) == [
+        ("Metal1", "drawing"), ("Metal1", "pin"), ("NWell", "drawing"), ("pSD", "drawing"),
+        ("prBoundary", "boundary")]
+    assert all(s.x0 == 0 and s.x1 == fill.width for s in fill.shapes)
+
+
+@pytest.mark.parametrize("name, constant", [("arq_tiehi_1", True), ("arq_tielo_1", False)])
+def test_tie_output_is_driven_through_a_gate_protected_device(name, constant):
+    cell = CELLS[name]()
+    assert cell.inputs == [] and cell.outputs == ["Y"]
+    drivers = [d for d in cell.devices if "Y" in d.diffusion]
+    assert len(drivers) == 1
+    driver = drivers[0]
+    assert driver.kind == ("pmos" if constant else "nmos")
+    assert driver.gate not in ("VDD", "VSS")
+    holders = [d for d in cell.devices if d.gate == driver.gate and d is not driver]
+    assert len(holders) == 1 and holders[0].drain == holders[0].gate
+    assert holders[0].source == ("VSS" if constant else "VDD")

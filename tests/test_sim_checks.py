@@ -57,8 +57,8 @@ def spice_number(text):
 
 # ngspice runs
 
-def hand_deck(name, netlist=NETLIST):
-    text = required(CASES / name).read_text()
+def hand_deck(name, netlist=NETLIST, cases=CASES):
+    text = required(cases / name).read_text()
     for placeholder in ("{pdk_root}", "{netlist}"):
         if placeholder not in text:
             pytest.fail(f"{name} has no {placeholder}")
@@ -94,7 +94,10 @@ def printed(log, names):
     for line in log.splitlines():
         match = re.match(rf"^\s*(\S+)\s*=\s*({NUMBER})(?:\s|$)", line)
         if match:
-            found[match.group(1).lower()] = float(match.group(2))
+            name = match.group(1).lower()
+            if name in names and name in found:
+                pytest.fail(f"ngspice printed {name} twice")
+            found[name] = float(match.group(2))
     missing = [name for name in names if name not in found]
     if missing:
         pytest.fail(f"ngspice printed no {', '.join(missing)}")

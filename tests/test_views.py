@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from arquet.cells import CELLS
+
 from arquet.circuit import Cell, Device, Port
 from arquet.layout.shapes import CellLayout
 from arquet.views import cdl, lef, liberty, verilog
@@ -98,10 +100,10 @@ def test_cdl_rejects_garbled_description(change, unit_width, unit_length):
 
 # Verilog
 
-def simulate(tmp_path, model):
+def simulate(tmp_path, model, testbench="arq_pg_dcvspg_1_tb.v"):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     (tmp_path / "model.v").write_text(model)
-    testbench = CASES / "arq_pg_dcvspg_1_tb.v"
+    testbench = CASES / testbench
     code, output = run([iverilog, "-Wall", "-o", "bench.vvp", "model.v", str(testbench)], tmp_path)
     assert code == 0 and "warning" not in output.lower(), output
     code, output = run([vvp, "-n", "bench.vvp"], tmp_path)
@@ -130,6 +132,28 @@ def test_verilog_bench_fails_a_model_of_true_rails(tmp_path):
     cases, failures, output = simulate(tmp_path, verilog.write(cell))
     assert cases == 34 and failures > 0, output
     assert "FAIL miswired" in output
+
+
+def test_verilog_drbuf_model_in_icarus(tmp_path):
+    cell = CELLS["arq_drbuf_1"]()
+    model = verilog.write(cell)
+    cases, failures, output = simulate(tmp_path, model, "arq_drbuf_1_tb.v")
+    assert (cases, failures) == (6, 0), output
+    assert "assign Q = (A == A_N) ? 1'bx : ~A_N;" in model
+    assert "assign Q_N = (A == A_N) ? 1'bx : ~A;" in model
+
+
+def test_verilog_drbuf_bench_fails_a_model_without_the_pair(tmp_path):
+    cell = CELLS["arq_drbuf_1"]()
+    cell.pairs = []
+    cases, failures, output = simulate(tmp_path, verilog.write(cell), "arq_drbuf_1_tb.v")
+    assert cases == 6 and failures > 0, output
+
+
+def test_drbuf_arcs_follow_the_cross_wiring():
+    cell = CELLS["arq_drbuf_1"]()
+    assert cell.driving_pins("Q") == ["A_N"]
+    assert cell.driving_pins("Q_N") == ["A"]
 
 
 def test_verilog_ports_and_assignments():

@@ -597,15 +597,7 @@ class RowGenerator:
         raise LayoutError(f"pin {net} reaches no Metal2 track with a legal Via1 landing")
 
     def _draw_frame(self, layout):
-        t = self.template
-        half = t.rail_width / 2
-        for net, y in (("VSS", 0.0), ("VDD", t.height)):
-            layout.add("Metal1", 0, y - half, layout.width, y + half, net)
-            layout.add("Metal1", 0, y - half, layout.width, y + half, net, "pin")
-            layout.labels.append(Label(net, round(layout.width / 2, 3), y))
-        layout.add("NWell", 0, t.nwell_bottom, layout.width, t.height)
-        layout.add("pSD", 0, t.psd_bottom, layout.width, t.psd_top)
-        layout.add("prBoundary", 0, 0, layout.width, t.height, purpose="boundary")
+        draw_frame(layout, self.template)
 
     def _draw_rows(self, layout, plan, nland, pland, assignment):
         g = self.g
@@ -694,6 +686,18 @@ class RowGenerator:
             if between and low <= terminal.column + 1 and high >= terminal.column - 1:
                 return False
         return True
+
+
+def draw_frame(layout, template):
+    """Rails, NWell, pSD and the boundary that every row cell shares, across the cell's width."""
+    half = template.rail_width / 2
+    for net, y in (("VSS", 0.0), ("VDD", template.height)):
+        layout.add("Metal1", 0, y - half, layout.width, y + half, net)
+        layout.add("Metal1", 0, y - half, layout.width, y + half, net, "pin")
+        layout.labels.append(Label(net, round(layout.width / 2, 3), y))
+    layout.add("NWell", 0, template.nwell_bottom, layout.width, template.height)
+    layout.add("pSD", 0, template.psd_bottom, layout.width, template.psd_top)
+    layout.add("prBoundary", 0, 0, layout.width, template.height, purpose="boundary")
 
 
 def place_pin(layout, template, net, track, x0, x1):

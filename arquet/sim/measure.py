@@ -13,6 +13,8 @@ CHATTER = [re.compile(pattern) for pattern in (
     r"Using (?:SPARSE 1\.3|KLU) as Direct Linear Solver$",
     r"No\. of Data Rows : \d+$",
     r"ngspice-\d+ done$",
+    r"Note: Starting dynamic gmin stepping$",
+    r"Note: Dynamic gmin stepping completed$",
 )]
 
 PROBLEMS = re.compile(r"error|fail|warning|too small|singular|abort|interrupted|not found|cannot|can't|unknown",

@@ -78,6 +78,10 @@ def macro_class(cell):
         return "CORE WELLTAP"
     if not cell.signal_ports and "fill" in cell.name:
         return "CORE SPACER"
+    if not cell.inputs and "tiehi" in cell.name:
+        return "CORE TIEHIGH"
+    if not cell.inputs and "tielo" in cell.name:
+        return "CORE TIELOW"
     return "CORE"
 
 

@@ -1,0 +1,166 @@
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from arquet import ROOT
+from arquet.sim.deck import DeckError
+from arquet.sim.grid import MAX_STEP_PS, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW, corners
+from arquet.sim.measure import SimError
+from arquet.sim.skew import LIMIT, deck_text, measure_skew, parse_delays, worst_skew
+from test_sim_checks import PDK_ROOT, hand_deck, ngspice, printed, required
+
+CASES = Path(__file__).parent / "cases" / "skew"
+NETLIST = ROOT / "build" / "extracted" / "arq_split_1.spice"
+
+
+def typ():
+    corner = corners()["typ"]
+    assert (corner.process, corner.vdd, corner.temp) == ("tt", 1.2, 25.0)
+    return corner
+
+
+def delays(rise, fall):
+    """Delays in seconds from (Q, Q_N) pairs in picoseconds for each edge of A."""
+    return {("rise", "Q"): rise[0] * 1e-12, ("rise", "Q_N"): rise[1] * 1e-12,
+            ("fall", "Q"): fall[0] * 1e-12, ("fall", "Q_N"): fall[1] * 1e-12}
+
+
+# skew at the limit
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("later", ["Q", "Q_N"])
+@pytest.mark.parametrize("earlier, skew, passed", [(90.01, 0.0999, True), (89.99, 0.1001, False)],
+                         ids=["under", "past"])
+def test_skew_at_the_limit(edge, later, earlier, skew, passed):
+    pair = (100.0, earlier) if later == "Q" else (earlier, 100.0)
+    other = (50.0, 51.0)
+    result = worst_skew(delays(**{edge: pair, {"rise": "fall", "fall": "rise"}[edge]: other}))
+    assert result.skew == pytest.approx(skew, abs=1e-9)
+    assert (result.edge, result.later, result.passed) == (edge, later, passed)
+    assert f"A {edge}, {later} later" in result.message
+    assert result.message.endswith("pass" if passed else "fail")
+
+
+def test_limit_is_the_specification():
+    assert LIMIT == 0.10
+
+
+# worst of the two edges
+
+@pytest.mark.parametrize("rise, fall, edge, later, skew, passed", [
+    ((100.0, 92.0), (88.0, 100.0), "fall", "Q_N", 0.12, False),
+    ((88.0, 100.0), (100.0, 92.0), "rise", "Q_N", 0.12, False),
+    ((97.0, 100.0), (100.0, 94.0), "fall", "Q", 0.06, True),
+    ((100.0, 94.0), (97.0, 100.0), "rise", "Q", 0.06, True),
+], ids=["fall-past", "rise-past", "fall-under", "rise-under"])
+def test_worst_edge_is_picked_in_either_order(rise, fall, edge, later, skew, passed):
+    result = worst_skew(delays(rise, fall))
+    assert result.skew == pytest.approx(skew, abs=1e-9)
+    assert (result.edge, result.later, result.passed) == (edge, later, passed)
+
+
+def test_equal_skews_keep_the_rising_edge():
+    result = worst_skew(delays((100.0, 95.0), (95.0, 100.0)))
+    assert (result.edge, result.later) == ("rise", "Q")
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12, float("nan"), float("inf")])
+def test_delay_that_is_not_a_positive_time_fails(value):
+    given = delays((100.0, 95.0), (95.0, 100.0))
+    given[("fall", "Q_N")] = value
+    with pytest.raises(SimError, match="A to Q_N, A fall"):
+        worst_skew(given)
+
+
+def test_missing_delay_fails():
+    given = delays((100.0, 95.0), (95.0, 100.0))
+    del given[("rise", "Q")]
+    with pytest.raises(SimError, match="no delay from A to Q, A rise"):
+        worst_skew(given)
+
+
+# log parser
+
+def test_log_gives_the_four_delays_by_edge_and_rail():
+    assert parse_delays(required(CASES / "typ.log").read_text()) == {
+        ("rise", "Q"): 9.148502e-11, ("rise", "Q_N"): 7.115931e-11,
+        ("fall", "Q"): 9.385224e-11, ("fall", "Q_N"): 6.681357e-11}
+
+
+@pytest.mark.parametrize("case, named", [
+    ("missing.log", "1 measures missing: m3, first delay from A to Q_N, A fall"),
+    ("garbled.log", "measure m2 (delay from A to Q, A fall) has no number"),
+    ("not_finite.log", "measure m0 (delay from A to Q, A rise) is not finite"),
+    ("twice.log", "measure m1 (delay from A to Q_N, A rise) is printed twice"),
+    ("error.log", "Error: measure  m1  trig(TARG) : out of interval at delay from A to Q_N, A rise"),
+    ("warning.log", "Warning: singular matrix:  check node q_n"),
+])
+def test_bad_log_fails(case, named):
+    with pytest.raises(SimError) as error:
+        parse_delays(required(CASES / case).read_text(), "skew log")
+    assert named in str(error.value)
+    assert str(error.value).startswith("skew log: ")
+
+
+# deck
+
+def test_deck_drives_the_nominal_slew_into_five_femtofarads():
+    text = deck_text(required(NETLIST), typ(), PDK_ROOT)
+    assert "xcell a q q_n vdd vss arq_split_1" in text.splitlines()
+    assert "cload_q q 0 5f" in text and "cload_q_n q_n 0 5f" in text
+    assert re.search(rf"^tran 1p \S+ 0 {MAX_STEP_PS}p$", text, re.M)
+    assert "mos_tt" in text and ".temp 25\n" in text and "vvdd vdd 0 1.2\n" in text
+
+    # 20% to 80% time of each edge of A
+    source = re.search(r"^va a 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [float(value.rstrip("n")) for value in source[0::2]]
+    levels = [float(value) for value in source[1::2]]
+    assert levels == [0, 0, 1.2, 1.2, 0]
+    for start, end in ((1, 2), (3, 4)):
+        assert (SLEW_HIGH - SLEW_LOW) * (times[end] - times[start]) == pytest.approx(NOMINAL_SLEW_NS, rel=1e-4)
+
+
+def test_netlist_without_q_n_fails():
+    with pytest.raises(DeckError, match="not A Q Q_N VDD VSS"):
+        deck_text(required(CASES / "no_q_n.spice"), typ(), PDK_ROOT)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(DeckError, match="cannot read the extracted netlist"):
+        deck_text(tmp_path / "arq_split_1.spice", typ(), PDK_ROOT)
+
+
+def test_run_without_the_kit_fails(tmp_path):
+    with pytest.raises(SimError, match="ngspice exited with"):
+        measure_skew(required(NETLIST), typ(), tmp_path / "run", tmp_path / "nokit")
+
+
+# extracted cell at typ
+
+@pytest.fixture(scope="module")
+def typ_skew(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return measure_skew(required(NETLIST), typ(), tmp_path_factory.mktemp("skew_typ"), PDK_ROOT)
+
+
+def test_extracted_split_skew_within_limit_at_typ(typ_skew):
+    assert typ_skew.passed, typ_skew.message
+    assert typ_skew.skew <= LIMIT
+
+
+def test_bench_delays_match_a_hand_deck(typ_skew, tmp_path):
+    # the hand deck places the edges elsewhere, integrates by trapezoid and bounds the step at 1 ps
+    names = {("rise", "Q"): "a_rise_to_q", ("rise", "Q_N"): "a_rise_to_q_n",
+             ("fall", "Q"): "a_fall_to_q", ("fall", "Q_N"): "a_fall_to_q_n"}
+    hand = printed(ngspice(hand_deck("split_a_to_rails_typ.sp", NETLIST, CASES), tmp_path), list(names.values()))
+    bench = typ_skew.delays
+    for key, name in names.items():
+        assert abs(bench[key] - hand[name]) / hand[name] < 0.02, (key, bench[key], hand[name])
+
+    # swapped edges of Q_N, and swapped rails, must miss
+    for edge, other in (("rise", "fall"), ("fall", "rise")):
+        assert abs(bench[(edge, "Q_N")] - hand[names[(other, "Q_N")]]) / hand[names[(other, "Q_N")]] > 0.02
+        assert abs(bench[(edge, "Q")] - hand[names[(edge, "Q_N")]]) / hand[names[(edge, "Q_N")]] > 0.02

@@ -2,7 +2,7 @@
 
 arquet draws dual-rail adder cells for IHP SG13G2 with gdstk, straight from a table of the kit's layout rule values. It asks whether the DCVSPG logic of Lai and Hwang still beats static DCVS and static CMOS at 1.2 V on sg13_lv devices once parasitics are extracted, and it answers on cells that are clean in the kit's DRC and LVS, that abut, and that route in a real block.
 
-The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A B and P = A xor B), arq_merge_dcvspg_1 (GO = G + GI P and PO = P PI) and arq_sum_dcvspg_1 (S = A xor B xor C), each on both rails, and the tap cell arq_tap_1, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. Their pass trees come from `arquet synth`, the recursive Karnaugh-map minimisation of the paper, which also runs on its own as `arquet synth 'EXPR' --control a,b`. The reference manual is doc/reference.rst, the datasheets are in doc/datasheets, and the design review table is doc/design_review.rst.
+The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A B and P = A xor B), arq_merge_dcvspg_1 (GO = G + GI P and PO = P PI) and arq_sum_dcvspg_1 (S = A xor B xor C), each on both rails, the static cells around them (arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, arq_tiehi_1 and arq_tielo_1), and the tap and fill cells, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. Their pass trees come from `arquet synth`, the recursive Karnaugh-map minimisation of the paper, which also runs on its own as `arquet synth 'EXPR' --control a,b`. The reference manual is doc/reference.rst, the datasheets are in doc/datasheets, and the design review table is doc/design_review.rst.
 
 ## Commands
 
