@@ -38,7 +38,16 @@ def main(argv=None):
     study.add_argument("--out", help="build folder (default: build)")
     study.add_argument("--update", action="store_true", help="also copy the results to doc/results")
 
+    demo = commands.add_parser("demo", help="write the demonstrator's netlist or its ORFS platform")
+    demo.add_argument("part", choices=["cla8", "platform", "icarus"])
+    demo.add_argument("--width", type=int, default=8, help="adder width (default: 8, the only one built)")
+    demo.add_argument("--out", help="netlist file or platform folder (default: demo/cla8/cla8.v or "
+                                    "build/platform/arquet)")
+    demo.add_argument("--netlist", help="netlist that icarus checks (default: the routed netlist of cla8)")
+
     args = parser.parse_args(argv)
+    if args.command == "demo":
+        return run_demo(args)
     if args.command == "study":
         return run_study(args)
     if args.command == "synth":
@@ -95,6 +104,43 @@ def run_synth(args):
     for bits, tree_value, expression_value in rows:
         print(f"  {' '.join(str(bit) for bit in bits)}  {int(tree_value)}     {int(expression_value)}")
     return 1
+
+
+def run_demo(args):
+    from pathlib import Path
+
+    from arquet import ROOT
+    from arquet.demo import cla8, platform
+    from arquet.sim.measure import SimError
+
+    if args.part == "icarus":
+        from arquet.demo import icarus
+        netlist = Path(args.netlist or ROOT / "build" / "demo" / "cla8" / "results" / "ihp-sg13g2" / "cla8" / "base"
+                       / "6_final.v")
+        try:
+            count = icarus.check(netlist, icarus.MODELS, ROOT / "build" / "demo" / "icarus")
+        except icarus.DemoCheckError as error:
+            print(f"arquet demo: {error}", file=sys.stderr)
+            return 1
+        print(f"{netlist}: {count} vectors checked, {{CO, S}} equals A + B + CI in every one")
+        return 0
+    try:
+        if args.part == "platform":
+            folder = platform.assemble(Path(args.out or ROOT / "build" / "platform" / "arquet"))
+            print(f"platform written to {folder}")
+            return 0
+        netlist = cla8.build(args.width)
+    except (cla8.DemoError, SimError) as error:
+        print(f"arquet demo: {error}", file=sys.stderr)
+        return 1
+    path = Path(args.out or ROOT / "demo" / "cla8" / "cla8.v")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(cla8.verilog(netlist, args.width))
+    counts = {}
+    for cell, _, _ in netlist.instances:
+        counts[cell] = counts.get(cell, 0) + 1
+    print(f"{path}: " + ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items())))
+    return 0
 
 
 def run_study(args):

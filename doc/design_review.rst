@@ -19,13 +19,13 @@ The last column names the test that covers a finding now, or else the key of the
      - The routed check fails every row cell that has devices and no instance in the block, and the 8-bit adder used neither rival sum.
      - blocks release
      - The demonstrator carries a bank of DCVS sums and a bank of CMOS sums with outputs S_DCVS and S_CMOS, which the Icarus check compares like S.
-     - demo:cla8 and arquet:routed
+     - the routed check of ``signoff run``, which finds every row cell of the library in demo/cla8, and cell:arq_sum_dcvs_1 and cell:arq_sum_cmos_1 for the banks that join it with the rival sums
    * - R2
      - Taps placed at the template's tap distance break LU.a and LU.b.
      - ``tapcell -distance 36`` on seven rows of arq_site put four taps, all near x = 38 um and none in rows 1, 3 and 5, so Activ at the start of a row lay up to 35.5 um from a tie.
      - blocks release
      - The block flow runs ``tapcell -distance 18`` with arq_tap_1 as the endcap, which puts a tap at both ends of every row and at most 35.5 um apart.
-     - demo:cla8 and arquet:routed
+     - demo/platform/tapcell.tcl in the flow of demo/cla8, whose routed GDS passes the kit's DRC deck in the routed check of ``signoff run``
    * - R3
      - The routed block cannot meet the kit's density rules, and signoff does not judge density there.
      - The kit's density deck on a 40 by 38 um array of kit cells reported GFil.g at 14.6%, M2.j to M5.j at 0% and TM1.c and TM2.c at 0%, and arquet cells are sparser.
@@ -49,7 +49,7 @@ The last column names the test that covers a finding now, or else the key of the
      - ``repair_design`` and ``repair_timing`` on a library of dual-rail cells stopped with RSZ-0022 (no buffers found), also when a dont_use buffer was present.
      - blocks release
      - arq_buf_1 joins the library, dual-rail nets are dont_touch, and the block drives CO through arq_buf_1.
-     - arq_buf_1 passes drc, lvs, logic, liberty and arcs in ``signoff run``, and demo:cla8 and arquet:routed hold the block that must use it
+     - arq_buf_1 passes drc, lvs, logic, liberty and arcs in ``signoff run``, and demo/cla8 drives CO through it in the block that the routed check passes
    * - R7
      - Arcs timed from a pair ramped together miss the skew between its rails.
      - A DCVSPG sum driving arq_drbuf_1 at slow gave S falling at 42 ps, S_N rising at 87 ps and Q falling at 173 ps in ngspice, while Liberty timed from A puts Q at 91 ps.
@@ -145,7 +145,7 @@ The last column names the test that covers a finding now, or else the key of the
      - The demonstrator needs Liberty, because ORFS reads it, and a rival sum listed in the sign-off configuration without an instance in the routed block fails the routed check.
      - blocks release
      - Cells are characterised before any block, and each rival sum adds its bank to demo/cla8 in the change that adds it.
-     - the Makefile, which characterises every cell before sign-off, and cell:arq_sum_dcvs_1 and cell:arq_sum_cmos_1
+     - the Makefile, which characterises every cell before the flow of demo/cla8 and before sign-off, and cell:arq_sum_dcvs_1 and cell:arq_sum_cmos_1
    * - R19
      - The block comparison gave the DCVSPG adder its complement rails for free.
      - cla8 took 34 rails from the bench against the baseline's 17, and B is a pass pin, so the B to G rise took 168 ps from sg13g2_inv_1 against 116 ps from an ideal source, while 17 inverters would add about 92 um2.
@@ -157,4 +157,4 @@ The last column names the test that covers a finding now, or else the key of the
      - Joining arq_outinv_1's A to G(7), with A_N already on G(7), makes CO X on every vector, which a != comparison never reports.
      - weak test
      - The patch exchanges A and A_N, and the bench compares with !== and fails on any X.
-     - case:carry_out and demo:icarus
+     - tests/test_cla8_icarus.py test_co_swap_fails_on_the_carry_out and test_unknown_output_never_passes, and the strict expected failure test_co_swap_first_failure_has_a_carry_out, listed as miss:cla8_co_swap_first_vector

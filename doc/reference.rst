@@ -4,7 +4,7 @@ arquet reference manual
 The design
 ----------
 
-arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the three DCVSPG logic cells of the adder, the generate and propagate cell arq_pg_dcvspg_1, the merge cell arq_merge_dcvspg_1 and the sum cell arq_sum_dcvspg_1, the static cells that the adder needs around them, which are the dual-rail buffer arq_drbuf_1, the output inverter arq_outinv_1, the single-rail buffer arq_buf_1, the input stage arq_split_1 and the tie cells arq_tiehi_1 and arq_tielo_1, and the tap and fill cells, characterised at the typ and slow corners. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
+arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the three DCVSPG logic cells of the adder, the generate and propagate cell arq_pg_dcvspg_1, the merge cell arq_merge_dcvspg_1 and the sum cell arq_sum_dcvspg_1, the static cells that the adder needs around them, which are the dual-rail buffer arq_drbuf_1, the output inverter arq_outinv_1, the single-rail buffer arq_buf_1, the input stage arq_split_1 and the tie cells arq_tiehi_1 and arq_tielo_1, and the tap and fill cells, characterised at the typ and slow corners. The 8-bit demonstrator demo/cla8 uses every one of them in a routed block. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
 
 Data flow
 ---------
@@ -189,7 +189,7 @@ The track assignment is a depth-first search within a step count. It takes first
 Pins and frame
 ~~~~~~~~~~~~~~
 
-Each signal pin then needs a Metal2 track with a legal Via1 landing on its Metal1 wire. The generator tries the Metal2 tracks over the wire first and the nearest ones beside it next, and takes the first where the Via1 pad keeps M1.b from other Metal1 and the Metal2 pad keeps Mn.b from other Metal2. Where the landing lies beside the wire, the pin is stretched along its track to reach it. The cell width is rounded up to whole sites, and the rails, NWell, pSD and the prBoundary are drawn across it. place_pin draws each pin on the Metal1 pin purpose with a label of the pin's name on Metal1 text purpose, and it refuses a pin off the signal tracks. Every shape is checked in arquet/layout/shapes.py, which refuses a shape off the 5 nm grid or with no area.
+Each signal pin then needs a Metal2 track with a legal Via1 landing on its Metal1 wire, and the router takes all pins of a cell at once, so the landings are chosen together. A depth-first search within 2,000 steps takes the pins on the shortest wires first and, for each, the Metal2 tracks over the wire before the nearest ones beside it. A landing is legal where its Via1 pad keeps M1.b from other nets' Metal1 and its Metal2 pad keeps Mn.b from the cell's Metal2 and from the landings of the pins chosen before it. Where the landing lies beside the wire, the pin is stretched along its track to reach it. Every Metal1 shape of a signal net is drawn as pin as well as the wire on its track, because the LEF would otherwise make the net's own stubs and landings obstructions that the router keeps clear of. In the first routed block, before this, the router found no access to G of arq_pg_dcvspg_1, whose only Metal2 track sat beside G's own stub. The cell width is rounded up to whole sites, and the rails, NWell, pSD and the prBoundary are drawn across it. place_pin draws each pin on the Metal1 pin purpose with a label of the pin's name on Metal1 text purpose, and it refuses a pin off the signal tracks. Every shape is checked in arquet/layout/shapes.py, which refuses a shape off the 5 nm grid or with no area.
 
 Tap cell
 ~~~~~~~~
@@ -214,7 +214,7 @@ The widths below are those that ``arquet build --all`` prints. Every cell has th
      - G = A B and P = A xor B, both rails
      - inputs A, A_N, B, B_N, outputs G, G_N, P, P_N
      - 8 nMOS and 4 pMOS, all of one unit
-     - 12 sites, 5.76 um
+     - 13 sites, 6.24 um
    * - arq_merge_dcvspg_1
      - GO = G + GI P and PO = P PI, both rails
      - inputs G, G_N, P, P_N, GI, GI_N, PI, PI_N, outputs GO, GO_N, PO, PO_N
@@ -229,7 +229,7 @@ The widths below are those that ``arquet build --all`` prints. Every cell has th
      - Q = !A_N and Q_N = !A, a static inverter on each rail, cross-wired
      - inputs A, A_N, outputs Q, Q_N
      - 2 nMOS of one unit and 2 pMOS of two
-     - 5 sites, 2.40 um
+     - 6 sites, 2.88 um
    * - arq_outinv_1
      - Y = !A, dual-rail to single-rail
      - inputs A, A_N, output Y
@@ -356,6 +356,78 @@ The paper prints this tree beside the expression an bn cn dn + a(b + c + d), whi
      - the input is malformed, with the reason on standard error: an unbalanced bracket, an unknown token, an empty expression, a control variable named twice or not in the expression, a control set that leaves no data variable, or more than 4 control variables or 10 variables in all
 
 Over every function of three inputs the synthesis meets the 6 devices of a plain multiplexer tree with any one control variable. With any two control variables, 84 of the 256 functions take 8 devices, because chains share devices only when they pass the same pattern, and these stay as listed misses in tests/cases/synth/sweep.txt.
+
+Demonstrator
+------------
+
+demo/cla8 is the 8-bit carry-look-ahead adder of equations (1) to (6) of Lai and Hwang's DCVSPG paper, section IV, on the project's own site and cells. It adds A[7:0], B[7:0] and CI into S[7:0] and CO, all single-rail ports.
+
+Netlist
+~~~~~~~
+
+``arquet demo cla8`` writes the structural Verilog demo/cla8/cla8.v, which is committed with a first line that names its generator. Each single-rail input enters through arq_split_1. Position -1 carries G = CI and P = 0, with P from arq_tielo_1 and its complement from arq_tiehi_1. An arq_pg_dcvspg_1 for each bit gives its generate and propagate, and a Brent-Kung tree of arq_merge_dcvspg_1 over positions -1 to 7 gives every carry. Each sum bit is an arq_sum_dcvspg_1 on the bit's A and B and the carry into it, and leaves through arq_outinv_1. CO leaves through arq_outinv_1 and arq_buf_1.
+
+A merge passes GI to GO and PI to PO, the sum passes its carry to S, and the PG cell passes B to its outputs, so each of these adds one pass level to what it passes. Before a pass input would receive a signal with as many pass levels as the buffer depth, the generator restores that signal with one arq_drbuf_1, which every later use shares. The depth is read from doc/results/drbuf_depth.toml through ``arquet.studies.drbuf_depth.chosen_depth``. The generator refuses any width but 8, and refuses a wire whose name equals a port's but for case, because LVS joins such a wire to the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12
+
+   * - cell
+     - instances
+   * - arq_split_1
+     - 17
+   * - arq_pg_dcvspg_1
+     - 8
+   * - arq_merge_dcvspg_1
+     - 12
+   * - arq_drbuf_1
+     - 6
+   * - arq_sum_dcvspg_1
+     - 8
+   * - arq_outinv_1
+     - 9
+   * - arq_buf_1
+     - 1
+   * - arq_tiehi_1, arq_tielo_1
+     - 1 each
+
+The taps and fills that the flow adds come on top of these.
+
+Platform and flow
+~~~~~~~~~~~~~~~~~
+
+``arquet demo platform`` assembles the ORFS platform in build/platform/arquet. It copies the kit's technology LEF, the project's LEF, the typ Liberty and the GDS of every cell, the files of demo/platform, and the parasitics, KLayout technology and layer map files of the ORFS ihp-sg13g2 platform. It stops and names the view when a cell's LEF, GDS or Liberty cell is missing. ``make cla8`` runs ORFS with demo/cla8/config.mk in its own run folder, build/demo/cla8, after characterisation and with OR_SEED = 1, and prints its wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - setting
+     - value
+   * - netlist
+     - demo/cla8/cla8.v as SYNTH_NETLIST_FILES, so that Yosys does not remap it
+   * - floorplan
+     - 12 rows of 125 arq_site sites in a die of 69.6 by 70.56 um
+   * - tracks
+     - demo/platform/make_tracks.tcl, Metal1, Metal3 and Metal5 at 0.42 um from the core's edge, and Metal2 and Metal4 at 0.48 um through every site's centre
+   * - fixed nets
+     - every net of the netlist but the ports is dont_touch (demo/platform/dont_touch.tcl), so the resizer can buffer only single-rail ports, with arq_buf_1
+   * - taps
+     - ``tapcell -distance 18`` with arq_tap_1 as tap and endcap
+   * - supplies
+     - Metal1 followpin rails of 0.44 um, joined by TopMetal1 stripes 20.16 um apart
+   * - routing
+     - Metal2 to Metal5
+   * - fill
+     - arq_fill_8, _4, _2 and _1 in the gaps
+
+The config names the kit's platform, ihp-sg13g2, because ORFS looks up the GDS layer map under that name, while PLATFORM_DIR points every other file at build/platform/arquet.
+
+Checks of the block
+~~~~~~~~~~~~~~~~~~~
+
+The routed check of ``signoff run`` reads build/demo/cla8/results/ihp-sg13g2/cla8/base/6_final.odb and 6_final.gds. It requires every row cell with devices as now drawn in the block, and runs the kit's DRC and an LVS of the whole block. ``arquet demo icarus`` runs demo/cla8/cla8_tb.v in Icarus Verilog on the routed netlist with the cells' Verilog models from verilog/. The bench reads all 2^17 vectors from a file that arquet/demo/icarus.py writes with its count on the first line, compares {CO, S} with the 9-bit sum by !==, so that an X fails, stops at the first mismatch and prints the number of vectors checked. The check fails on a truncated or garbled vector file and on any output line that the bench does not print.
 
 Characterisation
 ----------------
@@ -533,6 +605,14 @@ Commands
      - with synth, compares the tree given with the expression instead and lists the inputs where they differ
    * - ``arquet study drbuf-depth [--jobs N] [--update]``
      - runs the buffer depth study and writes build/results/drbuf_depth.rst and .toml, with --update also to doc/results/
+   * - ``arquet demo cla8 [--out FILE]``
+     - writes the netlist of the demonstrator, demo/cla8/cla8.v unless another file is given
+   * - ``arquet demo platform``
+     - assembles the ORFS platform in build/platform/arquet
+   * - ``arquet demo icarus [--netlist FILE]``
+     - checks the routed netlist of demo/cla8, or the netlist given, over all 2^17 inputs
+   * - ``make cla8``, ``make icarus``
+     - builds, characterises and routes demo/cla8 in build/demo/cla8, and then checks it in Icarus
    * - ``make views``
      - builds every cell, extracts and characterises it, and updates every committed view
    * - ``python -m pytest``
@@ -545,7 +625,7 @@ Commands
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files and datasheets with the ones just built. The Makefile builds, extracts and characterises every cell before ``signoff run``, so the rebuilt check compares fresh views.
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the routed block demo/cla8 under [routed], and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets, study results and demonstrator netlist with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and routes demo/cla8 before ``signoff run``, so the rebuilt and routed checks judge fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 

@@ -7,6 +7,7 @@ import pytest
 from arquet import ROOT
 
 CONFIGURATION = ROOT / "signoff" / "arquet.toml"
+PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def faults():
@@ -17,9 +18,14 @@ def faults():
 
 
 @pytest.mark.parametrize("fault", faults(), ids=lambda fault: fault["name"])
-def test_fault_patch_says_what_it_is_and_applies(fault):
+def test_fault_entry_names_a_patch_of_its_own(fault):
     patch = ROOT / fault["patch"]
-    assert patch.is_file(), patch
+    assert patch in PATCHES, patch
+    assert patch.stem == fault["name"]
+
+
+@pytest.mark.parametrize("patch", PATCHES, ids=lambda patch: patch.stem)
+def test_patch_says_what_it_is_and_applies(patch):
     assert patch.read_text().splitlines()[0].startswith("deliberate test bug:")
     program = shutil.which("patch")
     if program is None:

@@ -103,13 +103,31 @@ def test_pins_reach_metal2(row_cell, rules, template):
                x + half_via + rules["Mn.c"], y + half_via + rules["Mn.c1"])
         assert all(gap(pad, other) >= rules["Mn.b"] - 1e-9 for other in metal2), net
 
+    # the router takes every pin at once, so no two landings may crowd each other
+    pads = {net: (x - half_via - rules["Mn.c"], y - half_via - rules["Mn.c1"],
+                  x + half_via + rules["Mn.c"], y + half_via + rules["Mn.c1"])
+            for net, (x, y) in layout.access.items()}
+    for first, second in itertools.combinations(sorted(pads), 2):
+        assert gap(pads[first], pads[second]) >= rules["Mn.b"] - 1e-9, (first, second)
+
+
+def test_signal_metal1_is_pin_throughout(row_cell):
+    _, layout = row_cell
+    ports = {net for net in layout.access}
+    drawn = {(s.x0, s.y0, s.x1, s.y1, s.net) for s in layout.on("Metal1") if s.net in ports}
+    pins = {(s.x0, s.y0, s.x1, s.y1, s.net) for s in layout.on("Metal1", "pin")}
+    assert drawn <= pins
+
 
 def test_pins_on_signal_tracks(row_cell, template):
     _, layout = row_cell
-    for shape in layout.shapes:
-        if shape.purpose == "pin" and shape.net not in ("VDD", "VSS"):
-            track = round((shape.y0 + shape.y1) / 2 / template.track_pitch, 6)
-            assert track.is_integer() and template.is_signal_track(int(track)), shape
+    for label in layout.labels:
+        if label.text in ("VDD", "VSS"):
+            continue
+        track = round(label.y / template.track_pitch, 6)
+        assert track.is_integer() and template.is_signal_track(int(track)), label
+        assert any(s.x0 <= label.x <= s.x1 and s.y0 <= label.y <= s.y1 for s in layout.on("Metal1", "pin")
+                   if s.net == label.text), label
 
 
 def test_cell_fits_the_site_grid(row_cell, template):

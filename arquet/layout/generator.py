@@ -14,6 +14,7 @@ TOP_ORDERS = 48
 TOP_PLACES = 200
 PLACEMENT_LIMIT = 20000
 ROUTED_PLANS = 400
+ACCESS_STEPS = 2000
 
 
 class LayoutError(Exception):
@@ -537,8 +538,7 @@ class RowGenerator:
 
         right = self.x(max(plan.columns, max((s[1] for s in spans.values()), default=0))) + g.contact_reach
         limit = snap_up(right + g.well_enclosure, t.site_width) + t.site_width
-        for net in cell.signal_ports:
-            layout.access[net] = self._access(layout, wires, net, limit)
+        layout.access.update(self._pin_access(layout, wires, cell.signal_ports, limit))
         reach = max([right + g.well_enclosure] + [w[1] + g.m1_space / 2 for w in wires.values()])
         layout.width = snap_up(reach, t.site_width)
         for net, (x0, x1, y) in sorted(wires.items()):
@@ -547,6 +547,13 @@ class RowGenerator:
         for net in cell.signal_ports:
             x0, x1, _ = wires[net]
             place_pin(layout, t, net, assignment[net], x0, x1)
+
+        # every Metal1 shape of a signal net is pin, since the LEF would otherwise make it an
+        # obstruction that the router must keep clear of beside the pin itself
+        ports = set(cell.signal_ports)
+        for shape in [s for s in layout.shapes if s.layer == "Metal1" and s.purpose == "drawing"]:
+            if shape.net in ports:
+                layout.add("Metal1", shape.x0, shape.y0, shape.x1, shape.y1, shape.net, "pin")
         layout.labels.sort(key=lambda label: label.text)
         return layout
 
@@ -558,8 +565,42 @@ class RowGenerator:
             wires[net] = [self.x(low) - g.via_pad_long, self.x(high) + g.via_pad_long, self.template.track_y(track)]
         return wires
 
-    def _access(self, layout, wires, net, limit):
-        """Find a Metal2 track over the pin where a Via1 lands, stretching the pin along its track if needed."""
+    def _pin_access(self, layout, wires, pins, limit, budget=ACCESS_STEPS):
+        """A Via1 landing for every pin at once, whose Metal2 pads keep Mn.b from one another.
+
+        A depth-first search within a step count, pins on short wires first, since they have the
+        fewest Metal2 tracks over them.
+        """
+        order = sorted(pins, key=lambda net: (wires[net][1] - wires[net][0], net))
+        steps = [budget]
+        failure = []
+
+        def search(index, trial, taken, found):
+            if index == len(order):
+                return trial, found
+            net = order[index]
+            for option in self._options(layout, trial, net, limit, taken):
+                steps[0] -= 1
+                if steps[0] < 0:
+                    break
+                x, y, m2, stretched = option
+                result = search(index + 1, dict(trial, **{net: stretched}), taken + [m2],
+                                dict(found, **{net: (x, y)}))
+                if result:
+                    return result
+            if not failure:
+                failure.append(net)
+            return None
+
+        result = search(0, {net: list(wire) for net, wire in wires.items()}, [], {})
+        if result is None:
+            raise LayoutError(f"pin {failure[0] if failure else order[0]} reaches no Metal2 track with a legal "
+                              "Via1 landing beside the other pins")
+        wires.update(result[0])
+        return result[1]
+
+    def _options(self, layout, wires, net, limit, taken=()):
+        """Metal2 tracks over the pin where a Via1 lands, nearest first, stretching the pin where needed."""
         g = self.g
         t = self.template
         x0, x1, y = wires[net]
@@ -567,7 +608,7 @@ class RowGenerator:
         pad_m2 = (g.m2_half, g.m2_pad_long)
         metal1 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal1" and s.net != net]
         metal1 += [(w[0], w[2] - g.m1_width / 2, w[1], w[2] + g.m1_width / 2) for n, w in wires.items() if n != net]
-        metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2"]
+        metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2"] + list(taken)
 
         def clear(box, shapes, space):
             return all(gap(box, other) >= space - 1e-9 for other in shapes)
@@ -592,9 +633,7 @@ class RowGenerator:
             stretched = (min(x0, m1[0]), y - g.m1_width / 2, max(x1, m1[2]), y + g.m1_width / 2)
             if not clear(stretched, metal1, g.m1_space):
                 continue
-            wires[net] = [stretched[0], stretched[2], y]
-            return (x, y)
-        raise LayoutError(f"pin {net} reaches no Metal2 track with a legal Via1 landing")
+            yield x, y, m2, [stretched[0], stretched[2], y]
 
     def _draw_frame(self, layout):
         draw_frame(layout, self.template)

@@ -1,0 +1,11 @@
+# supplies
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# Metal1 rails of the template's width on every row, joined by TopMetal1 stripes
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.2} -pitch {20.16} -offset {5.04}
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}

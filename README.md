@@ -10,10 +10,10 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell that exists and signs the library off |
-| `make test` | the tests: the same build, extraction and characterisation, then pytest, then the sign-off |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, checks it in Icarus and signs the library off |
+| `make test` | the tests: the same build, extraction, characterisation and routing, then pytest, the Icarus check and the sign-off |
 
-`make views` rebuilds the committed CDL, LEF, Liberty, Verilog and datasheets in cells/, lef/, lib/, verilog/ and doc/datasheets/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs and all other build products stay in build/.
+`make views` rebuilds the committed CDL, LEF, Liberty, Verilog and datasheets in cells/, lef/, lib/, verilog/ and doc/datasheets/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs, the flow's run folder build/demo/cla8 and all other build products stay in build/.
 
 ## Tools the project needs
 
@@ -23,7 +23,8 @@ Both commands do all set-up on a fresh machine. They install the package and its
 | the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | layer map, rules document, DRC and models, read by signoff |
 | Python 3.11 with pip | the package, gdstk, the KLayout module (for the datasheet pictures) and pytest |
 | ngspice 45 | characterisation, with the kit's sg13_lv models and their PSP 103 OSDI modules |
-| Icarus Verilog, OpenSTA, Yosys | the view tests |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and KLayout | placing and routing demo/cla8 |
+| Icarus Verilog, OpenSTA, Yosys | the view tests and the Icarus check of demo/cla8 |
 | pdftotext (poppler-utils) | the test that compares the rule table with the kit's rules document |
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which holds every figure not met and every cell, fault, command and study of the architecture not built yet. No release is cut while that list holds a row.

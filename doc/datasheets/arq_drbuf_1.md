@@ -6,7 +6,7 @@ Dual-rail buffer, each rail restored by a static inverter of the other rail, Q =
 
 | item | value |
 |---|---|
-| area | 12.0960 um2 |
+| area | 14.5152 um2 |
 | devices | 2 nMOS and 2 pMOS |
 
 ## Pins
@@ -28,15 +28,15 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A_N | Q | any | 46.2 | 49.1 | 32.3 | 32.1 | 3.01 |
-| A | Q_N | any | 44.7 | 47.6 | 30.2 | 29.9 | 3.01 |
+| A_N | Q | any | 46.6 | 49.6 | 32.7 | 32.5 | 3.12 |
+| A | Q_N | any | 45.1 | 48.0 | 30.6 | 30.2 | 3.12 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A_N | Q | any | 61.4 | 69.4 | 46.4 | 51.8 | 2.56 |
-| A | Q_N | any | 59.2 | 66.7 | 42.6 | 47.6 | 2.56 |
+| A_N | Q | any | 62.0 | 70.2 | 47.2 | 52.7 | 2.65 |
+| A | Q_N | any | 59.7 | 67.5 | 43.3 | 48.5 | 2.65 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 

@@ -13,7 +13,7 @@ Dual-rail to single-rail output Y = !A, with A_N on a dummy gate that matches th
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.36 | 2.30 |
+| A | input |  | 2.33 | 2.27 |
 | A_N | input |  | 1.54 | 1.49 |
 | Y | output | !A |  |  |
 | VDD | inout | power |  |  |
@@ -27,13 +27,13 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Y | any | 44.2 | 46.8 | 28.6 | 28.5 | 2.50 |
+| A | Y | any | 44.1 | 46.7 | 28.8 | 28.6 | 2.49 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Y | any | 58.6 | 65.4 | 40.4 | 44.9 | 2.16 |
+| A | Y | any | 58.3 | 65.1 | 40.5 | 45.0 | 2.16 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
