@@ -263,6 +263,7 @@ class RowGenerator:
         self.rules = rules
         self.template = template
         self.g = Geometry(rules, template)
+        self.landings = {}
 
     def x(self, column):
         return round(self.g.first_column + column * self.g.column_pitch, 4)
@@ -398,12 +399,26 @@ class RowGenerator:
     def cost(self, plan):
         tracks, blocked = self.channel(plan)
         spans = grown(plan.spans)
-        overflow = density = 0
-        for column in range(plan.columns + 1):
-            count = sum(low - 1 <= column <= high + 1 for low, high in spans.values())
-            room = sum(column not in blocked.get(track, ()) for track in tracks)
-            overflow = max(overflow, count - room)
-            density = max(density, count)
+        count = plan.columns + 1
+
+        # nets a column holds, summed from where each span starts and ends
+        change = [0] * (count + 1)
+        for low, high in spans.values():
+            first, last = max(low - 1, 0), min(high + 1, count - 1)
+            if first <= last:
+                change[first] += 1
+                change[last + 1] -= 1
+        room = [len(tracks)] * count
+        for columns in blocked.values():
+            for column in columns:
+                if 0 <= column < count:
+                    room[column] -= 1
+
+        overflow = density = held = 0
+        for column in range(count):
+            held += change[column]
+            overflow = max(overflow, held - room[column])
+            density = max(density, held)
         return (overflow, density, sum(high - low for low, high in spans.values()), plan.columns)
 
     def assign(self, plan, tracks, blocked=None, budget=200000):
@@ -509,15 +524,17 @@ class RowGenerator:
         return land, min(low, land - g.via_pad_long), high
 
     def _landing(self, plan, side):
-        values = []
-        for strip in plan.strips[side]:
-            _, _, contacts = self._row_geometry(side, strip.width)
-            values.append(self._stub(side, contacts)[0])
-        if not values:
-            return None
-        if side == "bottom":
-            return snap_up(max(values))
-        return -snap_up(-min(values))
+        widths = tuple(sorted({strip.width for strip in plan.strips[side]}))
+        key = (side, widths)
+        if key not in self.landings:
+            values = [self._stub(side, self._row_geometry(side, width)[2])[0] for width in widths]
+            if not values:
+                self.landings[key] = None
+            elif side == "bottom":
+                self.landings[key] = snap_up(max(values))
+            else:
+                self.landings[key] = -snap_up(-min(values))
+        return self.landings[key]
 
     def _draw_plan(self, cell, plan):
         g = self.g
