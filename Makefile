@@ -7,11 +7,11 @@ CLA8 := build/demo/cla8
 
 timed = TIMEFORMAT="wall time of $(1): %R s"; time { $(2); }
 
-.PHONY: all test setup rules cells extract sim study netlist platform cla8 icarus views pytest signoff pending clean
+.PHONY: all test setup rules cells extract sim study netlist platform blocks cla8 icarus sta power results density views pytest signoff pending clean
 
-all: icarus signoff pending
+all: icarus results density signoff pending
 
-test: pytest icarus signoff pending
+test: pytest icarus results density signoff pending
 
 setup:
 	@$(call timed,setup,$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]')
@@ -37,24 +37,43 @@ netlist: rules
 platform: cells
 	@$(call timed,platform,arquet demo platform)
 
-# the flow reads the committed Liberty, so it starts once characterisation has checked it
-cla8: sim platform netlist
-	@$(call timed,cla8 flow,rm -rf $(CLA8) && mkdir -p $(CLA8) && $(MAKE) --no-print-directory -C $(CLA8) \
-		-f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/cla8/config.mk ARQUET=$(CURDIR) \
-		WORK_HOME=$(CURDIR)/$(CLA8) NUM_CORES=$$(nproc) > $(CLA8)/flow.log 2>&1 \
-		|| { tail -40 $(CLA8)/flow.log; exit 1; })
+# each block's flow in its own run folder, both at once on half the cores each; the flow of demo/cla8
+# reads the committed Liberty, so it starts once characterisation has checked it
+flow = rm -rf build/demo/$(1) && mkdir -p build/demo/$(1) && $(MAKE) --no-print-directory -C build/demo/$(1) \
+	-f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(1)/config.mk ARQUET=$(CURDIR) \
+	WORK_HOME=$(CURDIR)/build/demo/$(1) NUM_CORES=$$(( ($$(nproc) + 1) / 2 )) > build/demo/$(1).log 2>&1 \
+	|| { tail -40 build/demo/$(1).log; exit 1; }
+
+blocks: sim platform netlist
+	@$(call timed,block flows,($(call flow,cla8)) & own=$$!; ($(call flow,cla8_kit)) & kit=$$!; \
+		wait $$own; first=$$?; wait $$kit; second=$$?; test $$first -eq 0 -a $$second -eq 0)
+
+cla8: blocks
 
 icarus: cla8
 	@$(call timed,icarus,arquet demo icarus)
+
+sta: blocks
+	@$(call timed,block timing,arquet demo sta & own=$$!; arquet demo sta --block cla8_kit & kit=$$!; \
+		wait $$own; first=$$?; wait $$kit; second=$$?; test $$first -eq 0 -a $$second -eq 0)
+
+power: blocks
+	@$(call timed,block power,arquet demo power && arquet demo power --block cla8_kit)
+
+results: sta power
+	@$(call timed,results,arquet demo results)
+
+density: blocks
+	@$(call timed,fill and density,arquet demo density)
 
 views: rules
 	@$(call timed,views,arquet build --all --update && $(SIGNOFF) extract signoff/arquet.toml \
 		&& arquet sim --all --update && arquet study drbuf-depth --update && arquet demo cla8)
 
-pytest: sim
+pytest: sim cla8
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 
-signoff: sim study cla8
+signoff: sim study blocks results
 	@$(call timed,signoff,$(SIGNOFF) run signoff/arquet.toml)
 
 pending:

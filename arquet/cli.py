@@ -39,7 +39,9 @@ def main(argv=None):
     study.add_argument("--update", action="store_true", help="also copy the results to doc/results")
 
     demo = commands.add_parser("demo", help="write the demonstrator's netlist or its ORFS platform")
-    demo.add_argument("part", choices=["cla8", "platform", "icarus"])
+    demo.add_argument("part", choices=["cla8", "platform", "icarus", "sta", "power", "results", "density"])
+    demo.add_argument("--block", default="cla8", choices=["cla8", "cla8_kit"],
+                      help="routed block that sta and power measure (default: cla8)")
     demo.add_argument("--width", type=int, default=8, help="adder width (default: 8, the only one built)")
     demo.add_argument("--out", help="netlist file or platform folder (default: demo/cla8/cla8.v or "
                                     "build/platform/arquet)")
@@ -113,6 +115,22 @@ def run_demo(args):
     from arquet.demo import cla8, platform
     from arquet.sim.measure import SimError
 
+    if args.part in ("sta", "power", "results"):
+        return run_measure(args)
+    if args.part == "density":
+        from arquet.demo import density
+        from arquet.demo.blocks import BLOCKS
+        routed = BLOCKS["cla8"].results / "6_final.gds"
+        try:
+            core, die, violations = density.check_block(routed, ROOT / "build" / "demo" / "density")
+        except density.DensityError as error:
+            print(f"arquet demo: {error}", file=sys.stderr)
+            return 1
+        print(f"cla8 core {core:.1f} um2 in a die of {die:.1f} um2, a frame of {density.MARGIN} um on every side")
+        for violation in violations:
+            print(f"density violation: {violation}")
+        print(f"density: {'PASS' if not violations else 'FAIL'}")
+        return 0 if not violations else 1
     if args.part == "icarus":
         from arquet.demo import icarus
         netlist = Path(args.netlist or ROOT / "build" / "demo" / "cla8" / "results" / "ihp-sg13g2" / "cla8" / "base"
@@ -141,6 +159,76 @@ def run_demo(args):
         counts[cell] = counts.get(cell, 0) + 1
     print(f"{path}: " + ", ".join(f"{count} {cell}" for cell, count in sorted(counts.items())))
     return 0
+
+
+def run_measure(args):
+    import json
+    import os
+    from pathlib import Path
+
+    from arquet import ROOT
+    from arquet.demo import power, timing
+    from arquet.demo.blocks import BLOCKS, cell_area
+    from arquet.sim.grid import corners
+
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if args.part == "results":
+        from arquet.demo.results import write_results
+        try:
+            path = write_results(ROOT / "build" / "demo" / "measured", Path(args.out or ROOT / "build" / "results"))
+        except (OSError, ValueError, KeyError) as error:
+            print(f"arquet demo: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {path}")
+        return 0
+
+    block = BLOCKS[args.block]
+    folder = ROOT / "build" / "demo" / "measured" / block.name
+    typical = corners()["typ"]
+    try:
+        if args.part == "power":
+            netlist = block.results / "6_final.v"
+            if block.own:
+                models = sorted(str(path) for path in (ROOT / "verilog").glob("*.v"))
+                liberties = [ROOT / "lib" / f"arquet_{typical.library_name}.lib"]
+            else:
+                folder_v = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+                models = [folder_v / "sg13g2_udp.v", folder_v / "sg13g2_stdcell.v"]
+                liberties = []
+            result = power.block_power(netlist, block.module, models, liberties, block.results / "6_final.spef",
+                                       block.sdc, typical, pdk_root, folder / "power")
+            (folder / "power.json").write_text(json.dumps(dict(result, vectors=power.VECTORS,
+                                                               period_ns=power.PERIOD_NS), indent=1) + "\n")
+            print(f"{block.name} at typ: {result['total_w'] * 1e6:.2f} uW over {power.VECTORS} random vectors, "
+                  f"one every {power.PERIOD_NS} ns")
+            return 0
+        result = timing.time_block(folder / "timing", list(corners().values()), pdk_root, block.results,
+                                   block.module, sdc=block.sdc, own=block.own)
+        netlist_block = timing.read_netlist(block.results / "6_final.v", block.module)
+        liberties = ([ROOT / "lib" / f"arquet_{typical.library_name}.lib"] if block.own else []) + \
+            [timing.kit_liberty(typical, pdk_root)]
+        areas = {"core_um2": block.core_area(), "cells_um2": cell_area(netlist_block, liberties),
+                 "instances": len(netlist_block.instances)}
+    except (timing.TimingError, ValueError) as error:
+        print(f"arquet demo: {error}", file=sys.stderr)
+        return 1
+    summary = {"block": block.name, "spice_ns": result["spice_ns"], "ratio": result["ratio"],
+               "passed": result["passed"], **areas,
+               "corners": {name: {"start": entry["path"].start, "end": entry["path"].end,
+                                  "delay_ns": entry["delay_ns"], "arrival_ns": entry["path"].arrival_ns,
+                                  "largest_load_pf": max(entry["loads"].values(), default=0.0),
+                                  "largest_load_net": max(sorted(entry["loads"]), default="",
+                                                          key=lambda net: entry["loads"][net])}
+                           for name, entry in result["corners"].items()}}
+    (folder / "timing.json").write_text(json.dumps(summary, indent=1) + "\n")
+    for name, entry in summary["corners"].items():
+        load = (f", largest pass-pin load {entry['largest_load_pf'] * 1000:.1f} fF on {entry['largest_load_net']}"
+                if entry["largest_load_net"] else "")
+        print(f"{block.name} at {name}: {entry['start']} to {entry['end']}, {entry['delay_ns']:.3f} ns from port "
+              f"to port{load}")
+    print(f"{block.name} typ path in ngspice: {result['spice_ns']:.3f} ns, OpenSTA over ngspice {result['ratio']:.3f}, "
+          f"limits {timing.RATIO_LIMITS[0]} to {timing.RATIO_LIMITS[1]}: {'pass' if result['passed'] else 'fail'}")
+    return 0 if result["passed"] else 1
 
 
 def run_study(args):

@@ -31,7 +31,7 @@ The last column names the test that covers a finding now, or else the key of the
      - The kit's density deck on a 40 by 38 um array of kit cells reported GFil.g at 14.6%, M2.j to M5.j at 0% and TM1.c and TM2.c at 0%, and arquet cells are sparser.
      - blocks release
      - The routed GDS gets metal, Activ and GatPoly fill from the kit's fill generator, and the project runs the kit's density deck as its own check.
-     - demo:density
+     - ``arquet demo density`` in ``make test``, which frames, seals and fills the routed block and fails on any violation of the kit's density deck, and tests/test_density.py, whose unfilled die and one-um-smaller frame both fail
    * - R4
      - Metal1 tracks 1 and 11 cannot be used beside a 0.44 um rail.
      - A 0.16 um wire on track 1 is 0.12 um from the rail, where M1.b needs 0.18 um and M1.e needs 0.22 um, and a Via1 landing there leaves 0.095 um.
@@ -55,7 +55,7 @@ The last column names the test that covers a finding now, or else the key of the
      - A DCVSPG sum driving arq_drbuf_1 at slow gave S falling at 42 ps, S_N rising at 87 ps and Q falling at 173 ps in ngspice, while Liberty timed from A puts Q at 91 ps.
      - wrong result
      - Every pin that drives an output gets its own arc, the function of arq_drbuf_1 reads Q = !A_N, and one ngspice run of the block's critical path checks the timing.
-     - tests/test_sim_units.py test_pg_timing_groups and test_drbuf_arcs_follow_the_driving_pin, tests/test_views.py test_drbuf_arcs_follow_the_cross_wiring on the library's arq_drbuf_1, the arcs check of ``signoff run``, which passes every delay and slew of the logic cells at typ and slow, and demo:sta for the path run
+     - tests/test_sim_units.py test_pg_timing_groups and test_drbuf_arcs_follow_the_driving_pin, tests/test_views.py test_drbuf_arcs_follow_the_cross_wiring on the library's arq_drbuf_1, the arcs check of ``signoff run``, which passes every delay and slew of the logic cells at typ and slow, and ``arquet demo sta``, whose ngspice run of the routed block's slowest path at typ lies within 0.95 to 1.20 of OpenSTA
    * - R8
      - Charge over swing on a pass-data pin measures the output load.
      - C of the DCVSPG sum drew 3.9 fF at a 0.5 fF load and 26.4 fF at 50 fF while A stayed at 1.8 fF, and the C sources delivered a third of the energy.
@@ -109,7 +109,7 @@ The last column names the test that covers a finding now, or else the key of the
      - When a buffer drives the C pin of the DCVSPG sum, the 20 fF on S is charged through the pass tree, and neither the buffer's table nor the C-to-S arc holds that load, so block timing is optimistic.
      - wrong result
      - Before STA, each pass cell's output load is added to the net that drives its pass pin, the datasheet states that load, and STA is bounded against the ngspice run of the path.
-     - case:pass_pin_load
+     - arquet/demo/timing.py pass_pin_loads in ``arquet demo sta``, and tests/test_timing.py test_added_load_equals_the_pass_cells_output_load_in_opensta, test_pass_pin_takes_the_larger_output_in_either_order and test_ratio_limits
    * - S2
      - The current-mode rows can pass without exercising the slower B input.
      - Swing, delay and rate measured while only A switches leave the B input untried.
@@ -133,13 +133,13 @@ The last column names the test that covers a finding now, or else the key of the
      - The density deck requires Activ at 35%, GatPoly at 15% and TopMetal1 and TopMetal2 at 25% over the whole layout, the PG cell holds 7.6% Activ and 11.9% GatPoly, and the kit's Activ filler needs about 5.6 um of empty sites in two rows, so almost no Activ fill lands in the core.
      - blocks release
      - A die frame around the core is sized so that fill lifts each global density to its minimum, TopMetal fill runs too, density is checked on the whole die, and core and die area are both reported.
-     - demo:density
+     - ``arquet demo density`` in ``make test``, which frames, seals and fills the routed block and fails on any violation of the kit's density deck, and tests/test_density.py, whose unfilled die and one-um-smaller frame both fail
    * - R17
      - The CI budget on 2 cores had no margin and left steps out.
      - The 2-core lines summed to exactly 60 minutes without set-up, the Icarus check, the path runs, the comparison block or the kit baseline, while characterisation, routing and sign-off must run in sequence.
      - blocks CI
      - Every step has a line, the lines sum to 45 minutes on 2 cores and 20 on 8, and the sequence is stated.
-     - the wall time that .ci/run prints for each step, and demo:cla8 and demo:baseline for the steps not built
+     - the wall time that .ci/run prints for each step
    * - R18
      - The work items could not close in the order drafted.
      - The demonstrator needs Liberty, because ORFS reads it, and a rival sum listed in the sign-off configuration without an instance in the routed block fails the routed check.
@@ -151,7 +151,7 @@ The last column names the test that covers a finding now, or else the key of the
      - cla8 took 34 rails from the bench against the baseline's 17, and B is a pass pin, so the B to G rise took 168 ps from sg13g2_inv_1 against 116 ps from an ideal source, while 17 inverters would add about 92 um2.
      - wrong result
      - The ports are single-rail through arq_split_1, both blocks are driven by the same kit buffer into the same load, and both get the same ngspice path check.
-     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ for the input stage, and case:comparison_block and demo:baseline for the blocks
+     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ for the input stage, demo/cla8_kit and ``arquet demo sta``, which times both blocks driven by sg13g2_buf_2 into 5 fF in OpenSTA and in the same ngspice path run, doc/results/cla8.rst, and case:comparison_block for the block without rival banks
    * - R20
      - The planted carry-out fault could not show what it was meant to show.
      - Joining arq_outinv_1's A to G(7), with A_N already on G(7), makes CO X on every vector, which a != comparison never reports.

@@ -429,6 +429,71 @@ Checks of the block
 
 The routed check of ``signoff run`` reads build/demo/cla8/results/ihp-sg13g2/cla8/base/6_final.odb and 6_final.gds. It requires every row cell with devices as now drawn in the block, and runs the kit's DRC and an LVS of the whole block. ``arquet demo icarus`` runs demo/cla8/cla8_tb.v in Icarus Verilog on the routed netlist with the cells' Verilog models from verilog/. The bench reads all 2^17 vectors from a file that arquet/demo/icarus.py writes with its count on the first line, compares {CO, S} with the 9-bit sum by !==, so that an X fails, stops at the first mismatch and prints the number of vectors checked. The check fails on a truncated or garbled vector file and on any output line that the bench does not print.
 
+Block timing
+~~~~~~~~~~~~
+
+``arquet demo sta`` times the routed block in OpenSTA at typ and slow with the project's Liberty, the router's parasitics from 6_final.spef and the constraints of demo/cla8/constraint.sdc. Every input is driven as by the kit's sg13g2_buf_2 and every output carries 5 fF, as in the kit baseline. A pass pin's Liberty capacitance is measured with the outputs unloaded, so before timing, arquet/demo/timing.py adds to each net that drives a pass pin the whole load of the output that the pin reaches. That load is the output's wiring, its pins and, in turn, what its own pass pins see, taken from the outputs back, and the largest output where a pin reaches several, since one path conducts at a time. OpenSTA takes these as ``set_load`` on top of the parasitics.
+
+The slowest path at typ then runs once in ngspice on the whole routed block, every cell from its netlist by ``signoff extract`` and every wire from the SPEF, with the kit's sg13g2_buf_2 on each input. The input vector is the first, in a fixed pseudo-random order, whose switching moves the path's end as OpenSTA's path does and toggles every net of the path. OpenSTA's delay from port to port must lie between 0.95 and 1.20 times the ngspice delay, and the command fails otherwise or when either delay is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - figure
+     - typ
+     - slow
+     - run
+   * - slowest path
+     - B[1] to S[6]
+     - B[1] to S[6]
+     - ``arquet demo sta``
+   * - OpenSTA, port to port
+     - 4.487 ns
+     - 7.795 ns
+     - ``arquet demo sta``
+   * - ngspice, the same path
+     - 3.890 ns
+     - not run
+     - ``arquet demo sta``
+   * - OpenSTA over ngspice
+     - 1.154
+     -
+     - ``arquet demo sta``
+
+The largest load added at typ in that run was 79.4 fF, on g2_m1_b, the buffered carry out of bits 0 to 2, which drives the pass pins of three merges and a sum.
+
+Kit baseline
+~~~~~~~~~~~~
+
+demo/cla8_kit is the same adder, ``assign {CO, S} = A + B + CI``, through ORFS on the kit's own ihp-sg13g2 platform with the kit's standard cells, in its own run folder build/demo/cla8_kit with OR_SEED = 1. Its constraints drive every input as by sg13g2_buf_2 and load every output with 5 fF. Its core is 15 rows of 113 kit sites, 54.24 by 56.7 um, the smallest that the platform's supply grid accepts, inside a die of 96.48 by 102.06 um whose margins keep the output pins clear of the supply ring. Synthesis keeps ORFS's defaults, which gave the fastest routed adder among the variants tried while the baseline was set up. The baseline's slowest path goes through the same OpenSTA and ngspice steps as demo/cla8, with the kit's cell netlists in ngspice, which are schematics without the wiring inside each cell.
+
+Density
+~~~~~~~
+
+The kit's global density minimums, such as 35% of Activ and of every metal and 15% of GatPoly, cannot be met inside a core of these cells. ``arquet demo density`` therefore places the routed block in a die frame with the kit's seal ring from sealring.py, fills the frame with the kit's filler.py (Activ and GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) while the block itself stays unfilled, so that its parasitics remain the router's, and runs the kit's density deck, run_drc.py with --density_only, on the whole die. Any violation fails the command, and so does a missing tool, a missing or garbled report, or a fill layer left empty.
+
+The frame is 269 um on every side, the least whole margin that passes together with every larger one tried. The fill grids make the metal densities swing by about 0.4% with the margin, so a few smaller margins pass on a crest of that swing while their neighbours fail Metal3 to Metal5. The seal ring leaves a band about 36 um wide with little fill in it, which is why the frame is so wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure
+     - value
+     - run
+   * - core area
+     - 3628.8 um2
+     - ``arquet demo density``
+   * - die area
+     - 369761.1 um2
+     - ``arquet demo density``
+
+Power
+~~~~~
+
+``arquet demo power`` runs a fixed random sequence of 1,000 input vectors, one every 10 ns, through the routed netlist in Icarus with the cells' Verilog models, and hands the activity to OpenSTA's report_power at typ with the router's parasitics. ``arquet demo results`` writes doc/results/cla8.rst from the timing and power runs of demo/cla8 and of the kit baseline. tests/test_power.py checks the switching power against a sum of half C times VDD squared over every toggle of the same run, from the parasitics, the Liberty pin capacitance and the activity.
+
 Characterisation
 ----------------
 
@@ -611,8 +676,16 @@ Commands
      - assembles the ORFS platform in build/platform/arquet
    * - ``arquet demo icarus [--netlist FILE]``
      - checks the routed netlist of demo/cla8, or the netlist given, over all 2^17 inputs
-   * - ``make cla8``, ``make icarus``
-     - builds, characterises and routes demo/cla8 in build/demo/cla8, and then checks it in Icarus
+   * - ``arquet demo sta [--block cla8|cla8_kit]``
+     - times the routed block at typ and slow, runs its slowest typ path in ngspice and checks the ratio
+   * - ``arquet demo power [--block cla8|cla8_kit]``
+     - the block's power at typ over the fixed random sequence
+   * - ``arquet demo results [--out DIR]``
+     - writes cla8.rst from both blocks' timing and power runs, in build/results unless another folder is given
+   * - ``arquet demo density``
+     - frames, seals and fills the routed demo/cla8 and runs the kit's density deck on the die
+   * - ``make blocks``, ``make icarus``, ``make results``, ``make density``
+     - builds, characterises and routes demo/cla8 and demo/cla8_kit at once in build/demo, and then checks cla8 in Icarus, measures both blocks or checks the density
    * - ``make views``
      - builds every cell, extracts and characterises it, and updates every committed view
    * - ``python -m pytest``

@@ -10,8 +10,8 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does |
 |---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, checks it in Icarus and signs the library off |
-| `make test` | the tests: the same build, extraction, characterisation and routing, then pytest, the Icarus check and the sign-off |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off |
+| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off |
 
 `make views` rebuilds the committed CDL, LEF, Liberty, Verilog and datasheets in cells/, lef/, lib/, verilog/ and doc/datasheets/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs, the flow's run folder build/demo/cla8 and all other build products stay in build/.
 
