@@ -1,10 +1,9 @@
-import os
 import random
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
-from pathlib import Path as Path_
+from pathlib import Path
 
 from arquet import ROOT
 from arquet.cells import CELLS
@@ -38,7 +37,7 @@ class Block:
 
 
 def read_netlist(path, module):
-    path = Path_(path)
+    path = Path(path)
     if not path.is_file():
         raise TimingError(f"netlist {path} is missing")
     text = path.read_text()
@@ -60,29 +59,13 @@ def read_netlist(path, module):
 
 
 def read_spef_totals(path):
-    """Each net's total capacitance in pF, by name, from a SPEF file with a name map."""
-    path = Path_(path)
-    if not path.is_file():
-        raise TimingError(f"parasitics {path} are missing")
-    text = path.read_text()
-    if not re.search(r'^\*C_UNIT 1 PF\s*$', text, re.M):
-        raise TimingError(f"{path}: capacitance is not in pF")
-    names = dict(re.findall(r"^(\*\d+) (\S+)\s*$", text.split("*PORTS")[0], re.M))
-    totals = {}
-    for key, value in re.findall(r"^\*D_NET (\S+) (\S+)\s*$", text, re.M):
-        name = names.get(key, key).replace("\\", "")
-        try:
-            totals[name] = float(value)
-        except ValueError:
-            raise TimingError(f"{path}: net {name} has total capacitance {value!r}") from None
-    if not totals:
-        raise TimingError(f"{path} holds no net")
-    return totals
+    """Each net's total capacitance in pF, by name."""
+    return {net: entry["total"] for net, entry in read_spef(path).nets.items()}
 
 
 def read_pin_capacitance(liberty):
     """Input pin capacitance in pF, by cell and pin, from a Liberty file."""
-    liberty = Path_(liberty)
+    liberty = Path(liberty)
     if not liberty.is_file():
         raise TimingError(f"Liberty {liberty} is missing")
     text = liberty.read_text()
@@ -103,7 +86,7 @@ def liberty_cells(liberty):
     """Cells of a Liberty file as circuit descriptions without devices: pins, directions and functions."""
     from arquet.circuit import Cell, Port
 
-    liberty = Path_(liberty)
+    liberty = Path(liberty)
     if not liberty.is_file():
         raise TimingError(f"Liberty {liberty} is missing")
     text = liberty.read_text()
@@ -185,7 +168,7 @@ def pass_pin_loads(block, wires, pins):
 
 
 @dataclass(frozen=True)
-class Path:
+class TimedPath:
     start: str
     end: str
     arrival_ns: float
@@ -196,7 +179,7 @@ def kit_liberty(corner, pdk_root):
     names = {"tt": "typ_1p20V_25C", "ss": "slow_1p08V_125C"}
     if corner.process not in names:
         raise TimingError(f"no kit Liberty for process {corner.process}")
-    return (Path_(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+    return (Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
             / f"sg13g2_stdcell_{names[corner.process]}.lib")
 
 
@@ -217,7 +200,7 @@ def run_sta(script, folder):
     program = shutil.which("sta")
     if program is None:
         raise TimingError("sta is not on PATH")
-    folder = Path_(folder)
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "timing.tcl").write_text(script)
     try:
@@ -244,7 +227,7 @@ def worst_path(log):
         raise TimingError("the sta report has no single path with its start, end and arrival")
     if float(arrivals[0]) != -float(arrivals[1]):
         raise TimingError(f"the sta report gives two arrivals, {arrivals[0]} and {arrivals[1]} ns")
-    return Path(points["Startpoint"], points["Endpoint"], float(arrivals[0]), log)
+    return TimedPath(points["Startpoint"], points["Endpoint"], float(arrivals[0]), log)
 
 
 # the path in ngspice
@@ -257,7 +240,7 @@ class Parasitics:
 
 def read_spef(path):
     """Every net's connections, capacitances and resistances, with names resolved."""
-    path = Path_(path)
+    path = Path(path)
     if not path.is_file():
         raise TimingError(f"parasitics {path} are missing")
     text = path.read_text()
@@ -278,8 +261,13 @@ def read_spef(path):
             spef.ports[name(parts[0])] = parts[1]
     for block in re.findall(r"^\*D_NET (.*?)^\*END", text, re.M | re.S):
         lines = block.strip().splitlines()
-        net = name(lines[0].split()[0])
-        entry = {"conn": [], "cap": [], "res": []}
+        head = lines[0].split()
+        net = name(head[0])
+        try:
+            total = float(head[1])
+        except (IndexError, ValueError):
+            raise TimingError(f"{path}: net {net} has no total capacitance that parses: {lines[0]!r}") from None
+        entry = {"total": total, "conn": [], "cap": [], "res": []}
         section = None
         for line in lines[1:]:
             line = line.strip()
@@ -406,13 +394,13 @@ def block_deck(block, spef, corner, extracted, kit_spice, vector, start, start_r
     lines = [f"* cla8 routed, {start} {'rising' if start_rises else 'falling'} to {end} at {corner.name}"]
     lines += corner.models(pdk_root)
     lines.append(f".temp {number(corner.temp)}")
-    kit_spice = Path_(kit_spice)
+    kit_spice = Path(kit_spice)
     if not kit_spice.is_file():
         raise TimingError(f"the kit's cell netlists are missing: {kit_spice}")
     kit_text = kit_spice.read_text()
     ports = {}
     for cell in used:
-        path = Path_(extracted) / f"{cell}.spice"
+        path = Path(extracted) / f"{cell}.spice"
         if cell in CELLS:
             if not path.is_file():
                 raise TimingError(f"extracted netlist of {cell} is missing: {path}")
@@ -501,26 +489,10 @@ def check_ratio(sta_ns, spice_ns, limits=RATIO_LIMITS):
 
 
 def run_spice(text, folder, pdk_root):
-    from arquet.sim.deck import spiceinit
-    from arquet.sim.measure import SimError, parse
+    from arquet.sim.measure import SimError, parse, run_batch
 
-    program = shutil.which("ngspice")
-    if program is None:
-        raise TimingError("ngspice is not on PATH")
-    folder = Path_(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "deck.sp").write_text(text)
     try:
-        result = subprocess.run([program, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise TimingError(f"ngspice ran past {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise TimingError(f"ngspice exits with {result.returncode}; see {folder / 'deck.log'}")
-    try:
+        log = run_batch(text, folder, "the block's path", pdk_root, TIMEOUT_S)
         return parse(log, ["m0", "m1"], str(folder))
     except SimError as error:
         raise TimingError(str(error)) from None
@@ -531,9 +503,9 @@ def time_block(folder, corners, pdk_root, results=RESULTS, module="cla8", extrac
 
     own is False for the kit baseline, which the kit's Liberty and netlists describe alone.
     """
-    folder = Path_(folder)
-    extracted = Path_(extracted or ROOT / "build" / "extracted")
-    sdc = Path_(sdc or ROOT / "demo" / "cla8" / "constraint.sdc")
+    folder = Path(folder)
+    extracted = Path(extracted or ROOT / "build" / "extracted")
+    sdc = Path(sdc or ROOT / "demo" / "cla8" / "constraint.sdc")
     netlist, spef_path = results / "6_final.v", results / "6_final.spef"
     block = read_netlist(netlist, module)
     wires = read_spef_totals(spef_path)
@@ -558,7 +530,7 @@ def time_block(folder, corners, pdk_root, results=RESULTS, module="cla8", extrac
     nets = [block.instances[pin.split("/")[0]][1][pin.split("/")[1]] for pin, _ in path_pins(entry["log"])]
     vector, toggled = sensitising_vector(block, entry["path"].start, entry["start_rises"], entry["path"].end,
                                          entry["end_rises"], nets, library=library)
-    kit_spice = Path_(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    kit_spice = Path(pdk_root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     stop_ns = 1.0 + 2 * entry["delay_ns"] + 1.0
     levels = Logic(block, list(vector), library).values(vector)
     text = block_deck(block, read_spef(spef_path), typical, extracted, kit_spice, vector, entry["path"].start,

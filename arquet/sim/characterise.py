@@ -1,17 +1,14 @@
 import hashlib
 import itertools
 import json
-import os
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from arquet.sim import arcs as arcs_module
-from arquet.sim.deck import DeckWriter, Transient, spiceinit
+from arquet.sim.deck import DeckWriter, Transient
 from arquet.sim.grid import LOADS_FF, MAX_STEP_PS, NOMINAL_SLEW_NS, SCREEN_POINTS, SLEWS_NS
-from arquet.sim.measure import SimError, parse
+from arquet.sim.measure import SimError, parse, run_batch
 
 # an output counts as settled within this share of the supply at the end of a run
 SETTLED = 0.02
@@ -31,20 +28,7 @@ def digest(path):
 
 
 def run_session(deck, folder, title, pdk_root=None):
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "deck.sp").write_text(deck.text)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimError(f"{title}: ngspice is not on PATH")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise SimError(f"{title}: ngspice exited with {result.returncode}; see {folder / 'deck.log'}")
+    log = run_batch(deck.text, folder, title, pdk_root)
     return parse(log, deck.names(), title, deck.describe)
 
 

@@ -1,5 +1,9 @@
 import math
+import os
 import re
+import shutil
+import subprocess
+from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^(m\d+)\s*=\s*(\S+)(?:\s+(?:targ|from|at)=\s*{NUMBER})*(?:\s+(?:trig|to)=\s*{NUMBER})*\s*$")
@@ -21,8 +25,36 @@ PROBLEMS = re.compile(r"error|fail|warning|too small|singular|abort|interrupted|
                       re.IGNORECASE)
 
 
+# a run past this has hung, since the longest session here takes a few minutes
+TIMEOUT_S = 1800
+
+
 class SimError(RuntimeError):
     pass
+
+
+def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S):
+    """The log of one ngspice batch run of the deck text in the folder, on one thread."""
+    from arquet.sim.deck import spiceinit
+
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / "deck.sp").write_text(text)
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimError(f"{title}: ngspice is not on PATH")
+    try:
+        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{title}: ngspice ran past {timeout} s in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0:
+        raise SimError(f"{title}: ngspice exited with {result.returncode}; see {folder / 'deck.log'}")
+    return log
 
 
 def parse(log, expected, where="", describe=None):

@@ -1,13 +1,11 @@
 import math
 import os
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from arquet.sim.deck import DeckError, net, number, spiceinit, subckt_ports
+from arquet.sim.deck import DeckError, net, number, subckt_ports
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW
-from arquet.sim.measure import SimError, parse
+from arquet.sim.measure import SimError, parse, run_batch
 
 CELL = "arq_split_1"
 PORTS = ("A", "Q", "Q_N", "VDD", "VSS")
@@ -127,22 +125,5 @@ def measure_skew(netlist, corner, folder, pdk_root=None):
     """Runs the deck in the folder and returns the worst skew of the extracted cell at the corner."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     title = f"{CELL} skew at {corner.name}"
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "deck.sp").write_text(deck_text(netlist, corner, pdk_root))
-
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimError(f"{title}: ngspice is not on PATH")
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{title}: ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise SimError(f"{title}: ngspice exited with {result.returncode}; see {folder / 'deck.log'}")
-
+    log = run_batch(deck_text(netlist, corner, pdk_root), folder, title, pdk_root, TIMEOUT_S)
     return worst_skew(parse_delays(log, title), title)

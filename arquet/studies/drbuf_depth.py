@@ -1,15 +1,13 @@
 import os
-import shutil
-import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from arquet import ROOT
-from arquet.sim.deck import number, spiceinit, subckt_ports
+from arquet.sim.deck import number, subckt_ports
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW
-from arquet.sim.measure import SimError, parse
+from arquet.sim.measure import SimError, parse, run_batch
 
 MERGE = "arq_merge_dcvspg_1"
 BUFFER = "arq_drbuf_1"
@@ -114,19 +112,7 @@ def run_chain(chain, merge_netlist, buffer_netlist, folder, pdk_root=None):
     """Rise and fall delays in ps from the first merge's GI to the last output of the chain."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     text, _ = deck_text(chain, merge_netlist, buffer_netlist, pdk_root)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
-    (folder / "deck.sp").write_text(text)
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SimError(f"{chain.name}: ngspice is not on PATH")
-    result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, OMP_NUM_THREADS="1"))
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise SimError(f"{chain.name}: ngspice exited with {result.returncode}; see {folder / 'deck.log'}")
+    log = run_batch(text, folder, chain.name, pdk_root)
     values = parse(log, list(MEASURES), chain.name, MEASURES.get)
     return delays(chain, values)
 
