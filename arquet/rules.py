@@ -12,7 +12,7 @@ from arquet import ROOT
 DEFAULT_PATH = ROOT / "rules" / "sg13g2.toml"
 
 REQUIRED_KIT = (
-    "Act.a", "Act.b", "Act.d",
+    "Act.a", "Act.b", "Act.c", "Act.d",
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
     "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
@@ -30,6 +30,7 @@ REQUIRED_DESIGN = (
     "site_width",
     "rail_width",
     "column_pitch",
+    "stack_pitch",
     "tap_distance",
 )
 

@@ -17,7 +17,7 @@ def test_build_pg_writes_every_view(tmp_path):
     for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")):
         assert (tmp_path / folder / f"arq_pg_dcvspg_1.{suffix}").stat().st_size > 0
     assert not (tmp_path / "v").exists()
-    assert "arq_pg_dcvspg_1: 6.24 x 5.04 um" in result.stdout
+    assert "arq_pg_dcvspg_1: 5.28 x 5.04 um" in result.stdout
 
 
 def test_build_tap_writes_every_view(tmp_path):

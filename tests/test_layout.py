@@ -1,11 +1,16 @@
 import itertools
+import os
+import subprocess
+import sys
+import tomllib
 
 import pytest
 
+from arquet import ROOT
 from arquet.build import draw
-from arquet.cells import CELLS
-from arquet.layout.generator import (
-    LayoutError, Plan, RowGenerator, Strip, Finger, gap, grown, place_pin, spread)
+from arquet.cells import CELLS, REGISTRY, cell_names, row_cells
+from arquet.layout.channel import Rules
+from arquet.layout.geometry import Rect
 from arquet.layout.tap import _contacts
 from arquet.layout.shapes import CellLayout, GridError
 from arquet.rules import RuleTable
@@ -23,9 +28,14 @@ def template(rules):
     return Template.load(rules)
 
 
-DCVSPG_CELLS = ["arq_pg_dcvspg_1", "arq_merge_dcvspg_1", "arq_sum_dcvspg_1"]
-ROW_CELLS = DCVSPG_CELLS + ["arq_drbuf_1", "arq_outinv_1", "arq_buf_1", "arq_split_1", "arq_tiehi_1",
-                            "arq_tielo_1"]
+def gap(first, second):
+    """Edge distance between two boxes given in um, in um."""
+    boxes = [Rect("", *(round(value * 1000) for value in box)) for box in (first, second)]
+    return boxes[0].distance(boxes[1]) / 1000
+
+
+DCVSPG_CELLS = cell_names("pg", "dcvspg") + cell_names("merge", "dcvspg") + cell_names("sum", "dcvspg")
+ROW_CELLS = row_cells()
 
 
 @pytest.fixture(scope="module")
@@ -43,20 +53,6 @@ def pg_layout(layouts):
     return layouts["arq_pg_dcvspg_1"]
 
 
-@pytest.mark.parametrize("track", [0, 1, 11, 12])
-def test_pin_off_signal_track_refused(template, track):
-    layout = CellLayout("probe", 1.92, template.height)
-    with pytest.raises(LayoutError, match=f"track {track} is off the signal tracks"):
-        place_pin(layout, template, "A", track, 0.1, 1.0)
-
-
-@pytest.mark.parametrize("track", [2, 10])
-def test_pin_on_outer_signal_track_accepted(template, track):
-    layout = CellLayout("probe", 1.92, template.height)
-    place_pin(layout, template, "A", track, 0.1, 1.0)
-    assert layout.labels[0].y == template.track_y(track)
-
-
 @pytest.mark.parametrize("value", [0.1234, 0.0025, 1.0001])
 def test_shape_off_grid_refused(value):
     layout = CellLayout("probe", 1.92, 5.04)
@@ -68,6 +64,20 @@ def test_shape_on_grid_accepted():
     layout = CellLayout("probe", 1.92, 5.04)
     layout.add("Metal1", 0.005, 0.0, 1.0, 0.16, "A")
     assert len(layout.shapes) == 1
+
+
+def test_registry_matches_the_signoff_cell_list():
+    configuration = tomllib.loads((ROOT / "signoff" / "arquet.toml").read_text())
+    assert configuration["library"]["cells"] == [entry.name for entry in REGISTRY]
+
+
+def test_registry_kinds_and_styles():
+    assert cell_names("sum", "dcvspg") == ["arq_sum_dcvspg_1"]
+    assert cell_names("tie") == ["arq_tiehi_1", "arq_tielo_1"]
+    assert "arq_tap_1" not in ROW_CELLS and "arq_fill_1" not in ROW_CELLS
+    assert set(DCVSPG_CELLS) <= set(ROW_CELLS)
+    with pytest.raises(KeyError, match="no cell of kind 'nokit'"):
+        cell_names("nokit")
 
 
 def test_pg_pass_trees_match_function():
@@ -91,9 +101,9 @@ def test_pins_reach_metal2(row_cell, rules, template):
     name, layout = row_cell
     cell = CELLS[name]()
     assert set(layout.access) == set(cell.signal_ports)
-    metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2"]
     half_via = rules["V1.a"] / 2
     for net, (x, y) in layout.access.items():
+        metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2" and s.net != net]
         assert round((x - template.site_width / 2) / template.site_width, 6).is_integer(), net
         pins = [s for s in layout.shapes if s.purpose == "pin" and s.net == net]
         reach = half_via + rules["V1.c1"] - 1e-9
@@ -111,11 +121,12 @@ def test_pins_reach_metal2(row_cell, rules, template):
         assert gap(pads[first], pads[second]) >= rules["Mn.b"] - 1e-9, (first, second)
 
 
-def test_signal_metal1_is_pin_throughout(row_cell):
+@pytest.mark.parametrize("layer", ["Metal1", "Metal2"])
+def test_signal_metal_is_pin_throughout(row_cell, layer):
     _, layout = row_cell
     ports = {net for net in layout.access}
-    drawn = {(s.x0, s.y0, s.x1, s.y1, s.net) for s in layout.on("Metal1") if s.net in ports}
-    pins = {(s.x0, s.y0, s.x1, s.y1, s.net) for s in layout.on("Metal1", "pin")}
+    drawn = {(s.x0, s.y0, s.x1, s.y1, s.net) for s in layout.on(layer) if s.net in ports}
+    pins = {(s.x0, s.y0, s.x1, s.y1, s.net) for s in layout.on(layer, "pin")}
     assert drawn <= pins
 
 
@@ -164,6 +175,63 @@ def test_layout_is_deterministic(rules, template):
     assert first.shapes == second.shapes and first.labels == second.labels
 
 
+def test_layout_does_not_follow_the_hash_seed(layouts):
+    # sets of net names iterate in an order that the hash seed sets, so none may steer the drawing
+    script = ("from arquet.build import draw; from arquet.cells import CELLS; from arquet.rules import RuleTable; "
+              "from arquet.template import Template; r = RuleTable.load(); "
+              "layout = draw(CELLS['arq_sum_dcvspg_1'](), r, Template.load(r)); "
+              "print(sorted((s.layer, s.x0, s.y0, s.x1, s.y1, s.net, s.purpose) for s in layout.shapes))")
+    outputs = []
+    for seed in ("1", "2"):
+        result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300,
+                                env=dict(os.environ, PYTHONHASHSEED=seed), cwd=ROOT)
+        assert result.returncode == 0, result.stderr
+        outputs.append(result.stdout)
+    assert outputs[0] == outputs[1]
+    assert outputs[0].strip() == str(sorted((s.layer, s.x0, s.y0, s.x1, s.y1, s.net, s.purpose)
+                                            for s in layouts["arq_sum_dcvspg_1"].shapes))
+
+
+def test_nothing_drawn_past_the_side_edges(row_cell):
+    _, layout = row_cell
+    assert min(s.x0 for s in layout.shapes) == 0
+    assert max(s.x1 for s in layout.shapes) == layout.width
+
+
+def test_gate_contacts_sit_beside_their_gates(row_cell, rules):
+    name, layout = row_cell
+    r = Rules(rules, Template.load(rules))
+    reach = r.poly_pad + rules["Gat.b"] * 1000 + r.poly_half
+    gates = [s for s in layout.on("GatPoly") if s.height > 0.3 and s.width < 0.14]
+    for contact in layout.on("Cont"):
+        centre = (contact.x0 + contact.x1) / 2
+        on_poly = any(p.x0 <= contact.x0 and contact.x1 <= p.x1 and p.y0 <= contact.y0 and contact.y1 <= p.y1
+                      for p in layout.on("GatPoly"))
+        if on_poly:
+            assert any(abs(centre - (g.x0 + g.x1) / 2) * 1000 <= reach for g in gates if g.net == contact.net), \
+                (name, contact)
+
+
+def test_each_dcvspg_output_has_one_pull_down_contact(layouts):
+    for name in DCVSPG_CELLS:
+        cell = CELLS[name]()
+        layout = layouts[name]
+        for output in cell.outputs:
+            contacts = {s.x0 for s in layout.on("Cont") if s.net == output and s.y1 < 2.0}
+            assert len(contacts) == 1, (name, output)
+
+
+def test_loads_sit_over_the_devices_that_drive_their_outputs(layouts):
+    for name in DCVSPG_CELLS:
+        cell = CELLS[name]()
+        layout = layouts[name]
+        for true in cell.outputs[::2]:
+            pair = (true, f"{true}_N")
+            bottom = [s.x0 for s in layout.on("Cont") if s.net in pair and s.y1 < 2.0]
+            top = [s.x0 for s in layout.on("Cont") if s.net in pair and s.y0 > 3.0]
+            assert max(top) >= min(bottom) and min(top) <= max(bottom), (name, pair)
+
+
 def test_tap_ties_straddle_the_edges(rules, template):
     tap = draw(CELLS["arq_tap_1"](), rules, template)
     activ = sorted(tap.on("Activ"), key=lambda s: s.y0)
@@ -189,51 +257,6 @@ def test_tap_tie_too_short_for_a_contact_refused(rules, template):
     layout = CellLayout("probe", 0.96, template.height)
     with pytest.raises(ValueError, match="holds no contact"):
         _contacts(layout, 0.1, 0.35, 0.0, rules["Cnt.a"], template.site_width, rules["Cnt.c"], "VSS")
-
-
-def test_spread_keeps_strips_apart_and_inside():
-    order = [[None] * 2, [None] * 1]
-    found = spread(order, 12, 100)
-    assert found[0] == [0, 6]
-    assert all(second >= first + 4 + 2 for first, second in found)
-    assert all(second + 2 <= 12 for _, second in found)
-    assert len(spread(order, 12, 3)) == 3
-    assert spread(order, 0, 10) == [[0, 6]]
-
-
-def test_grown_spans_reach_three_columns():
-    assert grown({"a": (4, 4), "b": (0, 1), "c": (2, 9)}) == {"a": (3, 5), "b": (0, 2), "c": (2, 9)}
-
-
-def finger(device, left, gate, right):
-    return Finger(device, "nmos", left, gate, right, 0.3)
-
-
-def probe_plan(top_start, spans=None):
-    bottom = Strip("nmos", [finger("N1", "X", "A", "Y"), finger("N2", "Y", "B", "Z")], 0)
-    top = Strip("pmos", [Finger("P1", "pmos", "X", "Z", "VDD", 0.3)], top_start)
-    spans = spans or {"X": (0, 8), "Y": (2, 2)}
-    return Plan({"bottom": [bottom], "top": [top]}, [], spans, columns=10)
-
-
-def test_track_over_the_top_row_is_free_beside_its_strips(rules, template):
-    generator = RowGenerator(rules, template)
-    tracks, blocked = generator.channel(probe_plan(8))
-    over = [track for track in blocked if track > max(t for t in tracks if t not in blocked)]
-    assert over == [template.signal_tracks[1]]
-    assert blocked[over[0]] == set(range(7, 12))
-
-
-@pytest.mark.parametrize("starts", [(0, 8), (8, 0)])
-def test_cost_prefers_the_plan_with_more_room(rules, template, starts):
-    generator = RowGenerator(rules, template)
-    tracks, blocked = generator.channel(probe_plan(0))
-    crowded = {f"net{index}": (0, 4) for index in range(len(tracks))}
-    plans = [probe_plan(start, crowded) for start in starts]
-    costs = [generator.cost(plan) for plan in plans]
-    best = min(range(2), key=lambda index: costs[index])
-    assert costs[0] != costs[1]
-    assert plans[best].strips["top"][0].start == 8
 
 
 @pytest.mark.parametrize("sites", [1, 2, 4, 8])

@@ -207,8 +207,8 @@ def test_unknown_rule_cited(tmp_path):
 
 
 FAULTS = [
-    ("no rule name", ('rule = "Cnt.b"\n', ""), "kit entry 25: no rule name"),
-    ("no design name", ('name = "site_width"\n', ""), "design entry 5: no name"),
+    ("no rule name", ('rule = "Cnt.b"\n', ""), "kit entry 26: no rule name"),
+    ("no design name", ('name = "site_width"\n', ""), "design entry 6: no name"),
     ("duplicate kit", ('rule = "Cnt.b"', 'rule = "Cnt.a"'), "kit Cnt.a: duplicate entry"),
     ("duplicate design", ('name = "site_width"', 'name = "track_pitch"'),
      "design track_pitch: duplicate entry"),

@@ -1,4 +1,4 @@
-from arquet.layout.generator import draw_frame
+from arquet.layout.drawing import draw_frame
 from arquet.layout.shapes import CellLayout
 
 

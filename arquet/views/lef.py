@@ -3,6 +3,7 @@ import re
 from arquet.layout.shapes import GridError, to_nm
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+CUTS = ("Via1",)
 METAL_LIKE = re.compile(r"(?i)(top)?metal|m\d|tm\d")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
@@ -134,7 +135,9 @@ def pin_lines(layout, cell, port):
 
 def obstruction_lines(layout):
     lines = []
-    for layer in METALS:
+
+    # the cell's own vias are obstructions too, so that a via of the router keeps V1.b from them
+    for layer in METALS[:1] + CUTS + METALS[1:]:
         pins = {}
         for shape in layout.shapes:
             if shape.layer == layer and shape.purpose == "pin":
