@@ -8,7 +8,7 @@ from arquet import ROOT
 from arquet.sim.deck import DeckError
 from arquet.sim.grid import MAX_STEP_PS, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW, corners
 from arquet.sim.measure import SimError
-from arquet.sim.skew import LIMIT, deck_text, measure_skew, parse_delays, worst_skew
+from arquet.sim.skew import LIMIT, deck_text, load, measure_skew, parse_delays, save, worst_skew
 from test_sim_checks import PDK_ROOT, hand_deck, ngspice, printed, required
 
 CASES = Path(__file__).parent / "cases" / "skew"
@@ -164,3 +164,21 @@ def test_bench_delays_match_a_hand_deck(typ_skew, tmp_path):
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         assert abs(bench[(edge, "Q_N")] - hand[names[(other, "Q_N")]]) / hand[names[(other, "Q_N")]] > 0.02
         assert abs(bench[(edge, "Q")] - hand[names[(edge, "Q_N")]]) / hand[names[(edge, "Q_N")]] > 0.02
+
+
+def test_saved_skew_reads_back(tmp_path):
+    result = worst_skew(delays((100.0, 95.0), (90.0, 100.0)))
+    save(result, tmp_path / "skew.json")
+    entry = load(tmp_path / "skew.json")
+    assert entry["skew"] == pytest.approx(result.skew) and entry["edge"] == result.edge
+    assert entry["later"] == result.later
+
+
+@pytest.mark.parametrize("text", [None, "", "{}", '{"skew": "7%", "edge": "rise", "later": "Q", "q_ns": 0.1, '
+                                                    '"q_n_ns": 0.1}'])
+def test_missing_or_garbled_skew_file_fails(tmp_path, text):
+    path = tmp_path / "skew.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimError, match="no skew figures"):
+        load(path)

@@ -1,4 +1,5 @@
 from arquet.cells.static import dummy_gate, inverter, static_cell
+from arquet.circuit import Device
 
 
 def drbuf():
@@ -29,12 +30,16 @@ def buf():
 
 
 def split():
-    # the inverter on Q_N drives a dummy gate six inverters wide, which stands in for the first
-    # inverter of Q and brings the two rails within 10% of each other at typ into 5 fF
+    # Q_N takes A through a transmission gate held on by gates at VDD and VSS, whose delay stands
+    # in for the first inverter of Q, so both rails end in inverters of nearly one size and stay
+    # matched at any load rather than only at the 5 fF that a weakened Q_N driver is tuned for
     return static_cell(
         "arq_split_1", ["A"], ["Q", "Q_N"],
-        inverter("1", "A", "n1") + inverter("2", "n1", "Q") + inverter("3", "A", "Q_N")
-        + dummy_gate("4", "Q_N", 6),
+        [Device("N1", "nmos", "n1", "A", "VSS", 1), Device("P1", "pmos", "n1", "A", "VDD", 3),
+         Device("N2", "nmos", "Q", "n1", "VSS", 2), Device("P2", "pmos", "Q", "n1", "VDD", 3),
+         Device("N3", "nmos", "n2", "VDD", "A", 1), Device("P3", "pmos", "n2", "VSS", "A", 1)]
+        + inverter("4", "n2", "Q_N", 2),
         {"Q": "A", "Q_N": "!A"},
-        about="single-rail to dual-rail input stage Q = A and Q_N = !A, both rails from inverters",
+        about="single-rail to dual-rail input stage Q = A and Q_N = !A, Q through two inverters and Q_N through "
+              "an always-on transmission gate and an inverter",
     )

@@ -10,6 +10,7 @@ from arquet.sim.characterise import Job, run_jobs
 from arquet.sim.deck import DeckError
 from arquet.sim.grid import CornerError, corners as spec_corners
 from arquet.sim.library import area_from_lef, liberty_text, library_name, load_result, specify
+from arquet.sim import skew
 from arquet.sim.measure import SimError
 from arquet.views import datasheet, verilog
 
@@ -52,6 +53,14 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
     if work:
         echo(f"characterisation wall time: {time.monotonic() - started:.1f} s")
 
+    # rail skew of the input stage
+    if skew.CELL in names:
+        for corner in chosen:
+            folder = out / "sim" / skew.CELL / corner.name
+            result = skew.measure_skew(out / "extracted" / f"{skew.CELL}.spice", corner, folder / "skew")
+            skew.save(result, folder / "skew.json")
+            echo(result.message)
+
     # views from every cell's current results
     areas = {name: area_from_lef(out / "lef" / f"{name}.lef") for name in cells}
     results = {}
@@ -87,7 +96,12 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
             by_corner = {c.name: results[(name, c.name)] for c in (typical, slow) if (name, c.name) in results}
             picture = out / "datasheets" / f"{name}.png"
             datasheet.picture(out / "gds" / f"{name}.gds", picture)
-            text = datasheet.write(cell, areas[name], by_corner, [typical, slow], picture)
+            skews = {}
+            for corner in (typical, slow):
+                found = out / "sim" / name / corner.name / "skew.json"
+                if name == skew.CELL and found.exists():
+                    skews[corner.name] = skew.load(found)
+            text = datasheet.write(cell, areas[name], by_corner, [typical, slow], picture, skews)
             written.append(write_view(out / "datasheets" / f"{name}.md", text))
 
     if update:

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 from dataclasses import dataclass
@@ -127,3 +128,22 @@ def measure_skew(netlist, corner, folder, pdk_root=None):
     title = f"{CELL} skew at {corner.name}"
     log = run_batch(deck_text(netlist, corner, pdk_root), folder, title, pdk_root, TIMEOUT_S)
     return worst_skew(parse_delays(log, title), title)
+
+
+def save(result, path):
+    """Writes the figures of a measured skew, which the datasheet reads."""
+    q, q_n = result.delays[(result.edge, "Q")], result.delays[(result.edge, "Q_N")]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"skew": result.skew, "edge": result.edge, "later": result.later,
+                                "q_ns": q * 1e9, "q_n_ns": q_n * 1e9, "passed": result.passed}, indent=1) + "\n")
+
+
+def load(path):
+    try:
+        entry = json.loads(Path(path).read_text())
+        for key, kind in (("skew", float), ("edge", str), ("later", str), ("q_ns", float), ("q_n_ns", float)):
+            if not isinstance(entry[key], kind):
+                raise TypeError(key)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SimError(f"{path}: no skew figures: {error}") from None
+    return entry

@@ -2,6 +2,7 @@ import os
 from pathlib import Path
 
 from arquet.sim.grid import NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, at_nominal
+from arquet.sim.skew import LOAD_FF as SKEW_LOAD_FF
 
 PICTURE_SIZE = (900, 800)
 
@@ -58,8 +59,9 @@ def table(header, rows):
     return lines
 
 
-def write(cell, area, results, corners, picture_path):
-    """The datasheet of one cell, from its characterisation at each corner."""
+def write(cell, area, results, corners, picture_path, skews=None):
+    """The datasheet of one cell, from its characterisation at each corner, with the rail skew of
+    an input stage where it was measured."""
     named = [corner for corner in corners if corner.name in results]
     run = "`arquet sim --all`"
     count = {kind: sum(device.kind == kind for device in cell.devices) for kind in ("nmos", "pmos")}
@@ -126,6 +128,19 @@ def write(cell, area, results, corners, picture_path):
                   f"Leakage is the power that every source, VDD and the inputs, delivers in each state, from the "
                   f"run {run}.", ""]
         lines += table(["state"] + [f"{c.name} (pW)" for c in named], rows) + [""]
+
+    if skews:
+        lines += ["## Rail skew", "",
+                  f"The skew is the difference between the delays from A to Q and from A to Q_N over the larger, "
+                  f"the worst of both edges of A, with {SKEW_LOAD_FF} fF on each rail and an input transition of "
+                  f"{NOMINAL_SLEW_NS} ns, from the run {run}. The specification bounds it at typ.", ""]
+        rows = []
+        for corner in corners:
+            if corner.name in skews:
+                entry = skews[corner.name]
+                rows.append([corner.name, f"{entry['skew'] * 100:.1f}%", f"A {entry['edge']}", entry["later"],
+                             pico(entry["q_ns"]), pico(entry["q_n_ns"])])
+        lines += table(["corner", "skew", "edge", "later rail", "A to Q (ps)", "A to Q_N (ps)"], rows) + [""]
 
     lines += ["## Layout", "",
               f"{run} draws the layout at build/datasheets/{picture_path.name}, which is not committed.", ""]
