@@ -6,7 +6,7 @@ from arquet import ROOT
 from arquet.sim.grid import corners
 from arquet.sim.measure import SimError, parse
 from arquet.studies.drbuf_depth import (
-    CHOICE, DEPTHS, MEASURES, SETTLED, Chain, choose, chosen_depth, delays, run_chain)
+    CHOICE, DEPTHS, MEASURES, SETTLED, Chain, choose, chosen_depth, deck_text, delays, run_chain)
 from test_sim_checks import PDK_ROOT, ngspice, printed, relative_error, required
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -139,3 +139,19 @@ def test_one_level_delay_matches_a_hand_written_deck(one_level, tmp_path, edge):
     assert relative_error(one_level[edge], hand[edge]) < 0.02, (one_level, hand)
     assert relative_error(one_level[edge], hand[other]) > 0.02, (one_level, hand)
     assert relative_error(2 * one_level[edge], hand[edge]) > 0.02
+
+
+# side inputs from ties
+
+def test_chain_with_ties_holds_no_side_source():
+    netlists = [required(EXTRACTED / f"{cell}.spice") for cell in ("arq_merge_dcvspg_1", "arq_drbuf_1",
+                                                                   "arq_tiehi_1", "arq_tielo_1")]
+    ideal, _ = deck_text(Chain(2, typ()), *netlists[:2], PDK_ROOT)
+    tied, _ = deck_text(Chain(2, typ()), *netlists[:2], PDK_ROOT, tuple(netlists[2:]))
+    assert re.search(r"^vp p 0 ", ideal, re.M) and not re.search(r"^vp p 0 ", tied, re.M)
+    assert len(re.findall(r"^xarq_tiehi_1_\d+ ", tied, re.M)) == 8
+    assert len(re.findall(r"^xarq_tielo_1_\d+ ", tied, re.M)) == 8
+
+    # each merge takes G and P_N from its own tie low, and G_N and P from its own tie high
+    merge = re.search(r"^xmerge1 (.*) arq_merge_dcvspg_1$", tied, re.M).group(1).split()
+    assert merge[:4] == ["low1", "high1", "high1", "low1"]

@@ -11,6 +11,8 @@ from arquet.sim.measure import SimError, parse, run_batch
 
 MERGE = "arq_merge_dcvspg_1"
 BUFFER = "arq_drbuf_1"
+TIEHI = "arq_tiehi_1"
+TIELO = "arq_tielo_1"
 LEVELS = 8
 DEPTHS = (1, 2, 3, 4)
 RISE_NS = 0.1
@@ -42,8 +44,12 @@ def instance(name, cell, ports, nets):
     return f"{name} {' '.join(nets[port] for port in ports)} {cell}"
 
 
-def deck_text(chain, merge_netlist, buffer_netlist, pdk_root=None):
-    """One transient of a merge chain: the carry rises, then falls, through every level."""
+def deck_text(chain, merge_netlist, buffer_netlist, pdk_root=None, ties=None):
+    """One transient of a merge chain: the carry rises, then falls, through every level.
+
+    The side inputs of the merges come from ideal sources, or, given the netlists of the tie high
+    and tie low cells, from a pair of ties for each merge.
+    """
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     corner, vdd = chain.corner, chain.corner.vdd
     merge_ports = subckt_ports(Path(merge_netlist).read_text(), MERGE)
@@ -52,6 +58,10 @@ def deck_text(chain, merge_netlist, buffer_netlist, pdk_root=None):
     lines += corner.models(pdk_root)
     lines += [f".temp {number(corner.temp)}", f'.include "{os.path.abspath(merge_netlist)}"',
               f'.include "{os.path.abspath(buffer_netlist)}"']
+    tie_ports = {}
+    for cell, netlist in zip((TIEHI, TIELO), ties or ()):
+        tie_ports[cell] = subckt_ports(Path(netlist).read_text(), cell)
+        lines.append(f'.include "{os.path.abspath(netlist)}"')
     lines += [f"vvdd vdd 0 {number(vdd)}", "vvss vss 0 0"]
 
     # stimulus through a buffer, as in the block
@@ -61,9 +71,10 @@ def deck_text(chain, merge_netlist, buffer_netlist, pdk_root=None):
     for name, invert in (("in", False), ("in_n", True)):
         points = " ".join(f"{number(t)} {number(vdd - v if invert else v)}" for t, v in wave)
         lines.append(f"v{name} {name} 0 pwl({points})")
-    for pin, value in SIDE.items():
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {number(vdd * value)}")
-        lines.append(f"v{pin.lower()}_n {pin.lower()}_n 0 {number(vdd * (1 - value))}")
+    if ties is None:
+        for pin, value in SIDE.items():
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {number(vdd * value)}")
+            lines.append(f"v{pin.lower()}_n {pin.lower()}_n 0 {number(vdd * (1 - value))}")
     lines.append(instance("xdrive", BUFFER, buffer_ports,
                           {"A": "in", "A_N": "in_n", "Q": "c0", "Q_N": "c0_n", "VDD": "vdd", "VSS": "vss"}))
 
@@ -71,8 +82,18 @@ def deck_text(chain, merge_netlist, buffer_netlist, pdk_root=None):
     carry = "c0"
     for level in range(1, chain.levels + 1):
         out = f"go{level}"
-        nets = {"G": "g", "G_N": "g_n", "P": "p", "P_N": "p_n", "GI": carry, "GI_N": f"{carry}_n",
-                "PI": "pi", "PI_N": "pi_n", "GO": out, "GO_N": f"{out}_n", "PO": f"po{level}",
+        if ties is None:
+            side = {pin: pin.lower() for pin in SIDE}
+            complement = {pin: f"{pin.lower()}_n" for pin in SIDE}
+        else:
+            high, low = f"high{level}", f"low{level}"
+            for cell, node in ((TIEHI, high), (TIELO, low)):
+                lines.append(instance(f"x{cell}_{level}", cell, tie_ports[cell], {"Y": node, "VDD": "vdd", "VSS": "vss"}))
+            side = {pin: high if value else low for pin, value in SIDE.items()}
+            complement = {pin: low if value else high for pin, value in SIDE.items()}
+        nets = {"G": side["G"], "G_N": complement["G"], "P": side["P"], "P_N": complement["P"], "GI": carry,
+                "GI_N": f"{carry}_n", "PI": side["PI"], "PI_N": complement["PI"], "GO": out, "GO_N": f"{out}_n",
+                "PO": f"po{level}",
                 "PO_N": f"po{level}_n", "VDD": "vdd", "VSS": "vss"}
         lines.append(instance(f"xmerge{level}", MERGE, merge_ports, nets))
         carry = out
@@ -108,10 +129,10 @@ MEASURES = {"m0": "delay of the rising carry", "m1": "delay of the falling carry
             "m4": "rising slew into the first merge", "m5": "falling slew into the first merge"}
 
 
-def run_chain(chain, merge_netlist, buffer_netlist, folder, pdk_root=None):
+def run_chain(chain, merge_netlist, buffer_netlist, folder, pdk_root=None, ties=None):
     """Rise and fall delays in ps from the first merge's GI to the last output of the chain."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    text, _ = deck_text(chain, merge_netlist, buffer_netlist, pdk_root)
+    text, _ = deck_text(chain, merge_netlist, buffer_netlist, pdk_root, ties)
     log = run_batch(text, folder, chain.name, pdk_root)
     values = parse(log, list(MEASURES), chain.name, MEASURES.get)
     return delays(chain, values)
