@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist.
+Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 and R22 come from the third review, of layout quality, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time.
 The last column names the test that covers a finding now, or else the key of the row that holds it in the pending list of the sign-off configuration.
 
 .. list-table::
@@ -37,7 +37,7 @@ The last column names the test that covers a finding now, or else the key of the
      - A 0.16 um wire on track 1 is 0.12 um from the rail, where M1.b needs 0.18 um and M1.e needs 0.22 um, and a Via1 landing there leaves 0.095 um.
      - blocks cell DRC
      - Signal tracks are 2 to 10, several pins may share a track, and the rail width entry cites M1.e as well as M1.a.
-     - tests/test_layout.py test_pin_off_signal_track_refused
+     - tests/test_template.py test_signal_track_beside_rail_fails, which refuses a template whose lowest signal track lies closer than M1.e to the rail, and tests/test_layout.py test_pins_on_signal_tracks, which finds every pin label of every row cell on tracks 2 to 10
    * - R5
      - CI overruns 60 minutes on 2 cores.
      - 118 side-state runs at each of 49 grid points in two corners make 11,564 transients of 0.15 s (10 ps step) to 1.16 s (1 ps step) each, about 29 CPU-minutes at best.
@@ -158,3 +158,15 @@ The last column names the test that covers a finding now, or else the key of the
      - weak test
      - The patch exchanges A and A_N, and the bench compares with !== and fails on any X.
      - tests/test_cla8_icarus.py test_co_swap_fails_on_the_carry_out and test_unknown_output_never_passes, and the strict expected failure test_co_swap_first_failure_has_a_carry_out, listed as miss:cla8_co_swap_first_vector
+   * - R21
+     - The merge width row could not be met in one row of strips.
+     - The merge's nMOS network has eight diffusion nets of odd degree (n1, n2, VDD, VSS, GI, GI_N, PI and PI_N), so it needs 4 strips and 16 contacted diffusions at 0.51 um each, at least 8.16 um or 17 sites, against the 15 sites drafted.
+     - blocks release
+     - The merge is bound at 17 sites and 15 sites is a stretch row, the nMOS row's side margin is Act.b / 2, and the PG and sum stretch rows are 10 sites.
+     - tests/test_placement.py test_odd_nets_of_the_merge_set_its_strips and test_merge_row_is_at_least_seventeen_sites, and the merge_width row of ``signoff run``
+   * - R22
+     - The split width row could be met only by giving up the rail match.
+     - Eight sites leave room for half of the six-unit dummy gate, and with its pMOS halved the extracted split gave 15.1% skew on A falling, against the 10% limit.
+     - wrong result
+     - The split is bound at 10 sites and 8 is a stretch row, with the 10% match required at both widths. The split now drives Q_N through an always-on transmission gate and an inverter in place of the dummy gate, so its width no longer trades against its skew.
+     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ on the extracted cell, and the split_width row of ``signoff run``

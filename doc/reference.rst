@@ -92,7 +92,7 @@ A design entry is a value that the project chooses. It cites the kit rules it de
    holds = ["column_pitch == Gat.a / 2 + Cnt.f + Cnt.a / 2"]
    reason = "distance from a gate centre to the next contact centre on a shared strip of Activ"
 
-The table holds 46 kit entries and 7 design values. Three design values size the devices, column_pitch in the example above and the unit transistor in the table below. The other four, track_pitch, site_width, rail_width and tap_distance, belong to the template and appear in its table.
+The table holds 47 kit entries and 8 design values. Four design values size the devices, column_pitch in the example above, stack_pitch and the unit transistor in the table below. The other four, track_pitch, site_width, rail_width and tap_distance, belong to the template and appear in its table.
 
 .. list-table::
    :header-rows: 1
@@ -107,6 +107,9 @@ The table holds 46 kit entries and 7 design values. Three design values size the
    * - unit_length
      - 0.13
      - unit_length == Gat.a
+   * - stack_pitch
+     - 0.31
+     - stack_pitch == Gat.a + Gat.b, the distance between two gates in series whose shared node has no contact
 
 ``arquet rules check`` reads the table, prints one line for each fault it finds and ends with ``rules: PASS`` and exit 0, or with ``rules: FAIL`` and exit 1. It refuses a file that is missing or is not TOML, a table other than kit and design, and an entry with an unknown key, a duplicate name, or a value that is missing, not a number, not finite or negative. A kit entry fails without a valid rule name, a non-empty list of layers or a description. A design entry fails without a name, a reason, at least one cited rule or at least one expression. It also fails when it cites a rule that is not a kit entry of the table, when an expression does not parse, names an unknown entry or does not name the entry itself, when an expression names a kit rule that the entry does not cite, when a cited rule appears in no expression, and when its value breaks an expression. The check also fails when any kit rule or design value that the generators ask for is missing. Values are compared as exact fractions, so a value that sits exactly at its rule compares equal.
 
@@ -168,28 +171,35 @@ template/arquet12t.toml fixes the geometry that every row cell shares, so that a
 Row generator
 -------------
 
-arquet/layout/generator.py draws a row cell from its devices. It scores many candidate placements, sorts them, and routes the best 400 in turn until one passes every step below.
+arquet/layout/generator.py draws a row cell from its devices in four steps, each in a module of its own: placement in arquet/layout/placement.py, channel routing in arquet/layout/channel.py, pin access in arquet/layout/access.py and drawing in arquet/layout/drawing.py. The generator places the cell in the fewest sites that its rows and its pins allow, routes the six placements with the least estimated wiring, and draws the one whose routes cost least. When none of them routes, it tries again one site wider, up to three sites.
 
 Placement
 ~~~~~~~~~
 
-Each device folds into equal fingers no wider than the template's finger limit, with source and drain swapped on every other finger. The fingers of each width are chained into diffusion strips along Euler trails of the diffusion graph, so that fingers that share a source or drain net sit on one strip of Activ, and decompositions with the fewest strips come first. The nMOS strips lie near VSS from the template's nMOS row edge, and the pMOS strips lie near VDD up to its pMOS row edge.
+Each device folds into equal fingers no wider than the template's finger limit, with source and drain exchanged on every other finger. The fingers of a row form a diffusion graph whose nets are its nodes, and each row is split into Euler trails of that graph, so that devices which share a source or drain net sit side by side on one strip of Activ. Only decompositions with the fewest strips are taken, which is half the number of nets of odd degree in each connected part of the graph, and one for a part with none. The search for them is exhaustive within a step count, which is ample for the twelve nMOS of the merge. A strip may hold fingers of different widths, and where a wider finger meets a narrower one its Activ reaches Act.c past its gate.
 
-The nMOS strips are laid end to end, two columns apart, in up to 6,000 orders and flips of the first 12 decompositions, and the 24 orders with the least wire along the row go on. Over each of them the pMOS strips are placed in their orders and flips at every start that keeps them two columns apart inside the nMOS row's width, up to 200 sets of starts an order. At most 20,000 placements are scored. A placement's score is, in order of weight, the largest number of nets that a column holds beyond the tracks free in it, the largest number of nets in any column, the total length of the nets' spans and the number of columns.
+Contacts and gates alternate along a strip at the table's column_pitch. A series node that joins only two finger ends and no gate or port, such as the node inside a stack, gets no contact, and the two gates beside it stand stack_pitch apart. Strips of a row lie Act.b apart. The nMOS row starts Act.b / 2 from the cell's side, because the nearest shape beside it is a neighbour's Activ, and the pMOS row starts NW.c from the side, because its own NWell ends at the cell edge.
 
-Channel
+Every order and flip of the nMOS strips is laid out, and the narrowest are kept. Over the best of them the pMOS strips are placed in every order and flip, each strip at the starts that bring one of its nets over a terminal of the same net in the nMOS row, so that cross-coupled loads stand over the devices that drive their outputs. A placement's estimate is the half-perimeter of every net with more than one terminal, weighted by the net's kind, plus the height of the channel for every net that crosses it and for every net over the busiest column. A net that carries data through diffusion, such as a pass tree's inner node, a pass-data input or an output, weighs more than a net that only drives gates, and the supplies weigh least.
+
+Channel routing
+~~~~~~~~~~~~~~~
+
+The channel is a graph over the signal tracks 2 to 10 and the columns of the placement, which are every contact, every gate and every Metal2 track. Metal1 runs along the tracks and between them at every column. GatPoly runs between the tracks at each gate column, for the nets of that column's gates only, so that a gate's contact may sit on any track over its gate and a gate shared by an nMOS and a pMOS may join across the channel in poly. Metal2 runs between the tracks at every contact and every Metal2 track, joined to Metal1 by a Via1 with its pads. A gate contact sits over its gate, or for a gate beside a stacked neighbour, pushed away from the neighbour until the neighbour's poly clears its pad by Gat.b. Each source or drain contact has a Metal1 stub over its contacts that reaches towards its rail as far as M1.e allows and up to its first track, and a contact of a row's own supply runs straight into the rail. Every wire reaches half its width past its column or track, so that corners are square.
+
+Each piece of the graph carries the rectangles it would draw, and two pieces conflict where those rectangles, given to different nets, come closer than the layer's spacing rule (M1.b, M1.e to a rail, Mn.b, V1.b, Gat.b, Cnt.b), or where a contact or a poly wire comes closer to diffusion than Cnt.e or Gat.d. A piece that a fixed shape of another net conflicts with is barred to every net but that one, and the cell's sides bar every piece within half a spacing of the edge.
+
+Each net is routed as a tree that starts from its first terminal, or from its rail for a supply, and reaches its other terminals in turn, nearest first, by the cheapest path. The cost of a piece is its length, with Metal2 cheaper and poly dearer than Metal1, and a fixed cost for each via and contact, times the weight of the net. The nets are routed again and again, up to 40 passes, with the cost of a piece that another net holds growing each pass and the pieces that clashed before dearer still, until no two nets clash. Nets are free to change track along their length, so a net takes a dogleg wherever its span would cross another's.
+
+Pin access
+~~~~~~~~~~
+
+Every signal pin must reach a Via1 landing on a Metal2 track, and the router takes all pins of a cell at once. Each pin's route therefore ends at a landing of its own, a Via1 with its pads on one of the signal tracks where it crosses a Metal2 track. The landing also claims its Metal2 track, so that no Metal2 of another net lies over that track and no two pins share one, and its Metal2 pad keeps Mn.b from the Metal2 of every other net. The routed block reaches the pin on that track, along it in Metal2 or down to the landing's pad from Metal3.
+
+Drawing
 ~~~~~~~
 
-Columns run at the table's column_pitch from the first column, which leaves NW.c between the cell's left edge and its Activ. Contacts stand in every other column and gates in the columns between them, each gate a vertical GatPoly column that extends Gat.c past its Activ and reaches its channel track. Between the two rows lies a channel of Metal1 tracks. It holds every signal track above the nMOS landings and below the pMOS landings with M1.b to spare. A signal track beside a row, above the pMOS landings or below the nMOS landings, also serves a net whose span stays two columns clear of that row's strips, so a cell whose pMOS row is short gains a track over the rest of its width. Each net takes one track.
-
-A source or drain contact has its Via1 landing on the contact nearest the channel. Where the landing and its Metal1 stub would fall short of M1.d, the stub reaches toward its row's rail, no closer than M1.e to it, before the landing moves toward the channel. A contact climbs to its net's track in Metal1 where no other net's wire runs across or beside its path between the row and that track, and in Metal2 with a Via1 at each end elsewhere. Gate contacts sit on the channel tracks. A supply contact in the opposite row, such as the VDD source of an nMOS pass device, is joined by a Metal2 strap straight through to a rail contact that stands above or below it in the same column. Where no such contact stands in line, the supply takes a channel track to the rail contact of its own row nearest to it.
-
-The track assignment is a depth-first search within a step count. It takes first the nets that meet the most other nets in a shared column, lets two nets share a track only where their spans leave a column between them, and keeps a net that meets another in a column from below at least two tracks under it. A placement that fails this search or any later step is dropped, and the next one is tried.
-
-Pins and frame
-~~~~~~~~~~~~~~
-
-Each signal pin then needs a Metal2 track with a legal Via1 landing on its Metal1 wire, and the router takes all pins of a cell at once, so the landings are chosen together. A depth-first search within 2,000 steps takes the pins on the shortest wires first and, for each, the Metal2 tracks over the wire before the nearest ones beside it. A landing is legal where its Via1 pad keeps M1.b from other nets' Metal1 and its Metal2 pad keeps Mn.b from the cell's Metal2 and from the landings of the pins chosen before it. Where the landing lies beside the wire, the pin is stretched along its track to reach it. Every Metal1 shape of a signal net is drawn as pin as well as the wire on its track, because the LEF would otherwise make the net's own stubs and landings obstructions that the router keeps clear of. In the first routed block, before this, the router found no access to G of arq_pg_dcvspg_1, whose only Metal2 track sat beside G's own stub. The cell width is rounded up to whole sites, and the rails, NWell, pSD and the prBoundary are drawn across it. place_pin draws each pin on the Metal1 pin purpose with a label of the pin's name on Metal1 text purpose, and it refuses a pin off the signal tracks. Every shape is checked in arquet/layout/shapes.py, which refuses a shape off the 5 nm grid or with no area.
+The drawing takes the fixed shapes and every piece of every route, and of a pin's landing only the Metal1, since the block's router draws its own via. Where two shapes of one net leave a gap or notch narrower than the spacing of Metal1, Metal2 or GatPoly, the gap is filled, and where two of its corners face each other across a diagonal closer than the spacing, a patch as wide as a wire joins them. A fill that would come within spacing of another net drops the placement. A piece of Metal1 smaller than M1.d is lengthened along its own wire on a side where no other net comes within spacing, and a placement whose piece has no such room is dropped for the next. The shapes of each net on each layer are then merged and cut into the fewest rectangles. Every Metal1 and Metal2 shape of a signal net is drawn as pin as well, because the LEF would otherwise make the net's own wiring an obstruction of no net, which the router keeps its via on the pin clear of. The LEF also lists the cell's Via1 shapes as obstructions, so that the router's vias keep V1.b from them. In the first routed block of this generator the router found no access point to ten pins while a pin's own Metal2 was an obstruction, and with the Metal2 drawn as pin but the vias left out of the LEF its own vias broke V1.a and V1.b beside the cells' vias. The label of each pin sits at its landing. The cell width is a whole number of sites, nothing is drawn past its side edges, and the rails, NWell, pSD and the prBoundary are drawn across it. arquet/layout/shapes.py refuses a shape off the 5 nm grid or with no area.
 
 Tap cell
 ~~~~~~~~
@@ -214,27 +224,27 @@ The widths below are those that ``arquet build --all`` prints. Every cell has th
      - G = A B and P = A xor B, both rails
      - inputs A, A_N, B, B_N, outputs G, G_N, P, P_N
      - 8 nMOS and 4 pMOS, all of one unit
-     - 13 sites, 6.24 um
+     - 11 sites, 5.28 um
    * - arq_merge_dcvspg_1
      - GO = G + GI P and PO = P PI, both rails
      - inputs G, G_N, P, P_N, GI, GI_N, PI, PI_N, outputs GO, GO_N, PO, PO_N
-     - 12 nMOS, 8 of them two units wide, and 4 pMOS
-     - 21 sites, 10.08 um
+     - 12 nMOS, 6 of them two units wide, and 4 pMOS
+     - 17 sites, 8.16 um
    * - arq_sum_dcvspg_1
      - S = A xor B xor C, both rails
      - inputs A, A_N, B, B_N, C, C_N, outputs S, S_N
      - 8 nMOS of two units and 2 pMOS
-     - 11 sites, 5.28 um
+     - 10 sites, 4.80 um
    * - arq_drbuf_1
      - Q = !A_N and Q_N = !A, a static inverter on each rail, cross-wired
      - inputs A, A_N, outputs Q, Q_N
      - 2 nMOS of one unit and 2 pMOS of two
-     - 6 sites, 2.88 um
+     - 5 sites, 2.40 um
    * - arq_outinv_1
      - Y = !A, dual-rail to single-rail
      - inputs A, A_N, output Y
      - an inverter on A, and a dummy gate of the same size on A_N
-     - 6 sites, 2.88 um
+     - 5 sites, 2.40 um
    * - arq_buf_1
      - X = A, the resizer's buffer
      - input A, output X
@@ -243,18 +253,18 @@ The widths below are those that ``arquet build --all`` prints. Every cell has th
    * - arq_split_1
      - Q = A and Q_N = !A, single-rail to dual-rail
      - input A, outputs Q, Q_N
-     - two inverters on Q, one on Q_N, and a dummy gate six inverters wide on Q_N
-     - 12 sites, 5.76 um
+     - two inverters on Q, and on Q_N a transmission gate held on by gates at VDD and VSS followed by an inverter
+     - 9 sites, 4.32 um
    * - arq_tiehi_1
      - Y = 1
      - output Y
      - a pMOS to VDD whose gate a diode-connected nMOS holds low, one unit each
-     - 4 sites, 1.92 um
+     - 3 sites, 1.44 um
    * - arq_tielo_1
      - Y = 0
      - output Y
      - an nMOS to VSS whose gate a diode-connected pMOS holds high, one unit each
-     - 4 sites, 1.92 um
+     - 3 sites, 1.44 um
    * - arq_tap_1
      - NWell tie to VDD and substrate tie to VSS
      - none besides the supplies
@@ -299,7 +309,7 @@ Each cell also has the supply pins VDD and VSS. The pass trees come from the dua
 
 Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes.
 
-The static cells use an nMOS of one unit and a pMOS of two in every inverter. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, at typ with 5 fF on each rail and a 0.05 ns input transition, and it must stay within 10% on both edges of A. The second inverter of Q takes its time, so the inverter of Q_N drives a dummy gate six inverters wide. arquet/sim/skew.py measures the skew on the extracted netlist, and tests/test_split_skew.py runs it. In the run of that test for this library the worst skew at typ was 5.0%, on the falling edge of A with Q later (Q 97.5 ps, Q_N 92.6 ps). At slow it reached 11.0%, which the specification does not bound. The tie cells drive Y through a device whose gate is an inner net, so that no gate in a block sits on a rail. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
+The static cells use an nMOS of one unit and a pMOS of two in every inverter, but for arq_split_1. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, with 5 fF on each rail and a 0.05 ns input transition, and the specification bounds it at 10% at typ on both edges of A. Q comes from two inverters, a first of one nMOS unit and three pMOS units and a second of two and three. Q_N comes from A through a transmission gate of one unit each, whose nMOS gate sits at VDD and whose pMOS gate at VSS so that it always conducts, and then an inverter of two and four units. The transmission gate stands in for the first inverter of Q, so both rails end in inverters of nearly one strength and the match holds over a range of loads, where a dummy gate on a single inverter would match the rails at one load only. A therefore reaches a source and drain as well as gates, and its datasheet lists it as a pin that passes data. arquet/sim/skew.py measures the skew on the extracted netlist at each corner during ``arquet sim``, and the datasheet doc/datasheets/arq_split_1.md gives both. tests/test_split_skew.py holds the typ figure to the limit. The tie cells drive Y through a device whose gate is an inner net, so that no gate that a block wires to a constant sits on a rail. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
 
 The LEF class of the logic cells is CORE, that of arq_tap_1 is CORE WELLTAP, that of the fill cells is CORE SPACER and those of the tie cells are CORE TIEHIGH and CORE TIELOW. All use SITE arq_site.
 

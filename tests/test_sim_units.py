@@ -566,3 +566,27 @@ def test_sim_runs_a_corner_named_twice_once(tmp_path, monkeypatch):
         command.sim(["arq_pg_dcvspg_1"], ["typ", "typ"], out=tmp_path)
     folders = [job.folder for job in queued]
     assert len(folders) == len(set(folders))
+
+
+# operating point found by a later method
+
+FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+            "Note: Starting source stepping", "Note: Source stepping completed"]
+
+
+def test_failed_gmin_stepping_that_source_stepping_completes_is_read():
+    log = SHORT_LOG.read_text() + "\n".join(FALLBACK) + "\n"
+    assert parse(log, SHORT_LOG_NAMES)["m3"] == pytest.approx(4.350659e-11)
+
+
+def test_failed_gmin_stepping_that_true_gmin_stepping_completes_is_read():
+    log = SHORT_LOG.read_text() + "\n".join(FALLBACK[:3] + ["Note: True gmin stepping completed"]) + "\n"
+    assert parse(log, SHORT_LOG_NAMES)["m0"] == pytest.approx(7.169649e-11)
+
+
+@pytest.mark.parametrize("tail", [FALLBACK[:5], FALLBACK[:5] + ["Warning: source stepping failed"], FALLBACK[:2]])
+def test_failed_gmin_stepping_with_no_later_method_completed_fails(tail):
+    log = SHORT_LOG.read_text() + "\n".join(tail) + "\n"
+    with pytest.raises(SimError, match="stepping failed"):
+        parse(log, SHORT_LOG_NAMES, "short log")

@@ -9,6 +9,6 @@ module arq_outinv_1 (A, A_N, Y);
   assign Y = (A == A_N) ? 1'bx : ~A;
 
   specify
-    (A => Y) = (0.044:0.044:0.058, 0.047:0.047:0.065);
+    (A => Y) = (0.041:0.041:0.053, 0.043:0.043:0.059);
   endspecify
 endmodule

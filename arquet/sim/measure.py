@@ -19,7 +19,15 @@ CHATTER = [re.compile(pattern) for pattern in (
     r"ngspice-\d+ done$",
     r"Note: Starting dynamic gmin stepping$",
     r"Note: Dynamic gmin stepping completed$",
+    r"Note: Starting true gmin stepping$",
+    r"Note: True gmin stepping completed$",
+    r"Note: Starting source stepping$",
+    r"Note: Source stepping completed$",
 )]
+
+# a failed gmin stepping is no failure where a later method of the operating point completes
+STEPPING_FAILED = re.compile(r"Warning: (?:Dynamic|True) gmin stepping failed$")
+STEPPING_DONE = re.compile(r"Note: (?:True gmin|Source) stepping completed$")
 
 PROBLEMS = re.compile(r"error|fail|warning|too small|singular|abort|interrupted|not found|cannot|can't|unknown",
                       re.IGNORECASE)
@@ -63,10 +71,16 @@ def parse(log, expected, where="", describe=None):
     values = {}
     wanted = set(expected)
     problem = None
+    stepping = None
     for number, raw in enumerate(log.splitlines(), 1):
         line = raw.strip()
         if not line:
             continue
+        if STEPPING_FAILED.match(line):
+            stepping = stepping or (number, line)
+            continue
+        if STEPPING_DONE.match(line):
+            stepping = None
         match = RESULT.match(line)
         if match and match.group(1) in wanted:
             name, text = match.groups()
@@ -87,6 +101,10 @@ def parse(log, expected, where="", describe=None):
             if problem:
                 named = [word for word in re.findall(r"\bm\d+\b", line) if word in wanted]
                 culprit = named[0] if named else next((name for name in expected if name not in values), None)
+
+    if stepping and problem is None:
+        problem = f"ngspice reports at log line {stepping[0]}: {stepping[1]}, and no later method completes"
+        culprit = next((name for name in expected if name not in values), None)
 
     # the first measure not read places a failed run, which prints no measure name
     if problem:

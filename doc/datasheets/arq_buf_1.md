@@ -13,7 +13,7 @@ Single-rail buffer X = A of two inverters.
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.40 | 2.35 |
+| A | input |  | 2.25 | 2.20 |
 | X | output | A |  |  |
 | VDD | inout | power |  |  |
 | VSS | inout | ground |  |  |
@@ -26,13 +26,13 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | X | any | 80.4 | 81.5 | 29.4 | 30.7 | 8.20 |
+| A | X | any | 79.7 | 80.8 | 29.1 | 30.5 | 8.03 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | X | any | 120.1 | 121.1 | 46.0 | 51.2 | 6.81 |
+| A | X | any | 118.8 | 120.0 | 45.5 | 50.8 | 6.66 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 

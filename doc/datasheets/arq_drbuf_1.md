@@ -6,15 +6,15 @@ Dual-rail buffer, each rail restored by a static inverter of the other rail, Q =
 
 | item | value |
 |---|---|
-| area | 14.5152 um2 |
+| area | 12.0960 um2 |
 | devices | 2 nMOS and 2 pMOS |
 
 ## Pins
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.32 | 2.26 |
-| A_N | input |  | 2.66 | 2.60 |
+| A | input |  | 2.03 | 1.96 |
+| A_N | input |  | 2.72 | 2.67 |
 | Q | output | !A_N |  |  |
 | Q_N | output | !A |  |  |
 | VDD | inout | power |  |  |
@@ -28,15 +28,15 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A_N | Q | any | 46.6 | 49.6 | 32.7 | 32.5 | 3.12 |
-| A | Q_N | any | 45.1 | 48.0 | 30.6 | 30.2 | 3.12 |
+| A_N | Q | any | 46.4 | 49.2 | 29.4 | 28.9 | 2.53 |
+| A | Q_N | any | 41.5 | 44.0 | 29.3 | 28.7 | 2.53 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A_N | Q | any | 62.0 | 70.2 | 47.2 | 52.7 | 2.65 |
-| A | Q_N | any | 59.7 | 67.5 | 43.3 | 48.5 | 2.65 |
+| A_N | Q | any | 62.2 | 69.7 | 42.2 | 47.0 | 2.18 |
+| A | Q_N | any | 53.9 | 60.3 | 40.4 | 44.3 | 2.18 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 

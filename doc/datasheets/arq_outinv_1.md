@@ -6,15 +6,15 @@ Dual-rail to single-rail output Y = !A, with A_N on a dummy gate that matches th
 
 | item | value |
 |---|---|
-| area | 14.5152 um2 |
+| area | 12.0960 um2 |
 | devices | 2 nMOS and 2 pMOS |
 
 ## Pins
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.33 | 2.27 |
-| A_N | input |  | 1.54 | 1.49 |
+| A | input |  | 2.03 | 1.96 |
+| A_N | input |  | 1.62 | 1.57 |
 | Y | output | !A |  |  |
 | VDD | inout | power |  |  |
 | VSS | inout | ground |  |  |
@@ -27,13 +27,13 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Y | any | 44.1 | 46.7 | 28.8 | 28.6 | 2.49 |
+| A | Y | any | 41.0 | 43.4 | 28.6 | 28.2 | 2.05 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Y | any | 58.3 | 65.1 | 40.5 | 45.0 | 2.16 |
+| A | Y | any | 53.2 | 59.2 | 39.3 | 43.1 | 1.74 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 

@@ -6,7 +6,7 @@ Constant 1 from a pMOS whose gate a diode-connected nMOS holds low.
 
 | item | value |
 |---|---|
-| area | 9.6768 um2 |
+| area | 7.2576 um2 |
 | devices | 1 nMOS and 1 pMOS |
 
 ## Pins

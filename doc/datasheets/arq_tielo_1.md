@@ -6,7 +6,7 @@ Constant 0 from an nMOS whose gate a diode-connected pMOS holds high.
 
 | item | value |
 |---|---|
-| area | 9.6768 um2 |
+| area | 7.2576 um2 |
 | devices | 1 nMOS and 1 pMOS |
 
 ## Pins
