@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -9,9 +10,12 @@ from arquet.layout.generator import RowGenerator
 from arquet.layout.tap import draw_tap
 from arquet.rules import RuleTable
 from arquet.template import Template
-from arquet.views import cdl, lef
+from arquet.sim.library import liberty_paths, specify_from_liberty
+from arquet.sim.measure import SimError
+from arquet.views import cdl, lef, verilog
 
-COMMITTED = {"cdl": "cells", "lef": "lef"}
+COMMITTED = {"cdl": "cells", "lef": "lef", "v": "verilog"}
+LIBRARY_LEF = "arquet.lef"
 
 
 def draw(cell, rules, template):
@@ -22,7 +26,24 @@ def draw(cell, rules, template):
     return draw_tap(cell.name, rules, template)
 
 
-def build(names, out=None, update=False):
+def specify_lines(cell, echo):
+    """The specify block of a cell's model from the committed Liberty files, or none for a cell that
+    they do not hold yet, which the first characterisation then writes."""
+    if not cell.outputs:
+        return []
+    held = []
+    for _, path in liberty_paths():
+        try:
+            held.append(re.search(rf"^\s*cell\s*\(\s*\"?{cell.name}\"?\s*\)", path.read_text(), re.M) is not None)
+        except OSError as error:
+            raise SimError(f"cannot read {path}: {error}") from None
+    if not any(held):
+        echo(f"{cell.name}: the committed Liberty has no timing yet, so its model has no specify block")
+        return []
+    return specify_from_liberty(cell)
+
+
+def build(names, out=None, update=False, echo=print):
     out = Path(out or ROOT / "build")
     rules = RuleTable.load()
     template = Template.load(rules)
@@ -36,9 +57,16 @@ def build(names, out=None, update=False):
         written += [
             write_view(out / "cdl" / f"{name}.cdl", cdl.write(cell, rules["unit_width"], rules["unit_length"])),
             write_view(out / "lef" / f"{name}.lef", lef.write(layout, cell, template.site_name)),
+            write_view(out / "v" / f"{name}.v", verilog.write(cell, specify=specify_lines(cell, echo))),
         ]
-    written.append(write_view(out / "lef" / f"{template.site_name}.lef",
-                          lef.write_site(template.site_name, template.site_width, template.height)))
+    site = lef.write_site(template.site_name, template.site_width, template.height)
+    written.append(write_view(out / "lef" / f"{template.site_name}.lef", site))
+
+    # the library LEF once every cell of the library has its own
+    macros = [out / "lef" / f"{entry}.lef" for entry in CELLS]
+    if all(path.exists() for path in macros):
+        text = lef.write_library(site, [path.read_text() for path in macros])
+        written.append(write_view(out / "lef" / LIBRARY_LEF, text))
     if update:
         commit_views(written, COMMITTED)
     return layouts

@@ -1,16 +1,85 @@
 import argparse
 import sys
 
+import arquet
 from arquet.cells import CELLS, cell_names
 
 
+class Parser(argparse.ArgumentParser):
+    """Command-line errors in one line that starts with arquet:, like every other failure."""
+
+    def error(self, message):
+        command = self.prog.removeprefix("arquet").strip()
+        print(f"arquet: {command + ': ' if command else ''}{message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def positive(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive number")
+    return value
+
+
+def failures():
+    """The errors of the package and of its inputs, which end a command in one line."""
+    import tomllib
+
+    from arquet.demo.cla8 import DemoError
+    from arquet.demo.density import DensityError
+    from arquet.demo.icarus import DemoCheckError
+    from arquet.demo.timing import TimingError
+    from arquet.layout.gds import LayerMapError
+    from arquet.layout.generator import LayoutError
+    from arquet.layout.shapes import GridError
+    from arquet.rules import RuleError
+    from arquet.sim.arcs import ArcError
+    from arquet.sim.deck import DeckError
+    from arquet.sim.grid import CornerError
+    from arquet.sim.measure import SimError
+    from arquet.synth import SynthError
+    from arquet.template import TemplateError
+    from arquet.views.cdl import SchematicError
+    from arquet.views.datasheet import DatasheetError
+    from arquet.views.lef import AbstractError
+    from arquet.views.liberty import LibertyError
+    from arquet.views.verilog import FunctionError
+    return (DemoError, DensityError, DemoCheckError, TimingError, LayerMapError, LayoutError, GridError, RuleError,
+            ArcError, DeckError, CornerError, SimError, SynthError, TemplateError, SchematicError, DatasheetError,
+            AbstractError, LibertyError, FunctionError, tomllib.TOMLDecodeError, UnicodeDecodeError, OSError)
+
+
+def one_line(error):
+    lines = [line.strip() for line in str(error).splitlines() if line.strip()]
+    if not lines:
+        return type(error).__name__
+    return lines[0] + (f" (and {len(lines) - 1} more)" if len(lines) > 1 else "")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="arquet")
-    commands = parser.add_subparsers(dest="command", required=True)
+    args = parser().parse_args(argv)
+    if args.command != "synth" and arquet.project_root() is None:
+        print(f"arquet: no arquet project here: no folder at or above the current one holds {arquet.MARKER}",
+              file=sys.stderr)
+        return 2
+    try:
+        return run(args)
+    except failures() as error:
+        print(f"arquet: {one_line(error)}", file=sys.stderr)
+        return 1
+
+
+def parser():
+    parser = Parser(prog="arquet")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
 
     rules = commands.add_parser("rules", help="the rule table")
     rules.add_argument("action", choices=["check"])
     rules.add_argument("--table", help="rule table to check (default: rules/sg13g2.toml)")
+    rules.add_argument("--document", help="layout rules document to check against (default: the kit's)")
 
     build = commands.add_parser("build", help="draw cells and write their views")
     build.add_argument("kind", nargs="?", help="cell kind, such as pg or tap")
@@ -23,7 +92,7 @@ def main(argv=None):
     sim.add_argument("cells", nargs="*", help="cell names, such as arq_pg_dcvspg_1")
     sim.add_argument("--all", action="store_true", help="every cell of the library")
     sim.add_argument("--corner", default="typ,slow", help="corners, comma separated (default: typ,slow)")
-    sim.add_argument("--jobs", type=int, help="ngspice sessions at once (default: the number of cores)")
+    sim.add_argument("--jobs", type=positive, help="ngspice sessions at once (default: the number of cores)")
     sim.add_argument("--out", help="build folder (default: build)")
     sim.add_argument("--update", action="store_true", help="also copy the views to their committed places")
 
@@ -34,7 +103,7 @@ def main(argv=None):
 
     study = commands.add_parser("study", help="run a study and write its results page")
     study.add_argument("name", choices=["drbuf-depth"])
-    study.add_argument("--jobs", type=int, help="ngspice runs at once (default: the number of cores)")
+    study.add_argument("--jobs", type=positive, help="ngspice runs at once (default: the number of cores)")
     study.add_argument("--out", help="build folder (default: build)")
     study.add_argument("--update", action="store_true", help="also copy the results to doc/results")
 
@@ -47,7 +116,10 @@ def main(argv=None):
                                     "build/platform/arquet)")
     demo.add_argument("--netlist", help="netlist that icarus checks (default: the routed netlist of cla8)")
 
-    args = parser.parse_args(argv)
+    return parser
+
+
+def run(args):
     if args.command == "demo":
         return run_demo(args)
     if args.command == "study":
@@ -59,7 +131,7 @@ def main(argv=None):
         return run_sim(args)
     if args.command == "rules":
         from arquet.rules import main_check
-        return main_check(args.table)
+        return main_check(args.table, document=args.document)
 
     if args.all:
         names = list(CELLS)
@@ -70,7 +142,8 @@ def main(argv=None):
             print(f"arquet: {error.args[0]}", file=sys.stderr)
             return 2
     else:
-        parser.error("build needs a cell kind or --all")
+        print("arquet: build needs a cell kind or --all", file=sys.stderr)
+        return 2
     from arquet.build import build as run_build
     from arquet.layout.generator import LayoutError
     try:
@@ -85,17 +158,17 @@ def main(argv=None):
 
 def run_synth(args):
     from arquet.synth import MismatchError, SynthError, compare, report, synthesize
-    control = [name.strip() for name in args.control.split(",")]
+    control = [name.strip() for name in args.control.split(",")] if args.control.strip() else []
     try:
         if args.tree is None:
             print(report(synthesize(args.expression, control)))
             return 0
         variables, rows = compare(args.expression, args.tree, control)
     except MismatchError as error:
-        print(f"arquet synth: {error}", file=sys.stderr)
+        print(f"arquet: synth: {error}", file=sys.stderr)
         return 1
     except SynthError as error:
-        print(f"arquet synth: {error}", file=sys.stderr)
+        print(f"arquet: synth: {error}", file=sys.stderr)
         return 2
     total = 1 << len(variables)
     if not rows:
@@ -124,7 +197,7 @@ def run_demo(args):
         try:
             core, die, violations = density.check_block(routed, ROOT / "build" / "demo" / "density")
         except density.DensityError as error:
-            print(f"arquet demo: {error}", file=sys.stderr)
+            print(f"arquet: {error}", file=sys.stderr)
             return 1
         print(f"cla8 core {core:.1f} um2 in a die of {die:.1f} um2, a frame of {density.MARGIN} um on every side")
         for violation in violations:
@@ -135,10 +208,13 @@ def run_demo(args):
         from arquet.demo import icarus
         netlist = Path(args.netlist or ROOT / "build" / "demo" / "cla8" / "results" / "ihp-sg13g2" / "cla8" / "base"
                        / "6_final.v")
+        if not netlist.exists():
+            print(f"arquet: {netlist} is missing; route the block first with make blocks", file=sys.stderr)
+            return 1
         try:
             count = icarus.check(netlist, icarus.MODELS, ROOT / "build" / "demo" / "icarus")
         except icarus.DemoCheckError as error:
-            print(f"arquet demo: {error}", file=sys.stderr)
+            print(f"arquet: {error}", file=sys.stderr)
             return 1
         print(f"{netlist}: {count} vectors checked, {{CO, S}} equals A + B + CI in every one")
         return 0
@@ -149,7 +225,7 @@ def run_demo(args):
             return 0
         netlist = cla8.build(args.width)
     except (cla8.DemoError, SimError) as error:
-        print(f"arquet demo: {error}", file=sys.stderr)
+        print(f"arquet: {error}", file=sys.stderr)
         return 1
     path = Path(args.out or ROOT / "demo" / "cla8" / "cla8.v")
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -177,12 +253,17 @@ def run_measure(args):
         try:
             path = write_results(ROOT / "build" / "demo" / "measured", Path(args.out or ROOT / "build" / "results"))
         except (OSError, ValueError, KeyError) as error:
-            print(f"arquet demo: {error}", file=sys.stderr)
+            print(f"arquet: {error}", file=sys.stderr)
             return 1
         print(f"wrote {path}")
         return 0
 
     block = BLOCKS[args.block]
+    for routed in ("6_final.v", "6_final.spef"):
+        if not (block.results / routed).exists():
+            print(f"arquet: {block.results / routed} is missing; route the block first with make blocks",
+                  file=sys.stderr)
+            return 1
     folder = ROOT / "build" / "demo" / "measured" / block.name
     typical = corners()["typ"]
     try:
@@ -210,7 +291,7 @@ def run_measure(args):
         areas = {"core_um2": block.core_area(), "cells_um2": cell_area(netlist_block, liberties),
                  "instances": len(netlist_block.instances)}
     except (timing.TimingError, ValueError) as error:
-        print(f"arquet demo: {error}", file=sys.stderr)
+        print(f"arquet: {error}", file=sys.stderr)
         return 1
     summary = {"block": block.name, "spice_ns": result["spice_ns"], "ratio": result["ratio"],
                "passed": result["passed"], **areas,
@@ -246,7 +327,7 @@ def run_study(args):
         results = drbuf_depth.run_study(chosen_corners, out, args.jobs)
         chosen = drbuf_depth.choose(results)
     except (SimError, CornerError) as error:
-        print(f"arquet study: {error}", file=sys.stderr)
+        print(f"arquet: {error}", file=sys.stderr)
         return 1
     folder = out / "results"
     written = [write_view(folder / "drbuf_depth.rst", drbuf_depth.report(results, chosen_corners, chosen)),

@@ -1,5 +1,7 @@
 import operator
+import os
 import re
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -8,8 +10,30 @@ from fractions import Fraction
 from pathlib import Path
 
 from arquet import ROOT
+from arquet.layout import gds
 
 DEFAULT_PATH = ROOT / "rules" / "sg13g2.toml"
+
+DOCUMENT = "SG13G2 Layout Rules, Rev. 0.4"
+PAGE_HEADER = re.compile(r"^\s*SG13G2 Layout Rules Rev\. 0\.4\s*$", re.M)
+
+# kit rules come only from these parts, each read from its heading to the next one, because
+# chapter 8 gives some of the same names other values inside DigiBnd (Cnt.c is 0.05 um there);
+# the heading of section 7.2.2 keeps the document's own spelling
+PARTS = (
+    ("chapter 5", "5 Physical Layer Design Rules", "6 Device Layout Rules"),
+    ("section 7.2.2", "7.2.2 Additional Rules for Subtrate and NWell Ties", "7.3 Metal Slits"),
+)
+PARTS_READ = " and ".join(name for name, _, _ in PARTS)
+
+PDFTOTEXT_SECONDS = 60
+
+ROW = re.compile(
+    r"^ {0,3}(?P<rule>[A-Za-z][A-Za-z0-9]*\.[A-Za-z0-9]+)(?P<gap> +)(?P<rest>\S.*?)\s*$"
+)
+NUMBER = re.compile(r"\d+(?:\.\d+)?")
+SECTION = re.compile(r"^(?P<number>\d+(?:\.\d+)*) \S")
+FIELD_GAP = re.compile(r"\s{2,}")
 
 REQUIRED_KIT = (
     "Act.a", "Act.b", "Act.c", "Act.d",
@@ -76,6 +100,15 @@ class _KitRule:
     value: Decimal
     layers: list
     text: str
+
+
+@dataclass
+class _DocumentRow:
+    rule: str
+    description: str
+    value: object
+    section: str
+    line: int
 
 
 @dataclass
@@ -361,6 +394,201 @@ def _check_design(design, kit, faults):
             faults.append(f"{label}: cites {rule} but no expression in holds names it")
 
 
+# layout rules document
+
+def document_file():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    return Path(root) / "ihp-sg13g2" / "libs.doc" / "doc" / "SG13G2_os_layout_rules.pdf"
+
+
+def _pdf_text(path):
+    path = Path(path)
+    if not path.is_file():
+        return None, f"{path}: no such layout rules document ({DOCUMENT})"
+    if path.stat().st_size == 0:
+        return None, f"{path}: the layout rules document is empty"
+    try:
+        result = subprocess.run(
+            ["pdftotext", "-layout", "-enc", "UTF-8", str(path), "-"],
+            capture_output=True,
+            timeout=PDFTOTEXT_SECONDS,
+        )
+    except FileNotFoundError:
+        return None, f"pdftotext: not found, so {path} cannot be read"
+    except subprocess.TimeoutExpired:
+        return None, f"{path}: pdftotext did not finish in {PDFTOTEXT_SECONDS} s"
+    except OSError as error:
+        return None, f"pdftotext: cannot be run ({error})"
+    if result.returncode != 0:
+        messages = result.stderr.decode("utf-8", errors="replace").strip().splitlines()
+        reason = messages[-1] if messages else "no message"
+        return None, f"{path}: pdftotext cannot read it (exit {result.returncode}, {reason})"
+    try:
+        text = result.stdout.decode("utf-8")
+    except UnicodeDecodeError as error:
+        return None, f"{path}: pdftotext gave text that is not UTF-8 ({error})"
+    if not text.strip():
+        return None, f"{path}: pdftotext gave no text"
+    return text, None
+
+
+def read_document(path=None):
+    text, fault = _pdf_text(document_file() if path is None else path)
+    if fault:
+        raise RuleError(fault)
+    return text
+
+
+def _heading_index(lines, heading, source, faults):
+    found = [index for index, line in enumerate(lines) if line.rstrip() == heading]
+    if not found:
+        faults.append(f"{source}: heading '{heading}' not found")
+        return None
+    if len(found) > 1:
+        faults.append(f"{source}: heading '{heading}' found {len(found)} times")
+        return None
+    return found[0]
+
+
+def _unparsed(source, number, line, faults):
+    faults.append(f"{source}, line {number + 1}: unparsed rule row '{line.strip()}'")
+
+
+# pdftotext puts at least two spaces between the columns of a row, and wraps a long description
+# onto lines indented to its column, with the value on the first line
+def _read_part(lines, start, end, source, rows, faults):
+    section = SECTION.match(lines[start]).group("number")
+    row = None
+    for number in range(start + 1, end):
+        line = lines[number]
+
+        heading = SECTION.match(line)
+        if heading:
+            section = heading.group("number")
+            row = None
+            continue
+
+        match = ROW.match(line)
+        if match:
+            fields = FIELD_GAP.split(match.group("rest"))
+            if len(match.group("gap")) < 2 or len(fields) > 2:
+                _unparsed(source, number, line, faults)
+                row = None
+                continue
+            value = fields[1] if len(fields) == 2 else None
+            if value is not None and NUMBER.fullmatch(value):
+                value = Decimal(value)
+            row = _DocumentRow(match.group("rule"), fields[0], value, section, number + 1)
+            rows.setdefault(row.rule, []).append(row)
+            continue
+
+        if row is not None and line.startswith("    ") and line.strip():
+            fields = FIELD_GAP.split(line.strip())
+            if len(fields) > 1:
+                _unparsed(source, number, line, faults)
+                row = None
+                continue
+            row.description = f"{row.description} {fields[0]}"
+            continue
+        row = None
+
+
+def _document_rows(text, source, faults):
+    if not text.strip():
+        faults.append(f"{source}: no text")
+        return None
+    if not PAGE_HEADER.search(text):
+        faults.append(f"{source}: not {DOCUMENT}, no page carries its header")
+        return None
+
+    lines = [line.replace("\f", "") for line in text.split("\n")]
+    rows = {}
+    complete = True
+    for part, heading, next_heading in PARTS:
+        start = _heading_index(lines, heading, source, faults)
+        end = _heading_index(lines, next_heading, source, faults)
+        if start is None or end is None:
+            complete = False
+            continue
+        if end < start:
+            faults.append(
+                f"{source}: heading '{next_heading}' comes before '{heading}', so {part} has no end"
+            )
+            complete = False
+            continue
+        _read_part(lines, start, end, source, rows, faults)
+    return rows if complete else None
+
+
+def _layer_names(path, faults):
+    path = Path(gds.layer_file() if path is None else path)
+    try:
+        return gds.layer_map(path)
+    except gds.LayerMapError as error:
+        faults.append(str(error))
+    except (OSError, UnicodeDecodeError) as error:
+        faults.append(f"{path}: the kit's layer map cannot be read ({error})")
+    return None
+
+
+def _twice(found):
+    places = ", ".join(f"section {row.section} line {row.line}" for row in found)
+    return f"{len(found)} rows in {PARTS_READ} of {DOCUMENT} ({places})"
+
+
+def _check_kit_rule(entry, rows, faults):
+    label = f"kit {entry.rule}"
+    found = rows.get(entry.rule, [])
+    if not found:
+        twins = sorted(name for name in rows if name.lower() == entry.rule.lower())
+        hint = f" (the document has {', '.join(twins)})" if twins else ""
+        faults.append(f"{label}: no such rule in {PARTS_READ} of {DOCUMENT}{hint}")
+        return
+    if len(found) > 1:
+        faults.append(f"{label}: {_twice(found)}, so its value is not defined")
+        return
+
+    row = found[0]
+    where = f"section {row.section} of {DOCUMENT}"
+    if row.value is None:
+        faults.append(f"{label}: {where} gives no value")
+    elif not isinstance(row.value, Decimal):
+        faults.append(f"{label}: {where} gives '{row.value}', which is not a number")
+    elif entry.value is not None and entry.value != row.value:
+        faults.append(f"{label}: value {entry.value} differs from {row.value} in {where}")
+
+
+def _check_against_kit(kit, document, document_text, layer_file):
+    faults = []
+    if document_text is None:
+        path = document_file() if document is None else Path(document)
+        source = str(path)
+        document_text, fault = _pdf_text(path)
+        if fault:
+            faults.append(fault)
+    else:
+        source = "layout rules document text"
+    rows = None if document_text is None else _document_rows(document_text, source, faults)
+    layers = _layer_names(layer_file, faults)
+
+    if rows is not None:
+        for rule, found in rows.items():
+            if len(found) > 1 and rule not in kit:
+                faults.append(f"{source}: {rule} has {_twice(found)}")
+
+    for entry in kit.values():
+        if rows is not None:
+            _check_kit_rule(entry, rows, faults)
+        if layers is not None:
+            for layer in entry.layers:
+                if f"{layer}.drawing" not in layers:
+                    faults.append(
+                        f"kit {entry.rule}: layer {layer} is not in the kit's layer map "
+                        f"(no {layer}.drawing)"
+                    )
+    return faults
+
+
 def _read_table(path):
     path = Path(path)
     try:
@@ -392,8 +620,13 @@ def _read_table(path):
     return kit, design, faults
 
 
-def check(path):
-    return _read_table(path)[2]
+def check(path, document=None, document_text=None, layer_file=None):
+    if document is not None and document_text is not None:
+        raise ValueError("give the layout rules document or its text, not both")
+    kit, _, faults = _read_table(path)
+    if kit is None:
+        return faults
+    return faults + _check_against_kit(kit, document, document_text, layer_file)
 
 
 class RuleTable:
@@ -428,8 +661,8 @@ class RuleTable:
         raise RuleError(f"{name}: not a kit rule of {self.path}")
 
 
-def main_check(path=None):
-    faults = check(DEFAULT_PATH if path is None else path)
+def main_check(path=None, document=None):
+    faults = check(DEFAULT_PATH if path is None else path, document=document)
     for fault in faults:
         print(fault)
     print("rules: FAIL" if faults else "rules: PASS")

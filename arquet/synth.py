@@ -2,17 +2,22 @@
 
 An expression is written as the paper writes it. A name is a run of letters,
 digits and underscores that begins with a letter or an underscore, so ab is
-one name and never a followed by b. A name that is one of the variables means
-that variable. Otherwise a name that is a variable followed by n means its
-complement. When both a and an are variables, an is the variable, and the
-complement of a is written !a or ~a. When synthesize is not given the
-variables, they are the control variables followed by the other names in order
-of first appearance, and a name ending in n stands for the complement of its
-stem when the stem is a control variable or appears on its own elsewhere in
-the expression. Juxtaposition and & are AND, + and | are OR, ^ is XOR, and !
-or ~ complements the operand that follows. Complement binds tightest, then
-AND, then XOR, then OR. Round and square brackets group, and 0 and 1 are the
-constants.
+one name and never a followed by b. A name of two or more characters that ends
+in n is the complement of the variable before the n, wherever it stands: in
+the expression, in the control list and in a tree, so an is the complement of
+a and cn the complement of c. A complement of a complement, such as ann, is
+refused. When synthesize is not given the variables, they are the control
+variables followed by the other variables in order of first appearance. A
+caller that gives the variables may declare a name ending in n as a variable
+of its own. A name that is one of the variables then means that variable, the
+complement of a is written and printed as !a when both a and an are variables,
+and the complement of a declared an is printed as !an. Juxtaposition and & are
+AND, + and | are OR, ^ is XOR, and ! or ~ complements the operand that
+follows. Complement binds tightest, then AND, then XOR, then OR. Round and
+square brackets group, and 0 and 1 are the constants.
+
+A complement prints as its variable followed by n, the name that the paper's
+figures give it, for control and data literals alike: an bn[cn(dn) + c(d)].
 
 Map rows and pattern bits are listed in Karnaugh (reflected Gray) order with
 the first variable most significant, and groups and products are listed in
@@ -32,6 +37,10 @@ from arquet.circuit import Device
 # the selector cover is an exact search, so the control list stays small
 MAX_CONTROL = 4
 MAX_VARIABLES = 10
+
+# the parser and the evaluator recurse on brackets and complements, so nesting stops well short of
+# python's own recursion limit
+MAX_NESTING = 100
 
 SUPPLY_VALUES = {"VDD": True, "VSS": False}
 OPERATORS = set("()[]!~&+|^")
@@ -129,6 +138,7 @@ class Parser:
         self.known = set(variables)
         self.tokens = tokenize(text)
         self.index = 0
+        self.depth = 0
 
     def peek(self):
         return self.tokens[self.index] if self.index < len(self.tokens) else None
@@ -209,10 +219,20 @@ class Parser:
             return False
         return token.kind != "symbol" or token.text in "([!~"
 
+    def deeper(self, token):
+        self.depth += 1
+        if self.depth > MAX_NESTING:
+            raise SynthError(f"brackets and complements nest deeper than {MAX_NESTING} levels "
+                             f"at column {token.column}")
+
     def unary(self):
-        if self.accept("!~"):
-            return Expr("not", (self.unary(),))
-        return self.atom()
+        token = self.accept("!~")
+        if token is None:
+            return self.atom()
+        self.deeper(token)
+        operand = self.unary()
+        self.depth -= 1
+        return Expr("not", (operand,))
 
     def atom(self):
         token = self.peek()
@@ -222,8 +242,10 @@ class Parser:
             raise SynthError(f"expected an operand at column {token.column}, found {token.text!r}")
         self.take()
         if token.kind == "symbol":
+            self.deeper(token)
             inner = self.union()
             self.take()
+            self.depth -= 1
             return inner
         if token.kind == "number":
             if token.text not in ("0", "1"):
@@ -280,17 +302,37 @@ def names_in(expr):
     return set().union(*(names_in(operand) for operand in expr.operands))
 
 
+def variable_of(name):
+    if len(name) < 2 or not name.endswith("n"):
+        return name
+    stem = name[:-1]
+    if len(stem) > 1 and stem.endswith("n"):
+        raise SynthError(f"{name} is the complement of {stem}, which is already the complement of {stem[:-1]}")
+    return stem
+
+
 def infer_variables(text, control):
-    names = [token.text for token in tokenize(text) if token.kind == "name"]
-    alone = set(names)
     found = list(control)
-    for name in names:
-        stem = name[:-1]
-        if name.endswith("n") and stem and (stem in control or stem in alone):
-            name = stem
-        if name not in found:
-            found.append(name)
+    for token in tokenize(text):
+        if token.kind == "name" and variable_of(token.text) not in found:
+            found.append(variable_of(token.text))
     return found
+
+
+def control_variables(control, variables=None):
+    control = check_names(control, "control variable")
+    if not control:
+        raise SynthError("no control variables")
+    resolved = []
+    for name in control:
+        variable = name if variables is not None and name in variables else variable_of(name)
+        if variable in resolved:
+            first = control[resolved.index(variable)]
+            raise SynthError(f"control variable {variable} is named twice, as {first} and {name}")
+        resolved.append(variable)
+    if len(resolved) > MAX_CONTROL:
+        raise SynthError(f"{len(resolved)} control variables, at most {MAX_CONTROL} allowed")
+    return tuple(resolved)
 
 
 # truth tables and maps
@@ -444,12 +486,10 @@ def node_value(node, assignment):
 # single trees
 
 def synthesize(text, control, variables=None):
-    control = check_names(control, "control variable")
-    if not control:
-        raise SynthError("no control variables")
-    if len(control) > MAX_CONTROL:
-        raise SynthError(f"{len(control)} control variables, at most {MAX_CONTROL} allowed")
     inferred = variables is None
+    if not inferred:
+        variables = check_names(variables, "variable")
+    control = control_variables(control, variables)
     if inferred:
         variables = infer_variables(text, control)
     variables = check_names(variables, "variable")
@@ -462,10 +502,15 @@ def synthesize(text, control, variables=None):
     expression = parse(text, variables)
     if len(variables) == len(control):
         raise SynthError(f"control {', '.join(control)} leaves no data variable")
+
+    # a control variable that the expression lacks only splits the map into equal rows, so one must be named
     if inferred:
-        for name in control:
-            if name not in names_in(expression):
-                raise SynthError(f"control variable {name} is not in the expression")
+        absent = [name for name in control if name not in names_in(expression)]
+        if absent == list(control) and len(control) == 1:
+            raise SynthError(f"control variable {control[0]} is not in the expression")
+        if absent == list(control):
+            raise SynthError(f"none of the control variables {', '.join(control)} is in the expression")
+
     order = control + tuple(v for v in variables if v not in control)
     root = Builder().split(order, truth_table(expression, order), control)
     tree = Tree(text, expression, variables, control, root)
@@ -493,7 +538,9 @@ def differences(tree, text, variables=None):
 def literal_text(variable, positive, variables):
     if positive:
         return variable
-    if variable + "n" in variables:
+
+    # only declared variables get here: a final n on them would read back as another variable or be refused
+    if variable + "n" in variables or (len(variable) > 1 and variable.endswith("n")):
         return "!" + variable
     return variable + "n"
 
@@ -562,12 +609,28 @@ def report(tree, output="F"):
 
 def compare(text, tree_text, control):
     """Inputs where a tree in the paper's notation differs from an expression."""
-    control = check_names(control, "control variable")
-    tree_text = tree_text.partition("=")[2] if "=" in tree_text else tree_text
-    variables = check_names(infer_variables(f"{text} + {tree_text}", control), "variable")
+    control = control_variables(control)
+    variables = check_names(infer_variables(text, control), "variable")
     if len(variables) > MAX_VARIABLES:
         raise SynthError(f"{len(variables)} variables, at most {MAX_VARIABLES} allowed")
-    expression, tree = parse(text, variables), parse(tree_text, variables)
+    expression = parse(text, variables)
+
+    # blank the output name rather than cut it, so that columns count from the start of the tree
+    output, equals, body = tree_text.partition("=")
+    if equals:
+        if not NAME.match(output.strip()):
+            raise SynthError(f"tree: {output.strip()!r} before = is not an output name")
+        tree_text = " " * (len(output) + 1) + body
+    try:
+        for token in tokenize(tree_text):
+            if token.kind == "name" and token.text not in variables:
+                variable = variable_of(token.text)
+                if variable not in variables:
+                    raise SynthError(f"variable {variable} at column {token.column} is not in the expression "
+                                     "or the control")
+        tree = parse(tree_text, variables)
+    except SynthError as error:
+        raise SynthError(f"tree: {error}") from None
     rows = []
     for bits in itertools.product((0, 1), repeat=len(variables)):
         assignment = dict(zip(variables, bits))

@@ -107,6 +107,10 @@ class Template:
         rail = _dec(self.rail_width)
         widest = r["unit_width"] * self.max_finger_units
         problems = []
+        if self.max_finger_units < 1:
+            return [f"[rows] max_finger_units = {self.max_finger_units} leaves no finger"]
+        if self.tracks < 1:
+            return [f"[site] tracks = {self.tracks} leaves no track"]
 
         # signal tracks against the rails
         low, high = self.signal_tracks

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 and R22 come from the third review, of layout quality, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time.
+Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 to R25 come from the third review, of layout quality, the driver waveform and the views, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time.
 The last column names the test that covers a finding now, or else the key of the row that holds it in the pending list of the sign-off configuration.
 
 .. list-table::
@@ -170,3 +170,15 @@ The last column names the test that covers a finding now, or else the key of the
      - wrong result
      - The split is bound at 10 sites and 8 is a stretch row, with the 10% match required at both widths. The split now drives Q_N through an always-on transmission gate and an inverter in place of the dummy gate, so its width no longer trades against its skew.
      - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ on the extracted cell, and the split_width row of ``signoff run``
+   * - R24
+     - The models could not meet the Yosys rule.
+     - Yosys 0.69 stops at any bracket inside a specify condition, and the model of arq_sum_dcvspg_1 held 24 such conditions.
+     - blocks a view
+     - Conditions are written as sums of products without brackets, and every model is read in Yosys in a test.
+     - tests/test_views.py test_committed_model_reads_in_icarus_and_yosys on every committed model, test_conditions_of_every_arc_have_no_brackets and test_model_reading_reports_a_bracket_in_a_condition
+   * - R25
+     - A rule check against the whole rules document has no single value for some names.
+     - Cnt.c is 0.07 um in chapter 5 and 0.05 um inside DigiBnd in section 8.1.2, so a map from name to value passes or fails the right entry depending on which occurrence wins.
+     - wrong result
+     - The check reads chapter 5 and section 7.2.2 only, and a name that appears twice there is an error.
+     - tests/test_rules.py test_kit_value with Cnt.c at 0.05, which fails against section 5.14 although chapter 8 of the same text gives 0.05, and test_document_fault_named with a name held twice in one section and in both parts

@@ -9,7 +9,7 @@ arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 P
 Data flow
 ---------
 
-Every view of a cell comes from two sources, the rule table and the circuit description, and the flow runs in one direction. The schematic and the Verilog model are written from the circuit description and never from the layout. The LEF abstract is written from the drawn shapes, and the timing of the Liberty files and of the Verilog specify blocks from the netlist that ``signoff extract`` takes from the layout. Views are built under build/. ``arquet build --update`` also copies the CDL and LEF to their committed places in cells/ and lef/, and ``arquet sim --update`` copies the Liberty files, the Verilog models and the datasheets to lib/, verilog/ and doc/datasheets/.
+Every view of a cell comes from two sources, the rule table and the circuit description, and the flow runs in one direction. The schematic and the Verilog model are written from the circuit description and never from the layout. The LEF abstract is written from the drawn shapes, and the timing of the Liberty files and of the Verilog specify blocks from the netlist that ``signoff extract`` takes from the layout. Views are built under build/. ``arquet build --update`` also copies the CDL, the LEF and the Verilog models to their committed places in cells/, lef/ and verilog/, and ``arquet sim --update`` copies the Liberty files, the Verilog models and the datasheets to lib/, verilog/ and doc/datasheets/.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,8 @@ The table holds 47 kit entries and 8 design values. Four design values size the 
      - stack_pitch == Gat.a + Gat.b, the distance between two gates in series whose shared node has no contact
 
 ``arquet rules check`` reads the table, prints one line for each fault it finds and ends with ``rules: PASS`` and exit 0, or with ``rules: FAIL`` and exit 1. It refuses a file that is missing or is not TOML, a table other than kit and design, and an entry with an unknown key, a duplicate name, or a value that is missing, not a number, not finite or negative. A kit entry fails without a valid rule name, a non-empty list of layers or a description. A design entry fails without a name, a reason, at least one cited rule or at least one expression. It also fails when it cites a rule that is not a kit entry of the table, when an expression does not parse, names an unknown entry or does not name the entry itself, when an expression names a kit rule that the entry does not cite, when a cited rule appears in no expression, and when its value breaks an expression. The check also fails when any kit rule or design value that the generators ask for is missing. Values are compared as exact fractions, so a value that sits exactly at its rule compares equal.
+
+The check then holds every kit entry to the kit itself. It reads chapter 5 and section 7.2.2 of SG13G2 Layout Rules, Rev. 0.4, from the kit's folder through pdftotext, and the kit's KLayout layer map. A kit entry fails when those parts lack its rule name or hold it twice, when its value differs from theirs by any amount, and when the layer map lacks one of its layers. Other chapters are not read, because some of them give a name another value, as section 8.1.2 gives Cnt.c as 0.05 um inside DigiBnd. A missing, empty or unreadable document, a missing pdftotext, a document of another revision, a heading of those parts that is missing or doubled and a rule row that does not parse each fail the check, never pass it. ``--document FILE`` checks against another copy of the document. The generators load the table without this second check, so ``make`` runs ``arquet rules check`` ahead of every build.
 
 Template
 --------
@@ -323,9 +325,9 @@ Pass-gate synthesis
 
 ``arquet synth 'EXPR' --control a,b`` runs the recursive Karnaugh-map minimisation of section II(iii) of Lai and Hwang's DCVSPG paper on one expression. The cells are built through the same code, arquet/synth.py, so the command and the cells cannot drift apart.
 
-An expression is written as the paper writes it. Juxtaposition and & are AND, + and | are OR, ^ is XOR, and ! or ~ complements the operand that follows. Round and square brackets group, and 0 and 1 are the constants. A name ending in n, such as an, is the complement of its stem when the stem is a control variable or appears on its own elsewhere. The variables are the control variables followed by the other names in order of first appearance.
+An expression is written as the paper writes it. Juxtaposition and & are AND, + and | are OR, ^ is XOR, and ! or ~ complements the operand that follows. Round and square brackets group, and 0 and 1 are the constants. A name of two or more letters ending in n, such as an or cn, is the complement of the name without the n, in the expression, in the control list and in a tree, and a complement prints the same way. A single letter n is a variable of its own, and nn is its complement. The variables are the control variables followed by the other names in order of first appearance.
 
-The control variables split the map into rows. Each row's sub-function over the remaining variables is a pattern, printed with its bits in Karnaugh (reflected Gray) order, so that over c, d the columns run 00, 01, 11, 10. Rows with equal patterns form a group, and each group's selector is the minimal sum of products of the control variables that is true on exactly those rows. Each product becomes a series chain of pass devices. A pattern that is constant or has one variable left is a leaf. Any other pattern drops the leading variables that it does not depend on and is split again on the next one, which is why the paper's [0011] over c, d becomes cn(0) + c(1).
+The control variables split the map into rows, and a control variable that the expression does not depend on splits it into equal rows, which fall into one group. Each row's sub-function over the remaining variables is a pattern, printed with its bits in Karnaugh (reflected Gray) order, so that over c, d the columns run 00, 01, 11, 10. Rows with equal patterns form a group, and each group's selector is the minimal sum of products of the control variables that is true on exactly those rows. Each product becomes a series chain of pass devices. A pattern that is constant or has one variable left is a leaf. Any other pattern drops the leading variables that it does not depend on and is split again on the next one, which is why the paper's [0011] over c, d becomes cn(0) + c(1).
 
 The command prints the map row by row with each row's pattern name, then each pattern x1, x2 and so on with its bits and its selector, then each pattern's own tree, and last the whole tree with its count of pass devices. It checks the tree against the expression at every input before it prints anything, and fails on a mismatch. For the paper's worked example it prints the following.
 
@@ -350,7 +352,7 @@ The command prints the map row by row with each row's pattern name, then each pa
    F = an bn[cn(dn) + c(d)] + b[cn(0) + c(1)] + a[cn(0) + c(1)]
    8 pass devices, equal to the expression at all 16 inputs
 
-The paper prints this tree beside the expression an bn cn dn + a(b + c + d), which it does not implement. The tree differs from that expression at 6 of the 16 inputs, and that expression's map has four distinct row patterns, for which the command prints a 12-device tree. ``--tree 'TREE'`` compares a tree in the same notation, with or without a leading F =, against the expression at every input, and lists each input where they differ.
+The paper prints this tree beside the expression an bn cn dn + a(b + c + d), which it does not implement. The tree differs from that expression at 6 of the 16 inputs, and that expression's map has four distinct row patterns, for which the command prints a 12-device tree. ``--tree 'TREE'`` compares a tree in the same notation, with or without a leading F =, against the expression at every input, and lists each input where they differ. A tree may name only the variables of the expression and of the control list.
 
 .. list-table::
    :header-rows: 1
@@ -363,7 +365,7 @@ The paper prints this tree beside the expression an bn cn dn + a(b + c + d), whi
    * - 1
      - the synthesised tree differs from the expression, or the tree given with --tree differs at the inputs listed
    * - 2
-     - the input is malformed, with the reason on standard error: an unbalanced bracket, an unknown token, an empty expression, a control variable named twice or not in the expression, a control set that leaves no data variable, or more than 4 control variables or 10 variables in all
+     - the input is malformed, with the reason in one line on standard error: an unbalanced bracket, an unknown token, an empty expression or tree, brackets or complements nested more than 100 deep, a complement of a complement such as ann, a control variable named twice (also as a and an), a control list none of whose variables the expression names, a control set that leaves no data variable, a tree variable that is neither in the expression nor in the control list, or more than 4 control variables or 10 variables in all
 
 Over every function of three inputs the synthesis meets the 6 devices of a plain multiplexer tree with any one control variable. With any two control variables, 84 of the 256 functions take 8 devices, because chains share devices only when they pass the same pattern, and these stay as listed misses in tests/cases/synth/sweep.txt.
 
@@ -599,7 +601,7 @@ The command stops with the cell, corner and session named when ngspice exits wit
 Verilog and datasheets
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The specify block of each Verilog model holds one module path for each timing group, conditional where the group has a ``when``. Its rise and fall delays are min:typ:max triples taken from the tables at 0.05 ns and 2 fF, with min and typ from the typ Liberty and max from the slow Liberty, so each lies within its corner's tables.
+The specify block of each Verilog model holds one module path for each timing group, conditional where the group has a ``when``. Its rise and fall delays are min:typ:max triples taken from the tables at 0.05 ns and 2 fF, with min and typ from the typ Liberty and max from the slow Liberty, so each lies within its corner's tables. Each condition is written as a sum of products without brackets, such as ``~B & C | B & ~C``, because Yosys refuses a bracket inside a specify condition, and every committed model reads in Icarus and in Yosys without options. ``arquet sim`` writes the models from its fresh results, and ``arquet build`` writes them from the committed Liberty files through a reader of their cell, pin and timing groups, which fails on a missing or garbled group or number. Both paths give the same text for the same Liberty. A cell that the committed Liberty does not hold yet gets a model without a specify block from ``arquet build``, which says so, until its first characterisation.
 
 doc/datasheets/CELL.md gives the area, the device count, the pins with their capacitances, the delays, slews and energy of every group at 0.05 ns and 2 fF at each corner, and the leakage of every state. ``arquet sim`` also draws the layout with the kit's layer colours at build/datasheets/CELL.png, which is not committed.
 
@@ -661,7 +663,7 @@ Commands
    * - ``arquet build tap``
      - the same for arq_tap_1
    * - ``arquet build --all``
-     - the same for every cell of the library, printing each cell's width, height and shape count
+     - the same for every cell of the library, printing each cell's width, height and shape count, and the library LEF build/lef/arquet.lef
    * - ``signoff extract signoff/arquet.toml``
      - writes the extracted netlist of every cell to build/extracted/
    * - ``arquet sim CELL [CELL ...] [--corner typ,slow]``
@@ -703,7 +705,9 @@ Commands
    * - ``signoff run signoff/arquet.toml``
      - signs the library off, from the project's root
 
-``arquet synth`` exits as the table under Pass-gate synthesis gives. ``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template. ``arquet sim`` exits with 2 when it is given no cell and with 1 for an unknown cell or corner, a missing extracted netlist and any failed run.
+Every command works on the project tree in which it is run, the nearest folder at or above the current one that holds rules/sg13g2.toml, and never on the folder that the package was installed from, so two clones never write each other's views. ``python3 -m arquet`` runs the same commands, and a plain install carries every subpackage. Only ``arquet synth`` runs outside a project. A bad input, such as a malformed rule table, template, expression, netlist or option, or a routed block that is not there yet, ends the command in one line that starts with ``arquet:`` and names the input, with a nonzero exit and no traceback. Views are built under build/ first and copied to their committed places only at the end of a command that succeeds, so no committed view is changed by a command that fails.
+
+``arquet synth`` exits as the table under Pass-gate synthesis gives. ``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template or its inputs are bad. ``arquet sim`` exits with 2 when it is given no cell, no corner or a number of jobs below one, and with 1 for an unknown cell or corner, a missing or unreadable extracted netlist and any failed run. Every GDS carries the timestamp of SOURCE_DATE_EPOCH, or of the start of 1970 where it is unset, so that two builds of a cell give the same bytes. ``arquet build --all`` also writes the library LEF lef/arquet.lef, which holds the site ahead of every macro for a tool that reads one file, while the LEF of each cell stays for the sign-off.
 
 Sign-off
 --------

@@ -14,9 +14,13 @@ def arquet(*args, cwd=ROOT):
 def test_build_pg_writes_every_view(tmp_path):
     result = arquet("build", "pg", "--style", "dcvspg", "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
-    for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")):
+    for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef"), ("v", "v")):
         assert (tmp_path / folder / f"arq_pg_dcvspg_1.{suffix}").stat().st_size > 0
-    assert not (tmp_path / "v").exists()
+
+    # the model takes its specify block from the committed Liberty files
+    model = (tmp_path / "v" / "arq_pg_dcvspg_1.v").read_text()
+    assert "specify" in model
+    assert model == (ROOT / "verilog" / "arq_pg_dcvspg_1.v").read_text()
     assert "arq_pg_dcvspg_1: 5.28 x 5.04 um" in result.stdout
 
 
@@ -36,7 +40,7 @@ def test_build_static_and_fill_kinds(tmp_path, kind, names):
     result = arquet("build", kind, "--out", str(tmp_path))
     assert result.returncode == 0, result.stderr
     for name in names:
-        for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef")):
+        for folder, suffix in (("cdl", "cdl"), ("gds", "gds"), ("lef", "lef"), ("v", "v")):
             assert (tmp_path / folder / f"{name}.{suffix}").stat().st_size > 0, (name, folder)
         assert f"{name}: " in result.stdout
     assert len(result.stdout.splitlines()) == len(names)

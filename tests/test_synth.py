@@ -5,8 +5,8 @@ import pytest
 
 from arquet.circuit import Device
 from arquet.synth import (
-    MAX_CONTROL, MAX_VARIABLES, PassNetwork, SynthError, count_devices, differences,
-    dual_rail, evaluate, format_tree, parse, patterns, resolve, synthesize)
+    MAX_CONTROL, MAX_NESTING, MAX_VARIABLES, PassNetwork, SynthError, compare, count_devices,
+    differences, dual_rail, evaluate, format_tree, parse, patterns, resolve, synthesize)
 
 CASES = Path(__file__).parent / "cases" / "synth"
 
@@ -315,11 +315,109 @@ def test_expression_syntax(text, assignment, value):
     assert evaluate(parse(text, list(assignment)), assignment) == value
 
 
-def test_inferred_variables_keep_first_appearance():
+def test_inferred_variables_read_a_final_n_as_complement():
     tree = synthesize("dn c + x a", ["a"])
-    assert tree.variables == ("a", "dn", "c", "x")
-    tree = synthesize("d dn c + x a", ["a"])
     assert tree.variables == ("a", "d", "c", "x")
+    tree = synthesize("b cn dn + a", ["a", "b"])
+    assert tree.variables == ("a", "b", "c", "d")
+
+
+# complements and control variables
+
+def test_control_complement_names_its_variable():
+    tree = synthesize("an b + a c", ["an"])
+    assert tree.control == ("a",)
+    assert tree.variables == ("a", "b", "c")
+    assert format_tree(tree) == "F = an[bn(0) + b(1)] + a(c)"
+    assert format_tree(tree) == format_tree(synthesize("an b + a c", ["a"]))
+
+
+def test_data_complement_prints_like_a_control_complement():
+    tree = synthesize("b cn dn + a", ["a", "b"])
+    assert format_tree(tree) == "F = an bn(0) + an b[cn(dn) + c(0)] + a(1)"
+    assert count_devices(tree) == 7
+
+
+def test_one_letter_n_is_a_variable():
+    tree = synthesize("nn b + n", ["n"])
+    assert tree.variables == ("n", "b")
+    assert format_tree(tree) == "F = nn(b) + n(1)"
+
+
+@pytest.mark.parametrize("text, control, message", [
+    ("ann b", ["a"], "ann is the complement of an, which is already the complement of a"),
+    ("nnn b", ["b"], "nnn is the complement of nn, which is already the complement of n"),
+    ("a b", ["ann"], "ann is the complement of an, which is already the complement of a"),
+    ("a b", ["a", "an"], "control variable a is named twice, as a and an"),
+    ("a b c", ["bn", "a", "b"], "control variable b is named twice, as bn and b"),
+])
+def test_complement_of_a_complement_and_doubled_control_fail(text, control, message):
+    with pytest.raises(SynthError) as caught:
+        synthesize(text, control)
+    assert str(caught.value) == message
+
+
+def test_declared_variable_ending_in_n_stays_a_variable():
+    tree = synthesize("an b + a c", ["an"], ["a", "an", "b", "c"])
+    assert tree.control == ("an",)
+    assert format_tree(tree) == "F = !an[!a(0) + a(c)] + an[!a[bn(0) + b(1)] + a[bn(c) + b(1)]]"
+    assert differences(tree, format_tree(tree).partition("=")[2]) == []
+
+
+def test_absent_control_variable_splits_into_equal_rows():
+    tree = synthesize("d + a c", ["a", "b"])
+    assert tree.variables == ("a", "b", "d", "c")
+    assert [group.rows for group in tree.root.groups] == [[0, 1], [3, 2]]
+    assert patterns(tree) == [("an", "[0011]"), ("a", "[0111]")]
+    assert format_tree(tree) == "F = an[dn(0) + d(1)] + a[dn(c) + d(1)]"
+    assert differences(tree, "d + a c") == []
+
+
+def test_absent_control_variables_need_one_present():
+    tree = synthesize("d + b c", ["a", "b", "e"])
+    assert patterns(tree) == [("bn", "[0011]"), ("b", "[0111]")]
+    with pytest.raises(SynthError, match="none of the control variables a, b is in the expression"):
+        synthesize("d + c", ["a", "b"])
+
+
+@pytest.mark.parametrize("opening, closing", [("!", ""), ("(", ")"), ("[", "]")])
+def test_nesting_limit(opening, closing):
+    deepest = opening * MAX_NESTING + "a" + closing * MAX_NESTING
+    tree = synthesize(deepest + " b", ["a"])
+    assert differences(tree, "a b" if opening != "!" or MAX_NESTING % 2 == 0 else "an b") == []
+    with pytest.raises(SynthError, match=f"nest deeper than {MAX_NESTING} levels at column {MAX_NESTING + 1}"):
+        synthesize(opening + deepest + closing + " b", ["a"])
+    with pytest.raises(SynthError, match="nest deeper"):
+        synthesize(opening * 5000 + "a" + closing * 5000 + " b", ["a"])
+
+
+# trees against expressions
+
+def test_tree_over_an_unknown_variable_is_refused():
+    with pytest.raises(SynthError) as caught:
+        compare("a b", "an(0) + a(z)", ["a"])
+    assert str(caught.value) == "tree: variable z at column 11 is not in the expression or the control"
+    with pytest.raises(SynthError, match="variable z at column 15 is not"):
+        compare("a b", "F = an(0) + a(zn)", ["a"])
+
+
+def test_tree_over_a_control_variable_outside_the_expression_is_compared():
+    variables, rows = compare("a b", "en(an(0) + a(b)) + e(an(0) + a(b))", ["a", "e"])
+    assert list(variables) == ["a", "e", "b"]
+    assert rows == []
+
+
+@pytest.mark.parametrize("tree, message", [
+    ("", "tree: empty expression"),
+    ("F =", "tree: empty expression"),
+    ("x + y = a(b)", "tree: 'x + y' before = is not an output name"),
+    ("F = an(0) + a(b", "tree: unbalanced bracket: '(' at column 14 is never closed"),
+    ("an(0) + a(bnn)", "tree: bnn is the complement of bn, which is already the complement of b"),
+])
+def test_garbled_tree_fails(tree, message):
+    with pytest.raises(SynthError) as caught:
+        compare("a b", tree, ["a"])
+    assert str(caught.value) == message
 
 
 def test_evaluate_rejects_missing_and_garbled_values():

@@ -74,12 +74,20 @@ def test_tree_option_accepts_an_equal_tree(capsys):
     ("a b", "a,a", "control variable a is named twice"),
     ("a b", "e", "control variable e is not in the expression"),
     ("a b", "a,", "'' is not a usable control variable name"),
+    ("a b", "", "no control variables"),
+    ("a b", " ", "no control variables"),
+    ("a b", "a,an", "control variable a is named twice, as a and an"),
+    ("a b", "bn,a,b", "control variable b is named twice, as bn and b"),
+    ("a b", "ann", "ann is the complement of an, which is already the complement of a"),
+    ("a b +", "a", "expression ends where an operand is expected"),
+    ("d + c", "a,b", "none of the control variables a, b is in the expression"),
+    ("!" * 101 + "a b", "a", "brackets and complements nest deeper than 100 levels at column 101"),
 ])
 def test_malformed_input_exits_with_its_message(capsys, expression, control, message):
     code, out, err = run(capsys, expression, "--control", control)
     assert code == 2
     assert out == ""
-    assert err.strip() == f"arquet synth: {message}"
+    assert err == f"arquet: synth: {message}\n"
 
 
 def test_garbled_tree_exits(capsys):
@@ -88,15 +96,72 @@ def test_garbled_tree_exits(capsys):
     assert "unbalanced bracket" in err
 
 
-def test_tree_over_another_variable_differs(capsys):
-    code, out, _ = run(capsys, "a b", "--control", "a", "--tree", "a(q)")
-    assert code == 1
-    assert "differs from the expression at 2 of 8 inputs" in out
-
-
 def test_wrong_tree_fails_the_command(capsys, monkeypatch):
     monkeypatch.setattr(synth.Builder, "node", lambda self, variables, table: synth.Constant(False))
     code, out, err = run(capsys, "a b c", "--control", "a")
     assert code == 1
     assert out == ""
     assert "tree differs from 'a b c'" in err
+
+
+def test_control_complement(capsys):
+    code, out, _ = run(capsys, "an b + a c", "--control", "an")
+    assert code == 0
+    assert "control a, data b, c" in out
+    assert re.search(r"^F = .*$", out, re.M).group(0) == "F = an[bn(0) + b(1)] + a(c)"
+    assert "!" not in out
+    assert "equal to the expression at all 8 inputs" in out
+    assert run(capsys, "an b + a c", "--control", "a")[1] == out
+
+
+def test_data_complement_prints_in_the_paper_notation(capsys):
+    code, out, _ = run(capsys, "b cn dn + a", "--control", "a,b")
+    assert code == 0
+    assert "control a, b, data c, d" in out
+    assert "x2 = cn(dn) + c(0)" in out
+    assert "cnn" not in out
+    assert re.search(r"^F = .*$", out, re.M).group(0) == "F = an bn(0) + an b[cn(dn) + c(0)] + a(1)"
+
+
+def test_absent_control_variable_splits_into_equal_rows(capsys):
+    code, out, _ = run(capsys, "d + a c", "--control", "a,b")
+    assert code == 0
+    rows = re.findall(r"^  ([01]{2})  (\[[01]+\])  (x\d)$", out, re.M)
+    assert rows == [("00", "[0011]", "x1"), ("01", "[0011]", "x1"), ("11", "[0111]", "x2"),
+                    ("10", "[0111]", "x2")]
+    assert pattern_lines(out) == [("x1", "[0011]", "an"), ("x2", "[0111]", "a")]
+    assert "equal to the expression at all 16 inputs" in out
+
+
+@pytest.mark.parametrize("tree, name, column", [("an(0) + a(z)", "z", 11), ("F = an(0) + a(zn)", "z", 15)])
+def test_tree_over_an_unknown_variable_is_refused(capsys, tree, name, column):
+    code, out, err = run(capsys, "a b", "--control", "a", "--tree", tree)
+    assert code == 2
+    assert out == ""
+    assert err == f"arquet: synth: tree: variable {name} at column {column} is not in the expression or the control\n"
+
+
+def test_tree_over_a_control_variable_outside_the_expression(capsys):
+    code, out, _ = run(capsys, "a b", "--control", "a,e", "--tree", "an(0) + a(b)")
+    assert code == 0
+    assert "equals the expression at all 8 inputs" in out
+
+
+@pytest.mark.parametrize("tree, message", [
+    ("", "tree: empty expression"),
+    ("x + y = a(b)", "tree: 'x + y' before = is not an output name"),
+    ("an(0) + a(bnn)", "tree: bnn is the complement of bn, which is already the complement of b"),
+])
+def test_garbled_tree_exits_with_its_message(capsys, tree, message):
+    code, out, err = run(capsys, "a b", "--control", "a", "--tree", tree)
+    assert code == 2
+    assert out == ""
+    assert err == f"arquet: synth: {message}\n"
+
+
+def test_wrong_tree_over_a_control_complement_fails_the_command(capsys, monkeypatch):
+    monkeypatch.setattr(synth.Builder, "node", lambda self, variables, table: synth.Constant(False))
+    code, out, err = run(capsys, "d + a c", "--control", "an,b")
+    assert code == 1
+    assert out == ""
+    assert "tree differs from 'd + a c'" in err

@@ -1,3 +1,4 @@
+import itertools
 import os
 import random
 import re
@@ -5,14 +6,18 @@ from pathlib import Path
 
 import pytest
 
+from arquet import ROOT
 from arquet.cells import CELLS
-
 from arquet.circuit import Cell, Device, Port
 from arquet.layout.shapes import CellLayout
+from arquet.sim.arcs import arcs, evaluate
+from arquet.sim.library import liberty_paths, specify_from_liberty
+from arquet.sim.measure import SimError
 from arquet.views import cdl, lef, liberty, verilog
 from common import SUPPLY_PORTS, drbuf_cell, run, tool
 
 CASES = Path(__file__).parent / "cases" / "views"
+MODELS = ROOT / "verilog"
 UNIT_WIDTH = 0.30
 UNIT_LENGTH = 0.13
 TYP = {"name": "typ", "process": "tt", "voltage": 1.2, "temperature": 25}
@@ -100,11 +105,11 @@ def test_cdl_rejects_garbled_description(change, unit_width, unit_length):
 
 # Verilog
 
-def simulate(tmp_path, model, testbench="arq_pg_dcvspg_1_tb.v"):
+def simulate(tmp_path, model, testbench="arq_pg_dcvspg_1_tb.v", options=()):
     iverilog, vvp = tool("iverilog"), tool("vvp")
     (tmp_path / "model.v").write_text(model)
     testbench = CASES / testbench
-    code, output = run([iverilog, "-Wall", "-o", "bench.vvp", "model.v", str(testbench)], tmp_path)
+    code, output = run([iverilog, "-Wall", *options, "-o", "bench.vvp", "model.v", str(testbench)], tmp_path)
     assert code == 0 and "warning" not in output.lower(), output
     code, output = run([vvp, "-n", "bench.vvp"], tmp_path)
     assert code == 0, output
@@ -235,6 +240,208 @@ def test_function_garbled_fails(text):
 def test_verilog_rejects_garbled_cell(change):
     with pytest.raises(verilog.FunctionError):
         verilog.write(pg_cell(**change))
+
+
+# specify conditions
+
+def condition_value(text, values):
+    constants = {"1'b0": "0", "1'b1": "1"}
+    return evaluate(verilog.parse(constants.get(text, text).replace("~", "!")), values)
+
+
+def same_logic(tree, condition):
+    names = sorted(verilog.pins(tree))
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        values = dict(zip(names, bits))
+        if evaluate(tree, values) != condition_value(condition, values):
+            return False
+    return True
+
+
+@pytest.mark.parametrize("text, condition", [
+    ("(!B&C)|(B&!C)", "~B & C | B & ~C"),
+    ("(!A&!B)|(A&B)", "~A & ~B | A & B"),
+    ("B", "B"),
+    ("!B", "~B"),
+    ("!(A | B)", "~A & ~B"),
+    ("!(A & B)", "~A | ~B"),
+    ("(A | B) & !(C & D)", "A & ~C | A & ~D | B & ~C | B & ~D"),
+    ("A ^ B ^ C", "A & B & C | A & ~B & ~C | ~A & B & ~C | ~A & ~B & C"),
+    ("!(A ^ B)", "A & B | ~A & ~B"),
+    ("A & (A | B)", "A | A & B"),
+    ("A & !A", "1'b0"),
+    ("A | !0", "1'b1"),
+])
+def test_condition_is_a_sum_of_products(text, condition):
+    tree = verilog.parse(text)
+    assert verilog.render_condition(tree) == condition
+    assert same_logic(tree, condition)
+
+
+@pytest.mark.parametrize("name", [name for name in CELLS if CELLS[name]().outputs])
+def test_conditions_of_every_arc_have_no_brackets(name):
+    for arc in arcs(CELLS[name]()):
+        if arc.when:
+            condition = verilog.render_condition(verilog.parse(arc.when))
+            assert "(" not in condition and ")" not in condition, (arc, condition)
+            assert same_logic(verilog.parse(arc.when), condition), (arc, condition)
+
+
+# committed models
+
+def complaints(path, folder):
+    """Errors and warnings that Icarus and Yosys print about a model."""
+    found = []
+    for command in ([tool("iverilog"), "-Wall", "-gspecify", "-Ttyp", "-o", str(folder / "model.vvp"), str(path)],
+                    [tool("yosys"), "-p", f"read_verilog {path}"]):
+        code, output = run(command, folder)
+        if code != 0 or re.search(r"\b(?:warning|error)s?\b", output, re.IGNORECASE):
+            found.append(f"{Path(command[0]).name} exits with {code}:\n{output}")
+    return found
+
+
+def model_names():
+    return sorted(set(CELLS) | {path.stem for path in MODELS.glob("*.v")})
+
+
+@pytest.mark.parametrize("name", model_names())
+def test_committed_model_reads_in_icarus_and_yosys(tmp_path, name):
+    path = MODELS / f"{name}.v"
+    assert path.is_file(), f"{path} is missing"
+    assert complaints(path, tmp_path) == []
+
+
+def test_model_reading_reports_a_bracket_in_a_condition(tmp_path):
+    text = (MODELS / "arq_sum_dcvspg_1.v").read_text()
+    path = tmp_path / "arq_sum_dcvspg_1.v"
+    path.write_text(text.replace("if (~B & C | B & ~C)", "if ((~B & C) | (B & ~C))"))
+    found = complaints(path, tmp_path)
+    assert len(found) == 1 and found[0].startswith("yosys exits with 1") and "syntax error" in found[0], found
+
+
+def test_model_reading_reports_a_warning_of_either_tool(tmp_path):
+    path = tmp_path / "arq_drbuf_1.v"
+    path.write_text((MODELS / "arq_drbuf_1.v").read_text().replace("  assign Q = ", "  assign W = A;\n  assign Q = "))
+    found = complaints(path, tmp_path)
+    assert len(found) == 2, found
+    assert found[0].startswith("iverilog exits with 0") and "implicit definition of wire 'W'" in found[0], found
+    assert found[1].startswith("yosys exits with 0") and "implicitly declared" in found[1], found
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_committed_model_is_built_from_the_committed_liberty(name):
+    cell = CELLS[name]()
+    assert verilog.write(cell, specify=specify_from_liberty(cell)) == (MODELS / f"{name}.v").read_text()
+
+
+@pytest.mark.parametrize("name, testbench, cases", [
+    ("arq_pg_dcvspg_1", "arq_pg_dcvspg_1_tb.v", 34),
+    ("arq_drbuf_1", "arq_drbuf_1_tb.v", 6),
+    ("arq_sum_dcvspg_1", "arq_sum_dcvspg_1_tb.v", 130),
+])
+@pytest.mark.parametrize("delay", ["-Ttyp", "-Tmax"])
+def test_committed_model_with_its_delays_in_icarus(tmp_path, name, testbench, cases, delay):
+    model = (MODELS / f"{name}.v").read_text()
+    assert "specify" in model
+    assert simulate(tmp_path, model, testbench, ("-gspecify", delay))[:2] == (cases, 0)
+
+
+def test_sum_bench_fails_a_wrong_function(tmp_path):
+    cell = CELLS["arq_sum_dcvspg_1"]()
+    cell.functions["S"] = cell.functions["S_N"]
+    found, failures, output = simulate(tmp_path, verilog.write(cell), "arq_sum_dcvspg_1_tb.v")
+    assert found == 130 and failures > 0, output
+
+
+def test_sum_bench_fails_a_model_without_the_pairs(tmp_path):
+    cell = CELLS["arq_sum_dcvspg_1"]()
+    cell.pairs = []
+    found, failures, output = simulate(tmp_path, verilog.write(cell), "arq_sum_dcvspg_1_tb.v")
+    assert found == 130 and "FAIL miswired" in output, output
+
+
+# specify delays from the committed Liberty
+
+def liberty_copies(folder):
+    copies = []
+    for _, path in liberty_paths():
+        copies.append(folder / path.name)
+        copies[-1].write_text(path.read_text())
+    return copies
+
+
+def spoil(path, cell, pattern, replacement):
+    text = path.read_text()
+    start = text.index(f"  cell ({cell}) {{")
+    spoiled = re.sub(pattern, replacement, text[start:], count=1, flags=re.DOTALL)
+    assert spoiled != text[start:], pattern
+    path.write_text(text[:start] + spoiled)
+
+
+def nominal_entry(path, cell, value):
+    """Sets the nominal entry of the first cell_rise table of a cell."""
+    spoil(path, cell, r"(cell_rise \(delay_template_7x7\) \{\n(?:.*?\n){2}.*?\"(?:[^,]*, ){2})[^,]*",
+          rf"\g<1>{value}")
+
+
+def test_specify_from_liberty_takes_typ_and_max_at_the_nominal_point(tmp_path):
+    typical, slow = liberty_copies(tmp_path)
+    nominal_entry(typical, "arq_pg_dcvspg_1", "0.1111")
+    nominal_entry(slow, "arq_pg_dcvspg_1", "0.2222")
+    lines = specify_from_liberty(CELLS["arq_pg_dcvspg_1"](), tmp_path)
+    assert lines[0].startswith("(A => G) = (0.111:0.111:0.222, ")
+    assert lines[1:] == specify_from_liberty(CELLS["arq_pg_dcvspg_1"]())[1:]
+
+
+TIMING = r"      timing \(\) \{\n.*?\n      \}\n"
+
+
+@pytest.mark.parametrize("corner, pattern, replacement, message", [
+    (0, r"cell \(arq_sum_dcvspg_1\)", "cell (arq_sum_dcvspg_2)", r"has no cell \(arq_sum_dcvspg_1\)"),
+    (1, r"pin \(S_N\)", "pin (SN)", r"has no pin \(S_N\)"),
+    (1, TIMING, "", r"no timing group from A to S when \(!B&C\)\|\(B&!C\)"),
+    (0, r'related_pin : "A";', 'related_pin : "D";', "arq_sum_dcvspg_1 has no arc from D to S"),
+    (0, r'when : "\(!B&C\)\|\(B&!C\)";', 'when : "B";', "has no arc from A to S when B"),
+    (0, r"timing_sense : negative_unate", "timing_sense : positive_unate", "is positive_unate, not negative_unate"),
+    (1, r"        cell_fall \(delay_template_7x7\) \{\n.*?\n        \}\n", "", "has no cell_fall"),
+    (0, r"0\.0729513", "0.07295l3", "'0.07295l3' in cell_rise .* is not a number"),
+    (1, r"(cell_fall [^\n]*\n\s*values \(\")[^,]*", r"\g<1>nan", "'nan' in cell_fall .* is not a number"),
+    (0, r"0\.0586915, ", "", "a row of cell_rise .* has 6 numbers, not 7"),
+    (0, r"cell_rise \(delay_template_7x7\)", "cell_rise (delay_template_5x5)", "names no lu_table_template"),
+    (0, r"\}\n\Z", "", "the file ends inside a statement"),
+    (1, r"\Z", "}\n", "text after the library group"),
+    (0, r'when : "\(!B&C\)\|\(B&!C\)";', 'when : "(!B&C)|(B&!C);', "cannot read"),
+])
+def test_specify_from_liberty_fails_on_a_garbled_liberty(tmp_path, corner, pattern, replacement, message):
+    path = liberty_copies(tmp_path)[corner]
+    spoil(path, "arq_sum_dcvspg_1", pattern, replacement)
+    with pytest.raises(SimError, match=message):
+        specify_from_liberty(CELLS["arq_sum_dcvspg_1"](), tmp_path)
+
+
+@pytest.mark.parametrize("pattern, replacement, message", [
+    (r'time_unit : "1ns"', 'time_unit : "1ps"', "read in 1ns and 1pf units, not 1ps"),
+    (r"capacitive_load_unit \(1, pf\)", "capacitive_load_unit (1, ff)", "not 1ns and 1 ff"),
+    (r"index_1 \(\"0\.01, 0\.02, 0\.05, ", 'index_1 ("0.01, 0.02, 0.06, ', "has no entry at 0.05 ns and 2 fF"),
+    (r"index_2 \(\"0\.0005, 0\.001, 0\.002,", 'index_2 ("0.0005, 0.001, 0.0O2,', "'0.0O2' .* is not a number"),
+    (r"variable_1 : input_net_transition", "variable_1 : total_output_net_capacitance",
+     "variable_1 of lu_table_template \\(delay_template_7x7\\) is not input_net_transition"),
+])
+def test_specify_from_liberty_fails_on_a_garbled_library_header(tmp_path, pattern, replacement, message):
+    typical, _ = liberty_copies(tmp_path)
+    text = typical.read_text()
+    spoiled = re.sub(pattern, replacement, text, count=1)
+    assert spoiled != text
+    typical.write_text(spoiled)
+    with pytest.raises(SimError, match=message):
+        specify_from_liberty(CELLS["arq_pg_dcvspg_1"](), tmp_path)
+
+
+def test_specify_from_liberty_fails_on_a_missing_liberty(tmp_path):
+    _, slow = liberty_copies(tmp_path)
+    slow.unlink()
+    with pytest.raises(SimError, match=f"cannot read {re.escape(str(slow))}"):
+        specify_from_liberty(CELLS["arq_pg_dcvspg_1"](), tmp_path)
 
 
 # Liberty

@@ -1,9 +1,12 @@
+import datetime
 import os
 import re
 from functools import lru_cache
 from pathlib import Path
 
 import gdstk
+
+TIMESTAMP = datetime.datetime.fromtimestamp(int(os.environ.get("SOURCE_DATE_EPOCH", "0")), datetime.timezone.utc)
 
 
 class LayerMapError(Exception):
@@ -50,4 +53,6 @@ def write(layouts, path):
             number, texttype = layer(label.layer, "text")
             cell.add(gdstk.Label(label.text, (label.x, label.y), layer=number, texttype=texttype))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(path))
+
+    # a fixed timestamp, so that two builds of one cell give the same bytes
+    library.write_gds(str(path), timestamp=TIMESTAMP)

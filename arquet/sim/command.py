@@ -24,6 +24,8 @@ def characterisable(cell):
 def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
     out = Path(out or ROOT / "build")
     corners = spec_corners()
+    if not corner_names:
+        raise SimError(f"no corner given; the specification has {', '.join(corners)}")
     unknown = [name for name in corner_names if name not in corners]
     if unknown:
         raise SimError(f"no corner {', '.join(unknown)}; the specification has {', '.join(corners)}")

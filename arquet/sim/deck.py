@@ -1,6 +1,7 @@
 import os
 from dataclasses import dataclass, field
 from functools import cached_property
+from pathlib import Path
 
 from arquet.sim import arcs as arcs_module
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, SLEW_HIGH, SLEW_LOW
@@ -128,9 +129,9 @@ class DeckWriter:
         self.control = []
         self.vdd = corner.vdd
         try:
-            text = open(self.netlist).read()
-        except OSError as error:
-            raise DeckError(f"{cell.name}: cannot read the extracted netlist: {error}") from None
+            text = Path(self.netlist).read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise DeckError(f"{cell.name}: cannot read the extracted netlist {self.netlist}: {error}") from None
         self.ports = subckt_ports(text, cell.name)
         missing = [p.name for p in cell.ports if p.name not in self.ports]
         if missing:

@@ -133,6 +133,53 @@ def render(tree, notation, top=True):
     return text if top else f"({text})"
 
 
+def products(tree, negated=False):
+    """The tree as a sum of products, each product a list of (pin, positive) literals."""
+    kind = tree[0]
+    if kind == "pin":
+        return [[(tree[1], not negated)]]
+    if kind == "const":
+        return [[]] if tree[1] != negated else []
+    if kind == "not":
+        return products(tree[1], not negated)
+    if kind == "xor":
+        first, rest = tree[1][0], tree[1][1:]
+        rest = rest[0] if len(rest) == 1 else ("xor", rest)
+        if negated:
+            expanded = ("or", [("and", [first, rest]), ("and", [("not", first), ("not", rest)])])
+        else:
+            expanded = ("or", [("and", [first, ("not", rest)]), ("and", [("not", first), rest])])
+        return products(expanded)
+    terms = [products(term, negated) for term in tree[1]]
+    if (kind == "or") != negated:
+        found = [product for term in terms for product in term]
+    else:
+        found = [[]]
+        for term in terms:
+            found = [left + right for left in found for right in term]
+
+    # contradictions and repeats
+    kept = []
+    for product in found:
+        product = list(dict.fromkeys(product))
+        if any((pin, not positive) in product for pin, positive in product):
+            continue
+        if product not in kept:
+            kept.append(product)
+    return kept
+
+
+def render_condition(tree):
+    """A specify condition without brackets, which Yosys refuses inside a condition."""
+    found = products(tree)
+    if not found:
+        return "1'b0"
+    if [] in found:
+        return "1'b1"
+    return " | ".join(" & ".join(pin if positive else f"~{pin}" for pin, positive in product)
+                      for product in found)
+
+
 VERILOG = ({"and": "&", "or": "|", "xor": "^"}, "~", ("1'b0", "1'b1"))
 LIBERTY = ({"and": "&", "or": "|", "xor": "^"}, "!", ("0", "1"))
 

@@ -1,0 +1,5 @@
+import sys
+
+from arquet.cli import main
+
+sys.exit(main())

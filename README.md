@@ -13,6 +13,8 @@ Both commands do all set-up on a fresh machine. They install the package and its
 | `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off |
 | `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off |
 
+Every `arquet` command, also as `python3 -m arquet`, works on the project tree it is run in, the nearest folder at or above the current one that holds rules/sg13g2.toml.
+
 `make views` rebuilds the committed CDL, LEF, Liberty, Verilog and datasheets in cells/, lef/, lib/, verilog/ and doc/datasheets/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs, the flow's run folder build/demo/cla8 and all other build products stay in build/.
 
 ## Tools the project needs
@@ -25,6 +27,6 @@ Both commands do all set-up on a fresh machine. They install the package and its
 | ngspice 45 | characterisation, with the kit's sg13_lv models and their PSP 103 OSDI modules |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and KLayout | placing and routing demo/cla8 |
 | Icarus Verilog, OpenSTA, Yosys | the view tests and the Icarus check of demo/cla8 |
-| pdftotext (poppler-utils) | the test that compares the rule table with the kit's rules document |
+| pdftotext (poppler-utils) | `arquet rules check`, which compares the rule table with the kit's layout rules document |
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which holds every figure not met and every cell, fault, command and study of the architecture not built yet. No release is cut while that list holds a row.
