@@ -10,7 +10,7 @@ from arquet.layout.generator import RowGenerator
 from arquet.layout.tap import draw_tap
 from arquet.rules import RuleTable
 from arquet.template import Template
-from arquet.sim.library import liberty_paths, specify_from_liberty
+from arquet.sim.library import StaleLiberty, liberty_paths, specify_from_liberty
 from arquet.sim.measure import SimError
 from arquet.views import cdl, lef, verilog
 
@@ -40,7 +40,12 @@ def specify_lines(cell, echo):
     if not any(held):
         echo(f"{cell.name}: the committed Liberty has no timing yet, so its model has no specify block")
         return []
-    return specify_from_liberty(cell)
+    try:
+        return specify_from_liberty(cell)
+    except StaleLiberty as error:
+        echo(f"{cell.name}: the committed Liberty times other arcs than the cell now has ({error}), so its "
+             "model has no specify block until the cell is characterised again")
+        return []
 
 
 def build(names, out=None, update=False, echo=print):

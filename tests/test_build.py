@@ -75,3 +75,31 @@ def test_rules_check_command(tmp_path):
     result = arquet("rules", "check", "--table", str(broken))
     assert result.returncode == 1
     assert "rail_width" in result.stdout and "rules: FAIL" in result.stdout
+
+
+def test_model_of_a_cell_that_its_liberty_no_longer_times_has_no_specify_block():
+    from dataclasses import replace
+
+    from arquet.build import specify_lines
+    from arquet.cells import CELLS
+
+    cell = CELLS["arq_drbuf_1"]()
+    assert specify_lines(cell, print)
+
+    # Q and Q_N trade places in the devices, so the committed Liberty times arcs that the cell lacks
+    swap = {"Q": "Q_N", "Q_N": "Q"}
+    cell.devices = [replace(device, drain=swap.get(device.drain, device.drain)) for device in cell.devices]
+    notes = []
+    assert specify_lines(cell, notes.append) == []
+    assert len(notes) == 1 and "times other arcs than the cell now has" in notes[0]
+
+
+def test_model_of_a_cell_that_its_liberty_does_not_hold_has_no_specify_block():
+    from arquet.build import specify_lines
+    from arquet.cells import CELLS
+
+    cell = CELLS["arq_drbuf_1"]()
+    cell.name = "arq_nokit_1"
+    notes = []
+    assert specify_lines(cell, notes.append) == []
+    assert "has no timing yet" in notes[0]

@@ -342,6 +342,10 @@ def nominal_delay(table, templates):
     return values[row][column]
 
 
+class StaleLiberty(SimError):
+    """A Liberty file that reads well but times other arcs than the cell now has."""
+
+
 def liberty_delays(cell, path):
     """Rise and fall delay at the nominal point of each arc of a cell, in the order of its arcs."""
     top = read_liberty(path)
@@ -363,17 +367,17 @@ def liberty_delays(cell, path):
         wanted = {arc.key: arc for arc in expected if arc.output == output}
         for key, timing in timings.items():
             if key not in wanted:
-                raise SimError(f"{timing.where()}: {cell.name} has no arc from {key[0]} to {output}"
-                               + (f" when {key[2]}" if key[2] else ""))
+                raise StaleLiberty(f"{timing.where()}: {cell.name} has no arc from {key[0]} to {output}"
+                                   + (f" when {key[2]}" if key[2] else ""))
         for key, arc in wanted.items():
             if key not in timings:
-                raise SimError(f"{pin.where()}: {cell.name} has no timing group from {arc.pin} to {output}"
-                               + (f" when {arc.when}" if arc.when else ""))
+                raise StaleLiberty(f"{pin.where()}: {cell.name} has no timing group from {arc.pin} to {output}"
+                                   + (f" when {arc.when}" if arc.when else ""))
             timing = timings[key]
             sense = timing.value("timing_sense")
             if sense != arc.sense:
-                raise SimError(f"{timing.where()}: the arc from {arc.pin} to {output} is {sense}, "
-                               f"not {arc.sense}")
+                raise StaleLiberty(f"{timing.where()}: the arc from {arc.pin} to {output} is {sense}, "
+                                   f"not {arc.sense}")
             found[key] = tuple(nominal_delay(delay_table(timing, kind), templates) for kind in DELAY_TABLES)
     return {arc.key: found[arc.key] for arc in expected}
 
