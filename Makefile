@@ -5,9 +5,12 @@ export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 CLA8 := build/demo/cla8
 
+# kit cells extracted and characterised beside the library for its library page and driver waveform
+KIT_CELLS := sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_buf_1 sg13g2_inv_1
+
 timed = TIMEFORMAT="wall time of $(1): %R s"; time { $(2); }
 
-.PHONY: all test setup rules cells extract sim study netlist platform blocks cla8 icarus sta power results density views pytest signoff pending clean
+.PHONY: all test setup rules cells extract pex sim study netlist platform blocks cla8 icarus sta power results density views pytest signoff pending clean
 
 all: icarus results density signoff pending
 
@@ -23,7 +26,11 @@ cells: rules
 	@$(call timed,cells,arquet build --all)
 
 extract: cells
-	@$(call timed,extraction,$(SIGNOFF) extract signoff/arquet.toml)
+	@$(call timed,extraction,$(SIGNOFF) extract signoff/arquet.toml && $(SIGNOFF) extract signoff/arquet.toml $(KIT_CELLS))
+
+# the wiring figures of the sign-off, which the tests compare with the library page's
+pex: extract
+	@$(call timed,pex,$(SIGNOFF) run signoff/arquet.toml --only pex)
 
 sim: extract
 	@$(call timed,characterisation,arquet sim --all)
@@ -68,12 +75,14 @@ density: blocks
 
 views: rules
 	@$(call timed,views,arquet build --all --update && $(SIGNOFF) extract signoff/arquet.toml \
+		&& $(SIGNOFF) extract signoff/arquet.toml $(KIT_CELLS) \
 		&& arquet sim --all --update && arquet study drbuf-depth --update && arquet demo cla8)
 
-pytest: sim cla8
+pytest: sim cla8 pex
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 
-signoff: sim study blocks results
+# a whole run empties build/signoff/arquet, so under make test it waits for pytest, which reads the pex report
+signoff: sim study blocks results $(if $(filter test,$(MAKECMDGOALS)),pytest)
 	@$(call timed,signoff,$(SIGNOFF) run signoff/arquet.toml)
 
 pending:

@@ -35,6 +35,7 @@ def failures():
     from arquet.layout.gds import LayerMapError
     from arquet.layout.generator import LayoutError
     from arquet.layout.shapes import GridError
+    from arquet.pending import PendingError
     from arquet.rules import RuleError
     from arquet.sim.arcs import ArcError
     from arquet.sim.deck import DeckError
@@ -47,7 +48,8 @@ def failures():
     from arquet.views.lef import AbstractError
     from arquet.views.liberty import LibertyError
     from arquet.views.verilog import FunctionError
-    return (DemoError, DensityError, DemoCheckError, TimingError, LayerMapError, LayoutError, GridError, RuleError,
+    return (DemoError, DensityError, DemoCheckError, TimingError, LayerMapError, LayoutError, GridError, PendingError,
+            RuleError,
             ArcError, DeckError, CornerError, SimError, SynthError, TemplateError, SchematicError, DatasheetError,
             AbstractError, LibertyError, FunctionError, tomllib.TOMLDecodeError, UnicodeDecodeError, OSError)
 
@@ -309,7 +311,21 @@ def run_measure(args):
               f"to port{load}")
     print(f"{block.name} typ path in ngspice: {result['spice_ns']:.3f} ns, OpenSTA over ngspice {result['ratio']:.3f}, "
           f"limits {timing.RATIO_LIMITS[0]} to {timing.RATIO_LIMITS[1]}: {'pass' if result['passed'] else 'fail'}")
-    return 0 if result["passed"] else 1
+    return ratio_verdict(block.name, result["passed"])
+
+
+def ratio_verdict(block, passed, pending=None):
+    """The exit of a block's timing: a ratio out of its limits is an open item only while the pending
+    list holds it."""
+    from arquet.pending import listed
+
+    if passed:
+        return 0
+    key = f"miss:{block}_path_ratio"
+    if listed(key, pending):
+        print(f"{block}: the ratio misses its limits and stands open on the pending list as {key}")
+        return 0
+    return 1
 
 
 def run_study(args):

@@ -170,6 +170,12 @@ The last column names the test that covers a finding now, or else the key of the
      - wrong result
      - The split is bound at 10 sites and 8 is a stretch row, with the 10% match required at both widths. The split now drives Q_N through an always-on transmission gate and an inverter in place of the dummy gate, so its width no longer trades against its skew.
      - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ on the extracted cell, and the split_width row of ``signoff run``
+   * - R23
+     - The driver waveform was read one way by signoff and another by a characteriser following the plan.
+     - signoff takes one strictly rising list and mirrors it for falls, while a real sg13g2_buf_1 dips 8% the wrong way first and falls with a different shape, and the sum's C to S fall at 0.2 ns and 5 fF gave 182.8 ps with the real edge and 194.6 ps with the mirrored list.
+     - wrong result
+     - The list is defined exactly, the rising edge at typ with its dip clipped and its tail cut at 99.5%, written once under [models] in the sign-off configuration, read from there by the characteriser and mirrored as signoff mirrors it, with a comparison against a real buffer on both edges.
+     - the arcs check of ``signoff run``, which simulates every table with the same list, and tests/test_waveform.py, whose comparison with a real sg13g2_buf_1 on a gate pin and a pass pin of arq_pg_dcvspg_1 holds two listed misses, miss:waveform_gate_rise and miss:waveform_pass_fall
    * - R24
      - The models could not meet the Yosys rule.
      - Yosys 0.69 stops at any bracket inside a specify condition, and the model of arq_sum_dcvspg_1 held 24 such conditions.
@@ -182,3 +188,62 @@ The last column names the test that covers a finding now, or else the key of the
      - wrong result
      - The check reads chapter 5 and section 7.2.2 only, and a name that appears twice there is an error.
      - tests/test_rules.py test_kit_value with Cnt.c at 0.05, which fails against section 5.14 although chapter 8 of the same text gives 0.05, and test_document_fault_named with a name held twice in one section and in both parts
+
+Findings of the project's own runs
+----------------------------------
+
+The runs below found faults in the project's own work after the reviews. Each changed the design as the fifth column says, and the manual describes only the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 17 27 9 27 15
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The ties of two taps merged into a contact bar.
+     - Tie contacts 0.34 um apart in a tap met those of a tap one site along in the flipped row, and broke CntB.a1 and CntB.b2 in the abutment check.
+     - blocks cell DRC
+     - The contacts of each tie stand one site apart about the cell's centre.
+     - tests/test_layout.py test_tap_contacts_meet_a_shifted_tap_cleanly and the abutment check of ``signoff run``
+   * - F2
+     - The router found no access to a pin whose own stub was an obstruction.
+     - In the first routed block the router found no access point to G of arq_pg_dcvspg_1, whose only free Metal2 track ran beside G's own stub, which the LEF made an obstruction.
+     - blocks release
+     - Every Metal1 shape of a signal net is drawn as pin.
+     - tests/test_layout.py test_signal_metal_is_pin_throughout and the routed check of ``signoff run``
+   * - F3
+     - A pin's own Metal2 and vias kept the router away from the pin.
+     - With the compact cells the router found no access point to ten pins, among them A_N of arq_drbuf_1, while a pin's own Metal2 was an obstruction of no net beside its landing, and with that Metal2 drawn as pin but the cell's vias left out of the LEF, the routed block broke V1.a, V1.b and M2.b beside the cells' vias.
+     - blocks release
+     - Every Metal2 shape of a signal net is drawn as pin too, and the LEF lists the cell's Via1 shapes as obstructions.
+     - tests/test_layout.py test_signal_metal_is_pin_throughout with Metal2 and the routed check of ``signoff run``
+   * - F4
+     - The dummy gate of the input stage matched its rails at one load only.
+     - A dummy of one inverter on Q_N gave 28.8% skew, and the dummy six inverters wide that met the 10% limit at 5 fF on the extracted cell gave 20.3% at schematic level and 10% to 48% at other loads.
+     - wrong result
+     - Q_N passes through an always-on transmission gate and an inverter, so that both rails end in inverters of nearly one strength.
+     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ and the rail skew at both corners on the datasheet of arq_split_1
+   * - F5
+     - The carry bench and the buffer depth study disagreed by the drive of their side inputs.
+     - The bench holds each merge's side inputs with tie cells and gave 177.4 ps a stage at typ, against 168.6 ps from the study's chain with ideal sources, 5.2% apart, because the ties' weak outputs droop under coupling from the carry.
+     - weak test
+     - The comparison runs the study's chain with a pair of ties for each merge, as the bench does.
+     - tests/test_carry.py test_stage_delay_matches_the_buffer_depth_study
+   * - F6
+     - The ngspice run of the whole block found its operating point only by source stepping.
+     - With the compact cells, the run of the slowest path of demo/cla8 printed that dynamic and true gmin stepping failed and that source stepping completed, which the log reader refused.
+     - blocks a check
+     - The reader accepts a failed gmin stepping where a later method completes, and still refuses one that none completes.
+     - tests/test_sim_units.py test_failed_gmin_stepping_that_source_stepping_completes_is_read and test_failed_gmin_stepping_with_no_later_method_completed_fails
+   * - F7
+     - The density frame passes only from a margin on.
+     - The fill grids make the metal densities swing by about 0.4% with the margin, so a few margins below 269 um pass on a crest of that swing while their neighbours fail Metal3 to Metal5.
+     - blocks release
+     - The frame is 269 um, the least margin that passes together with every larger one tried.
+     - tests/test_density.py test_margin_below_the_chosen_one_fails and ``arquet demo density``
+

@@ -4,7 +4,11 @@ arquet reference manual
 The design
 ----------
 
-arquet is a Python package that draws dual-rail adder cells for the IHP SG13G2 PDK with gdstk, taking every width, spacing, enclosure and extension from a table of the kit's layout rule values. It exists to measure whether the differential cascode voltage switch with pass-gate tree of Lai and Hwang's DCVSPG paper still beats static DCVS and static CMOS on sg13_lv devices once parasitics are extracted. That answer is to be measured on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block, which is why every cell is drawn in one shared template from the rule table rather than by hand. The pass trees of a DCVSPG cell are built by the pass-gate synthesis in arquet/synth.py, the recursive Karnaugh-map method of Lai and Hwang's DCVSPG paper, section II(iii). The library so far holds the three DCVSPG logic cells of the adder, the generate and propagate cell arq_pg_dcvspg_1, the merge cell arq_merge_dcvspg_1 and the sum cell arq_sum_dcvspg_1, the static cells that the adder needs around them, which are the dual-rail buffer arq_drbuf_1, the output inverter arq_outinv_1, the single-rail buffer arq_buf_1, the input stage arq_split_1 and the tie cells arq_tiehi_1 and arq_tielo_1, and the tap and fill cells, characterised at the typ and slow corners. The 8-bit demonstrator demo/cla8 uses every one of them in a routed block. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
+arquet draws the cells of a dual-rail adder for the IHP SG13G2 PDK with gdstk, taking every width, spacing and enclosure from a table of the kit's layout rule values, and characterises them with ngspice on the kit's sg13_lv models. It exists to measure whether the DCVSPG logic of Lai and Hwang still beats static DCVS and static CMOS at 1.2 V once parasitics are extracted, on cells that are clean in the kit's DRC and LVS, that abut in any flip and that route in a real block. Every row cell is drawn by one generator in one template, so that a comparison between cells measures their circuits and not their drawing.
+
+The library holds the DCVSPG cells of the adder (arq_pg_dcvspg_1, arq_merge_dcvspg_1 and arq_sum_dcvspg_1), the static cells around them (arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, arq_tiehi_1 and arq_tielo_1), and the tap and fill cells, characterised at typ and slow. The 8-bit demonstrator demo/cla8 uses each of them in a routed block beside the same adder built from the kit's cells. Everything else that the arquet architecture describes is on the pending list of the sign-off configuration.
+
+This manual describes how the parts work. Every measured figure lives in a generated page, which the manual names: the datasheets in doc/datasheets, the library page doc/results/library.rst, the buffer depth study doc/results/drbuf_depth.rst and the demonstrator's results doc/results/cla8.rst. What was tried and changed on the way is in the design review table, doc/design_review.rst.
 
 Data flow
 ---------
@@ -57,7 +61,7 @@ Every view of a cell comes from two sources, the rule table and the circuit desc
      - arquet/views/verilog.py, ``arquet sim``
    * - datasheet
      - Liberty results and layout
-     - build/datasheets/CELL.md, committed in doc/datasheets/, and a picture of the layout
+     - build/datasheets/CELL.md with CELL.svg and CELL_delay.svg, committed in doc/datasheets/
      - arquet/views/datasheet.py, ``arquet sim``
    * - sign-off
      - all of the above
@@ -201,82 +205,70 @@ Every signal pin must reach a Via1 landing on a Metal2 track, and the router tak
 Drawing
 ~~~~~~~
 
-The drawing takes the fixed shapes and every piece of every route, and of a pin's landing only the Metal1, since the block's router draws its own via. Where two shapes of one net leave a gap or notch narrower than the spacing of Metal1, Metal2 or GatPoly, the gap is filled, and where two of its corners face each other across a diagonal closer than the spacing, a patch as wide as a wire joins them. A fill that would come within spacing of another net drops the placement. A piece of Metal1 smaller than M1.d is lengthened along its own wire on a side where no other net comes within spacing, and a placement whose piece has no such room is dropped for the next. The shapes of each net on each layer are then merged and cut into the fewest rectangles. Every Metal1 and Metal2 shape of a signal net is drawn as pin as well, because the LEF would otherwise make the net's own wiring an obstruction of no net, which the router keeps its via on the pin clear of. The LEF also lists the cell's Via1 shapes as obstructions, so that the router's vias keep V1.b from them. In the first routed block of this generator the router found no access point to ten pins while a pin's own Metal2 was an obstruction, and with the Metal2 drawn as pin but the vias left out of the LEF its own vias broke V1.a and V1.b beside the cells' vias. The label of each pin sits at its landing. The cell width is a whole number of sites, nothing is drawn past its side edges, and the rails, NWell, pSD and the prBoundary are drawn across it. arquet/layout/shapes.py refuses a shape off the 5 nm grid or with no area.
+The drawing takes the fixed shapes and every piece of every route, and of a pin's landing only the Metal1, since the block's router draws its own via. Where two shapes of one net leave a gap or notch narrower than the spacing of Metal1, Metal2 or GatPoly, the gap is filled, and where two of its corners face each other across a diagonal closer than the spacing, a patch as wide as a wire joins them. A fill that would come within spacing of another net drops the placement. A piece of Metal1 smaller than M1.d is lengthened along its own wire on a side where no other net comes within spacing, and a placement whose piece has no such room is dropped for the next. The shapes of each net on each layer are then merged and cut into the fewest rectangles. Every Metal1 and Metal2 shape of a signal net is drawn as pin as well, because the LEF would otherwise make the net's own wiring an obstruction of no net, which the router keeps its via on the pin clear of. The LEF also lists the cell's Via1 shapes as obstructions, so that the router's vias keep V1.b from them. The label of each pin sits at its landing. The cell width is a whole number of sites, nothing is drawn past its side edges, and the rails, NWell, pSD and the prBoundary are drawn across it. arquet/layout/shapes.py refuses a shape off the 5 nm grid or with no area.
 
 Tap cell
 ~~~~~~~~
 
-arquet/layout/tap.py draws arq_tap_1 without devices, in the number of sites that the template gives the tap. Its substrate tie straddles the VSS edge inside pSD and its NWell tie straddles the VDD edge inside NWell, so the ties of a flipped neighbour row coincide with its own. The contacts of each tie stand one site apart about the cell's centre, one contact a tie in the two-site tap. A tap in the flipped row a whole number of sites along then either covers a contact exactly or keeps a site between contacts, where contacts 0.34 um apart merged into a contact bar and broke CntB.a1 and CntB.b2 in the abutment check. arquet/layout/gds.py writes the GDS with the layer and datatype of each layer and purpose read by name from the kit's KLayout layer properties file. Metal1 pins go to 8/2 and Metal1 labels to 8/25.
+arquet/layout/tap.py draws arq_tap_1 without devices, in the number of sites that the template gives the tap. Its substrate tie straddles the VSS edge inside pSD and its NWell tie straddles the VDD edge inside NWell, so the ties of a flipped neighbour row coincide with its own. The contacts of each tie stand one site apart about the cell's centre, one contact a tie in the two-site tap. A tap in the flipped row a whole number of sites along then either covers a contact exactly or keeps a site between contacts, so that no two contacts of neighbouring taps merge into a contact bar. arquet/layout/gds.py writes the GDS with the layer and datatype of each layer and purpose read by name from the kit's KLayout layer properties file. Metal1 pins go to 8/2 and Metal1 labels to 8/25.
 
-Cells built so far
-------------------
+Cells
+-----
 
-The widths below are those that ``arquet build --all`` prints. Every cell has the template's height. Every nMOS device of a DCVSPG cell is as many units wide as the deepest stack of pass devices through it, and every pMOS load is one unit.
+Every cell has the template's height. The library page doc/results/library.rst gives each cell's width and area, and its LEF the same. Every nMOS device of a DCVSPG cell is as many units wide as the deepest stack of pass devices through it, and every pMOS load is one unit.
 
 .. list-table::
    :header-rows: 1
-   :widths: 17 20 20 28 15
+   :widths: 18 24 24 34
 
    * - cell
      - function
      - pins
      - devices
-     - width
    * - arq_pg_dcvspg_1
      - G = A B and P = A xor B, both rails
      - inputs A, A_N, B, B_N, outputs G, G_N, P, P_N
      - 8 nMOS and 4 pMOS, all of one unit
-     - 11 sites, 5.28 um
    * - arq_merge_dcvspg_1
      - GO = G + GI P and PO = P PI, both rails
      - inputs G, G_N, P, P_N, GI, GI_N, PI, PI_N, outputs GO, GO_N, PO, PO_N
      - 12 nMOS, 6 of them two units wide, and 4 pMOS
-     - 17 sites, 8.16 um
    * - arq_sum_dcvspg_1
      - S = A xor B xor C, both rails
      - inputs A, A_N, B, B_N, C, C_N, outputs S, S_N
      - 8 nMOS of two units and 2 pMOS
-     - 10 sites, 4.80 um
    * - arq_drbuf_1
      - Q = !A_N and Q_N = !A, a static inverter on each rail, cross-wired
      - inputs A, A_N, outputs Q, Q_N
      - 2 nMOS of one unit and 2 pMOS of two
-     - 5 sites, 2.40 um
    * - arq_outinv_1
      - Y = !A, dual-rail to single-rail
      - inputs A, A_N, output Y
      - an inverter on A, and a dummy gate of the same size on A_N
-     - 5 sites, 2.40 um
    * - arq_buf_1
      - X = A, the resizer's buffer
      - input A, output X
      - two inverters
-     - 5 sites, 2.40 um
    * - arq_split_1
      - Q = A and Q_N = !A, single-rail to dual-rail
      - input A, outputs Q, Q_N
      - two inverters on Q, and on Q_N a transmission gate held on by gates at VDD and VSS followed by an inverter
-     - 9 sites, 4.32 um
    * - arq_tiehi_1
      - Y = 1
      - output Y
      - a pMOS to VDD whose gate a diode-connected nMOS holds low, one unit each
-     - 3 sites, 1.44 um
    * - arq_tielo_1
      - Y = 0
      - output Y
      - an nMOS to VSS whose gate a diode-connected pMOS holds high, one unit each
-     - 3 sites, 1.44 um
    * - arq_tap_1
      - NWell tie to VDD and substrate tie to VSS
      - none besides the supplies
      - none
-     - 2 sites, 0.96 um
    * - arq_fill_1, arq_fill_2, arq_fill_4, arq_fill_8
      - rails, NWell and pSD only
      - none besides the supplies
      - none
-     - 1, 2, 4 and 8 sites
 
 Each cell also has the supply pins VDD and VSS. The pass trees come from the dual-rail synthesis, with the true and complement trees sharing their pattern nodes. Each output is mapped over the inputs that its expression names, in the cell's input order, so the merge's GO tree never sees PI. In the tree notation, a selector followed by the value it passes in brackets, they read as follows, where n1 and n2 are the shared nodes inside each cell.
 
@@ -409,7 +401,7 @@ The taps and fills that the flow adds come on top of these.
 Platform and flow
 ~~~~~~~~~~~~~~~~~
 
-``arquet demo platform`` assembles the ORFS platform in build/platform/arquet. It copies the kit's technology LEF, the project's LEF, the typ Liberty and the GDS of every cell, the files of demo/platform, and the parasitics, KLayout technology and layer map files of the ORFS ihp-sg13g2 platform. It stops and names the view when a cell's LEF, GDS or Liberty cell is missing. ``make cla8`` runs ORFS with demo/cla8/config.mk in its own run folder, build/demo/cla8, after characterisation and with OR_SEED = 1, and prints its wall time.
+``arquet demo platform`` assembles the ORFS platform in build/platform/arquet. It copies the kit's technology LEF, the project's LEF, the typ Liberty and the GDS of every cell, the files of demo/platform, the kit's typ Liberty, and the parasitics, KLayout technology and layer map files of the ORFS ihp-sg13g2 platform, and it writes make_tracks.tcl and pdn.tcl from the template, so that no pitch or rail width is typed twice. The kit's Liberty is there only to time the kit buffer that drives each port, and the platform makes every kit cell dont_use, so the flow places none of them. The command stops and names the view when a cell's LEF, GDS or Liberty cell is missing. ``make cla8`` runs ORFS with demo/cla8/config.mk in its own run folder, build/demo/cla8, after characterisation and with OR_SEED = 1, and prints its wall time.
 
 .. list-table::
    :header-rows: 1
@@ -422,13 +414,15 @@ Platform and flow
    * - floorplan
      - 12 rows of 125 arq_site sites in a die of 69.6 by 70.56 um
    * - tracks
-     - demo/platform/make_tracks.tcl, Metal1, Metal3 and Metal5 at 0.42 um from the core's edge, and Metal2 and Metal4 at 0.48 um through every site's centre
+     - make_tracks.tcl, Metal1, Metal3 and Metal5 on the template's track pitch from the core's edge, Metal2 and Metal4 on the site width through every site's centre, and the top metals as the kit's platform lays them
+   * - constraints
+     - demo/cla8/constraint.sdc, every input driven by the kit's sg13g2_buf_2 and every output loaded with 5 fF, as the block is timed
    * - fixed nets
      - every net of the netlist but the ports is dont_touch (demo/platform/dont_touch.tcl), so the resizer can buffer only single-rail ports, with arq_buf_1
    * - taps
      - ``tapcell -distance 18`` with arq_tap_1 as tap and endcap
    * - supplies
-     - Metal1 followpin rails of 0.44 um, joined by TopMetal1 stripes 20.16 um apart
+     - pdn.tcl, Metal1 followpin rails of the template's rail width, joined by TopMetal1 stripes every fourth row
    * - routing
      - Metal2 to Metal5
    * - fill
@@ -446,60 +440,19 @@ Block timing
 
 ``arquet demo sta`` times the routed block in OpenSTA at typ and slow with the project's Liberty, the router's parasitics from 6_final.spef and the constraints of demo/cla8/constraint.sdc. Every input is driven as by the kit's sg13g2_buf_2 and every output carries 5 fF, as in the kit baseline. A pass pin's Liberty capacitance is measured with the outputs unloaded, so before timing, arquet/demo/timing.py adds to each net that drives a pass pin the whole load of the output that the pin reaches. That load is the output's wiring, its pins and, in turn, what its own pass pins see, taken from the outputs back, and the largest output where a pin reaches several, since one path conducts at a time. OpenSTA takes these as ``set_load`` on top of the parasitics.
 
-The slowest path at typ then runs once in ngspice on the whole routed block, every cell from its netlist by ``signoff extract`` and every wire from the SPEF, with the kit's sg13g2_buf_2 on each input. The input vector is the first, in a fixed pseudo-random order, whose switching moves the path's end as OpenSTA's path does and toggles every net of the path. OpenSTA's delay from port to port must lie between 0.95 and 1.20 times the ngspice delay, and the command fails otherwise or when either delay is missing.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 20 20 30
-
-   * - figure
-     - typ
-     - slow
-     - run
-   * - slowest path
-     - B[1] to S[6]
-     - B[1] to S[6]
-     - ``arquet demo sta``
-   * - OpenSTA, port to port
-     - 4.487 ns
-     - 7.795 ns
-     - ``arquet demo sta``
-   * - ngspice, the same path
-     - 3.890 ns
-     - not run
-     - ``arquet demo sta``
-   * - OpenSTA over ngspice
-     - 1.154
-     -
-     - ``arquet demo sta``
-
-The largest load added at typ in that run was 79.4 fF, on g2_m1_b, the buffered carry out of bits 0 to 2, which drives the pass pins of three merges and a sum.
+The slowest path at typ then runs once in ngspice on the whole routed block, every cell from its netlist by ``signoff extract`` and every wire from the SPEF, with the kit's sg13g2_buf_2 on each input. The input vector is the first, in a fixed pseudo-random order, whose switching moves the path's end as OpenSTA's path does and toggles every net of the path. OpenSTA's delay from port to port must lie between 0.95 and 1.20 times the ngspice delay, and the command fails otherwise or when either delay is missing. doc/results/cla8.rst gives the slowest path, both delays, their ratio and the largest load added, from the run ``arquet demo sta``.
 
 Kit baseline
 ~~~~~~~~~~~~
 
-demo/cla8_kit is the same adder, ``assign {CO, S} = A + B + CI``, through ORFS on the kit's own ihp-sg13g2 platform with the kit's standard cells, in its own run folder build/demo/cla8_kit with OR_SEED = 1. Its constraints drive every input as by sg13g2_buf_2 and load every output with 5 fF. Its core is 15 rows of 113 kit sites, 54.24 by 56.7 um, the smallest that the platform's supply grid accepts, inside a die of 96.48 by 102.06 um whose margins keep the output pins clear of the supply ring. Synthesis keeps ORFS's defaults, which gave the fastest routed adder among the variants tried while the baseline was set up. The baseline's slowest path goes through the same OpenSTA and ngspice steps as demo/cla8, with the kit's cell netlists in ngspice, which are schematics without the wiring inside each cell.
+demo/cla8_kit is the same adder, ``assign {CO, S} = A + B + CI``, through ORFS on the kit's own ihp-sg13g2 platform with the kit's standard cells, in its own run folder build/demo/cla8_kit with OR_SEED = 1. Its constraints drive every input as by sg13g2_buf_2 and load every output with 5 fF. Its core is 15 rows of 113 kit sites, 54.24 by 56.7 um, the smallest that the platform's supply grid accepts, inside a die of 96.48 by 102.06 um whose margins keep the output pins clear of the supply ring. Synthesis keeps ORFS's defaults, abc included. The baseline's slowest path goes through the same OpenSTA and ngspice steps as demo/cla8, with the kit's cell netlists in ngspice, which are schematics without the wiring inside each cell.
 
 Density
 ~~~~~~~
 
 The kit's global density minimums, such as 35% of Activ and of every metal and 15% of GatPoly, cannot be met inside a core of these cells. ``arquet demo density`` therefore places the routed block in a die frame with the kit's seal ring from sealring.py, fills the frame with the kit's filler.py (Activ and GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) while the block itself stays unfilled, so that its parasitics remain the router's, and runs the kit's density deck, run_drc.py with --density_only, on the whole die. Any violation fails the command, and so does a missing tool, a missing or garbled report, or a fill layer left empty.
 
-The frame is 269 um on every side, the least whole margin that passes together with every larger one tried. The fill grids make the metal densities swing by about 0.4% with the margin, so a few smaller margins pass on a crest of that swing while their neighbours fail Metal3 to Metal5. The seal ring leaves a band about 36 um wide with little fill in it, which is why the frame is so wide.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 30 30
-
-   * - figure
-     - value
-     - run
-   * - core area
-     - 3628.8 um2
-     - ``arquet demo density``
-   * - die area
-     - 369761.1 um2
-     - ``arquet demo density``
+The frame is 269 um on every side, the least whole margin that passes together with every larger one, set in arquet/demo/density.py. The seal ring leaves a wide band with little fill in it, which is why the frame is so wide. The command prints the core and die area.
 
 Power
 ~~~~~
@@ -537,7 +490,7 @@ Characterisation
 Sessions
 ~~~~~~~~
 
-Each cell and corner takes two ngspice sessions, and each session loads the models once and runs all of its transients and operating points in turn from one control block. The screening session runs every side state that could time a group at five points of the table, the four corners and the centre, and it also measures pin charge and leakage. The table session then sweeps the full 7 by 7 grid in the states that the screening picked. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because at 10 ps the A to G rise delay of arq_pg_dcvspg_1 at 0.05 ns and 2 fF lay 1.09% from a run at 1 ps, against 0.27% at 5 ps, in runs of the deck that the step test in tests/test_sim_checks.py builds. The sessions, their decks and their logs stay under build/sim/CELL/CORNER/, beside result.json, which holds the measured tables and the SHA-256 of the netlist they came from.
+Each cell and corner takes two ngspice sessions, and each session loads the models once and runs all of its transients and operating points in turn from one control block. The screening session runs every side state that could time a group at five points of the table, the four corners and the centre, and it also measures pin charge and leakage. The table session then sweeps the full 7 by 7 grid in the states that the screening picked. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because a 10 ps bound once moved a delay by more than the 1% that the step test in tests/test_sim_checks.py allows, as row R5 of the design review table records. The sessions, their decks and their logs stay under build/sim/CELL/CORNER/, beside result.json, which holds the measured tables and the SHA-256 of the netlist they came from.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
@@ -549,7 +502,9 @@ Each group and output edge takes the slowest of the side states that its ``when`
 Stimulus and measurements
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A pair is driven by straight ramps in opposite directions, and each ramp's 20% to 80% time is the Liberty input transition, so the whole ramp lasts the transition divided by 0.6. Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the ramp ends, and every output must then lie within 2% of VDD of its rail, or the run fails.
+Every input edge follows the driver waveform of the sign-off configuration, the list under [models] waveform in signoff/arquet.toml, which the characteriser reads from there. The list is the rising output of an extracted sg13g2_buf_1 at typ driving one like input, itself driven by a like buffer so that its edge is a real one. Its time is in units of its 20% to 80% time, its early dip below the start is clipped to 0, and its tail is cut where it reaches 99.5% and closed at 1, so that it rises strictly. ``python3 -m arquet.sim.waveform`` derives it by simulation and prints it, and ``--write`` puts it into the configuration. A rising pin follows the list scaled so that its 20% to 80% time is the Liberty input transition, and a falling pin follows its mirror, VDD times 1 less the share of swing, as signoff does, so a pair is driven by one rising and one mirrored edge.
+
+Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
 
 .. list-table::
    :header-rows: 1
@@ -591,55 +546,31 @@ The index of every table is the same.
    * - limits
      - max_capacitance of 50 fF on every output and default_max_transition of 1 ns, the tops of the index
 
-B and B_N of arq_pg_dcvspg_1 pass data. Their capacitance, measured with the outputs unloaded, is 9.27 and 9.81 fF at typ in the run of ``arquet sim --all`` that wrote the committed Liberty files, against 3.95 fF or less on A and A_N. A driver of a pass pin also charges the load behind it, which that figure leaves out, and the datasheet says so.
+B and B_N of arq_pg_dcvspg_1 pass data, and so do the carry and data pins of the merge and sum and the input of arq_split_1. Their capacitance is measured with the outputs unloaded, so a driver of a pass pin also charges the load behind it, which that figure leaves out, and each datasheet says so.
+
+A real buffer's falling edge is not the mirror of its rising edge, and a pass pin's driver sees the load behind the pin. tests/test_waveform.py therefore drives one gate pin, A of arq_pg_dcvspg_1, and one pass pin, its B, with a real extracted sg13g2_buf_1 and with the list scaled to that buffer's measured transition, and compares the delays to G on both edges. The rising edge must agree within 2%, and the falling edge's difference is reported. Each miss over 2% stays as a strict expected failure of that test and as a miss: row of the pending list, which gives its figures.
 
 Failures
 ~~~~~~~~
 
-The command stops with the cell, corner and session named when ngspice exits with an error, when its log holds an error or a warning (the notes that dynamic gmin stepping started and completed are not warnings), a failed measure or any line that the reader does not know, when a measure is missing or its number does not parse, or when an output does not settle. A Liberty file is written only when every characterised cell has a result for that corner from its current extracted netlist, and the Verilog models and the datasheets only when every cell has both. A result from another netlist is refused.
+The command stops with the cell, corner and session named when ngspice exits with an error, when its log holds an error or a warning (the notes of gmin or source stepping are not warnings, and a failed gmin stepping is none where a later method of the operating point completes), a failed measure or any line that the reader does not know, when a measure is missing or its number does not parse, or when an output does not settle. A Liberty file is written only when every characterised cell has a result for that corner from its current extracted netlist, and the Verilog models and the datasheets only when every cell has both. A result from another netlist is refused.
 
 Verilog and datasheets
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The specify block of each Verilog model holds one module path for each timing group, conditional where the group has a ``when``. Its rise and fall delays are min:typ:max triples taken from the tables at 0.05 ns and 2 fF, with min and typ from the typ Liberty and max from the slow Liberty, so each lies within its corner's tables. Each condition is written as a sum of products without brackets, such as ``~B & C | B & ~C``, because Yosys refuses a bracket inside a specify condition, and every committed model reads in Icarus and in Yosys without options. ``arquet sim`` writes the models from its fresh results, and ``arquet build`` writes them from the committed Liberty files through a reader of their cell, pin and timing groups, which fails on a missing or garbled group or number. Both paths give the same text for the same Liberty. A cell that the committed Liberty does not hold yet gets a model without a specify block from ``arquet build``, which says so, until its first characterisation.
 
-doc/datasheets/CELL.md gives the area, the device count, the pins with their capacitances, the delays, slews and energy of every group at 0.05 ns and 2 fF at each corner, and the leakage of every state. ``arquet sim`` also draws the layout with the kit's layer colours at build/datasheets/CELL.png, which is not committed.
+doc/datasheets/CELL.md gives the area, the device count, the pins with their capacitances, the delays, slews and energy of every group at 0.05 ns and 2 fF at each corner, and the leakage of every state, and for arq_split_1 the rail skew at both corners. Beside it, CELL.svg draws the layout in the kit's layer colours and fill patterns with the pins labelled, and CELL_delay.svg plots the delay of every arc at typ against load at input transitions of 0.01, 0.05 and 0.2 ns. arquet/views/svg.py writes both from the GDS and the typ Liberty with fixed number formats and sorted shapes, so that two runs give the same bytes, and the rebuilt check compares them.
+
+Library page
+~~~~~~~~~~~~
+
+``arquet sim --all`` also characterises five kit cells, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1, sg13g2_buf_1 and sg13g2_inv_1, extracted from the kit's layout by ``signoff extract`` like the project's own, with the same code in the same run. arquet/cells/kit.py builds their descriptions from the kit's CDL and Liberty where they lie, and checks that the characteriser finds the same arcs as the kit's Liberty. They never enter the project's Liberty, models or datasheets. At the end of a run in which every cell and kit cell has results at both corners, arquet/views/library.py writes build/results/library.rst, and ``--update`` copies it to doc/results/library.rst. The page sets each of the project's cells beside the kit cells of like function with its width, area, wiring capacitance, pin capacitances, delay and slew at the nominal point, switching energy and leakage, and the kit's own Liberty figure beside the project's figure of each kit cell. The wiring capacitance is the sum of the wiring capacitors of the extracted netlist, which tests/test_library.py compares with the CELL.wiring_fF figure of the pex check of ``signoff run``.
 
 Run size
 ~~~~~~~~
 
-The run of ``arquet sim --all --update`` in ``make views`` for this library took the transients and operating points below at each corner.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 24 24 24
-
-   * - cell
-     - transients at typ
-     - transients at slow
-     - operating points a corner
-   * - arq_pg_dcvspg_1
-     - 400
-     - 400
-     - 4
-   * - arq_merge_dcvspg_1
-     - 724
-     - 773
-     - 16
-   * - arq_sum_dcvspg_1
-     - 781
-     - 781
-     - 8
-   * - arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, each
-     - 100
-     - 100
-     - 2
-   * - arq_tiehi_1, arq_tielo_1, each
-     - 0
-     - 0
-     - 1
-
-The sessions ran in parallel in 144 s of wall time on 8 cores, and the whole of ``make views`` took about 12 CPU-minutes, which comes to about 6 minutes on 2 cores against the 12 minutes that the architecture budgets for characterisation. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and sum cells screen every group with more than one allowed state. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
+``arquet sim`` prints each session's count of transients and operating points and its run time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and sum cells screen every group with more than one allowed state. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
 
 Commands
 --------
@@ -653,7 +584,7 @@ Commands
    * - ``arquet rules check [--table FILE]``
      - checks the rule table, rules/sg13g2.toml unless another file is given
    * - ``arquet build pg --style dcvspg``
-     - draws arq_pg_dcvspg_1 and writes its GDS, CDL and LEF under build/, with the site LEF
+     - draws arq_pg_dcvspg_1 and writes its GDS, CDL, LEF and Verilog model under build/, with the site LEF
    * - ``arquet build merge --style dcvspg``, ``arquet build sum --style dcvspg``
      - the same for arq_merge_dcvspg_1 and arq_sum_dcvspg_1
    * - ``arquet build drbuf``, ``outinv``, ``buf``, ``split``
@@ -665,15 +596,17 @@ Commands
    * - ``arquet build --all``
      - the same for every cell of the library, printing each cell's width, height and shape count, and the library LEF build/lef/arquet.lef
    * - ``signoff extract signoff/arquet.toml``
-     - writes the extracted netlist of every cell to build/extracted/
+     - writes the extracted netlist of every cell to build/extracted/, and with the names of kit cells after it, theirs
+   * - ``python3 -m arquet.sim.waveform [--write]``
+     - derives the driver waveform from the extracted sg13g2_buf_1 and prints it, with --write also into signoff/arquet.toml
    * - ``arquet sim CELL [CELL ...] [--corner typ,slow]``
      - characterises the cells named at the corners named, both by default, then writes the Liberty file of each corner named and, when every cell has results at both corners, the Verilog models and datasheets
    * - ``arquet sim --all``
-     - the same for every cell of the library
+     - the same for every cell of the library and the kit cells of the library page, and then the library page
    * - ``--jobs N``
      - with any sim, runs at most N ngspice sessions at once
    * - ``--update``
-     - with any build, also copies the CDL and LEF to cells/ and lef/, and with any sim, the Liberty files, Verilog models and datasheets to lib/, verilog/ and doc/datasheets/
+     - with any build, also copies the CDL, LEF and Verilog models to cells/, lef/ and verilog/, and with any sim, the Liberty files, Verilog models, datasheets and their pictures and the library page to lib/, verilog/, doc/datasheets/ and doc/results/
    * - ``--out DIR``
      - with any build or sim, works in DIR instead of build/
    * - ``arquet synth 'EXPR' --control a,b``
@@ -699,7 +632,9 @@ Commands
    * - ``make blocks``, ``make icarus``, ``make results``, ``make density``
      - builds, characterises and routes demo/cla8 and demo/cla8_kit at once in build/demo, and then checks cla8 in Icarus, measures both blocks or checks the density
    * - ``make views``
-     - builds every cell, extracts and characterises it, and updates every committed view
+     - builds every cell, extracts it and the kit cells, characterises them, and updates every committed view
+   * - ``make pex``
+     - runs the pex check of ``signoff run`` alone, whose wiring figures the tests compare with the library page
    * - ``python -m pytest``
      - runs the tests in tests/
    * - ``signoff run signoff/arquet.toml``
@@ -712,7 +647,7 @@ Every command works on the project tree in which it is run, the nearest folder a
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the routed block demo/cla8 under [routed], and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets, study results and demonstrator netlist with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and routes demo/cla8 before ``signoff run``, so the rebuilt and routed checks judge fresh views.
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the driver waveform under [models], the routed block demo/cla8 under [routed], the carry bench, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets and their pictures, library page, study results and demonstrator netlist with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and routes demo/cla8 before ``signoff run``, so the rebuilt and routed checks judge fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 
@@ -734,7 +669,7 @@ Each [[fault]] entry of signoff/arquet.toml names a patch in tests/faults whose 
      - exchanges G and GI in the devices of arq_merge_dcvspg_1, so that its schematic and layout both follow while its function, Verilog model and Liberty stay as they are
      - logic
    * - sum_node_cut
-     - leaves the Metal1 channel wire of the pass-tree node n1 out of the layout of arq_sum_dcvspg_1
+     - leaves the Metal1, Via1 and Metal2 of the pass-tree node n1 out of the layout of arq_sum_dcvspg_1, but for the pieces over its contacts
      - lvs
    * - sum_q_swap
      - exchanges S and S_N in the device lines of the committed schematic of arq_sum_dcvspg_1
@@ -754,11 +689,9 @@ The parts below are not built. Each carries a rule that its first version must k
 
    * - part
      - rule
-   * - block timing of the demonstrator
-     - A pass pin carries the charge of the load behind it, and its Liberty capacitance is measured with the outputs unloaded. Before OpenSTA times the block, each pass cell's output load is added to the net that drives its pass pin, working back through the chain, and the datasheet of each such cell states this. OpenSTA's delay of the critical path is bounded against the ngspice run of the same extracted path.
    * - current-mode XOR2 benches
      - Swing, delay and rate are each the worst result over switching A and switching B, in both states of the other input and for both output edges, with every input pair driven by a like gate.
    * - block comparison with the kit's adder
      - A second cla8 without the DCVS and CMOS sum banks is routed for the comparison, and every cell in it counts, the pg cells and buffers included.
-   * - Icarus check of the demonstrator
-     - The check compares {CO, S} with the full 9-bit sum of A, B and CI over all 2^17 inputs, alongside S_DCVS and S_CMOS.
+   * - Icarus check of the rival banks
+     - The check compares S_DCVS and S_CMOS with the low 8 bits of the sum over all 2^17 inputs, beside {CO, S} against the full 9-bit sum.

@@ -14,10 +14,11 @@ from arquet.cells import CELLS
 from arquet.sim import command
 from arquet.sim.arcs import Event, Variable, arcs, charged_by_input, side_states, switching, variables, when_text
 from arquet.sim.characterise import check_settled, internal_energy, largest, leakage_nw, run_session, slowest
-from arquet.sim.deck import DeckError, DeckWriter, Transient, subckt_ports
+from arquet.sim.deck import DeckError, DeckWriter, Transient, number, subckt_ports
 from arquet.sim.grid import MAX_STEP_PS, Corner, CornerError, corners
 from arquet.sim.library import area_from_lef, liberty_text, load_result, specify
 from arquet.sim.measure import SimError, parse
+from arquet.sim.waveform import driver
 from arquet.views.liberty import LibertyError
 from common import drbuf_cell, run, tool
 
@@ -51,7 +52,7 @@ def state(**values):
 
 
 def deck_names(text):
-    return re.findall(r"^(?:meas tran|let) (m\d+) ", text, re.MULTILINE)
+    return re.findall(r"^(?:meas tran|let) (\w+) ", text, re.MULTILINE)
 
 
 
@@ -100,7 +101,8 @@ def test_parser_fails_on_a_missing_garbled_or_unknown_line(replacement, named):
 
 
 @pytest.mark.parametrize("problem, named", [
-    ("Error: measure  m0  trig(TARG) : out of interval", "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
+    ("Error: measure  delay_a_g_rise_0  trig(TARG) : out of interval",
+     "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
     ("doAnalyses: TRAN:  Timestep too small", "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
 ])
 def test_parser_names_the_arc_of_a_failed_run(problem, named):
@@ -219,7 +221,7 @@ LEAKAGE_NW = {state(A=0, B=0): 11.0, state(A=0, B=1): 22.0, state(A=1, B=0): 33.
 def test_internal_energy_when_an_input_charges_the_rising_output():
     # P rises through the pass device from B_N, so no CV2 comes off
     run = Transient(event("A", True, B=0), 0.05, 2)
-    stop = (0.02 + 0.05 / 0.6 + 0.4 + 0.06 * 2) * 1e-9
+    stop = (0.02 + driver().duration(0.05) + 0.4 + 0.06 * 2) * 1e-9
     expected = (1.2 * 12e-15 - 33.0e-9 * stop) / 4 * 1e12
     assert internal_energy(pg_cell(), TYP, run, -12e-15, LEAKAGE_NW) == pytest.approx(expected, rel=1e-9)
 
@@ -227,7 +229,7 @@ def test_internal_energy_when_an_input_charges_the_rising_output():
 def test_internal_energy_when_vdd_charges_the_rising_output():
     # G_N rises from VDD through N3 and P through the pass device from B
     run = Transient(event("A", False, B=1), 0.05, 2)
-    stop = (0.02 + 0.05 / 0.6 + 0.4 + 0.06 * 2) * 1e-9
+    stop = (0.02 + driver().duration(0.05) + 0.4 + 0.06 * 2) * 1e-9
     expected = (1.2 * 20e-15 - 22.0e-9 * stop - 2e-15 * 1.2 ** 2) / 8 * 1e12
     assert internal_energy(pg_cell(), TYP, run, -20e-15, LEAKAGE_NW) == pytest.approx(expected, rel=1e-9)
 
@@ -273,16 +275,44 @@ def test_session_fails_without_ngspice(tmp_path, monkeypatch):
 
 # decks
 
-def test_deck_ramp_and_step():
+def pwl_points(lines, source):
+    found = [line for line in lines if line.startswith(f"alter @{source}[pwl] = [ ")]
+    assert len(found) == 1, (source, found)
+    values = [float(word) for word in found[0].split("[ ", 1)[1].removesuffix(" ]").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def level_time(points, level):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if min(v0, v1) <= level <= max(v0, v1) and v0 != v1:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    pytest.fail(f"the edge never reaches {level} V")
+
+
+def test_deck_edge_and_step():
     run = Transient(event("A", True, B=1), 0.05, 2)
-    assert run.ramp_ns == pytest.approx(0.0833333, abs=1e-7)
+    listed = driver().points
+    assert listed[0] == (0, 0) and listed[-1][1] == 1
+    assert run.edge_ns == pytest.approx(listed[-1][0] * 0.05, rel=1e-3)
     writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
     writer.transient(run)
-    lines = writer.write("ramp").text.splitlines()
-    assert "alter @va[pwl] = [ 0 0 2e-11 0 1.03333e-10 1.2 1 1.2 ]" in lines
-    assert "alter @va_n[pwl] = [ 0 1.2 2e-11 1.2 1.03333e-10 0 1 0 ]" in lines
+    lines = writer.write("edge").text.splitlines()
+
+    # both rails follow the list from 20 ps, A_N mirrored, with 50 ps from 20% to 80%
+    rising, falling = pwl_points(lines, "va"), pwl_points(lines, "va_n")
+    assert len(rising) == len(falling) == len(listed) + 2
+    assert rising[0] == (0, 0) and rising[-1] == (1, 1.2) and falling[0] == (0, 1.2) and falling[-1] == (1, 0)
+    for (t, share), up, down in zip(listed, rising[1:-1], falling[1:-1]):
+        assert up[0] == down[0] == pytest.approx(2e-11 + t * 5e-11, rel=1e-4, abs=1e-16)
+        assert up[1] == pytest.approx(1.2 * share, abs=1e-5)
+        assert down[1] == pytest.approx(1.2 * (1 - share), abs=1e-5)
+    assert level_time(rising, 0.96) - level_time(rising, 0.24) == pytest.approx(5e-11, rel=1e-3)
+    assert level_time(falling, 0.24) - level_time(falling, 0.96) == pytest.approx(5e-11, rel=1e-3)
+    assert level_time(rising, 0.6) == pytest.approx(level_time(falling, 0.6), rel=1e-4)
+
     assert "alter @vb[pwl] = [ 0 1.2 1 1.2 ]" in lines
-    assert "tran 1p 6.23333e-10 0 5p" in lines
+    assert f"tran 1p {number(run.stop_ns * 1e-9)} 0 5p" in lines
+    assert run.stop_ns == pytest.approx(0.02 + listed[-1][0] * 0.05 + 0.4 + 0.06 * 2, rel=1e-3)
     assert MAX_STEP_PS == 5
 
 
@@ -300,7 +330,7 @@ def test_deck_finds_a_measure_by_run_and_fails_on_one_it_lacks():
     writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
     writer.transient(Transient(event("A", True, B=1), 0.05, 2))
     deck = writer.write("one arc")
-    assert deck.find(0, "delay", "A", "G") == "m0"
+    assert deck.find(0, "delay", "A", "G") == "delay_a_g_rise_0"
     assert deck.find(0, "supply") != deck.find(0, "slew", output="G")
     for arguments in ((0, "delay", "B_N", "G"), (1, "delay"), (0, "charge")):
         with pytest.raises(DeckError):

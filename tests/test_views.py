@@ -7,13 +7,18 @@ from pathlib import Path
 import pytest
 
 from arquet import ROOT
+from arquet.build import draw
 from arquet.cells import CELLS
 from arquet.circuit import Cell, Device, Port
+from arquet.layout import gds
 from arquet.layout.shapes import CellLayout
+from arquet.rules import RuleTable
 from arquet.sim.arcs import arcs, evaluate
+from arquet.sim.grid import corners as spec_corners
 from arquet.sim.library import liberty_paths, specify_from_liberty
 from arquet.sim.measure import SimError
-from arquet.views import cdl, lef, liberty, verilog
+from arquet.template import Template
+from arquet.views import cdl, datasheet, lef, liberty, verilog
 from common import SUPPLY_PORTS, drbuf_cell, run, tool
 
 CASES = Path(__file__).parent / "cases" / "views"
@@ -395,6 +400,9 @@ def test_specify_from_liberty_takes_typ_and_max_at_the_nominal_point(tmp_path):
 
 TIMING = r"      timing \(\) \{\n.*?\n      \}\n"
 
+# the first row of the first cell_rise table up to its third entry
+FIRST_ROW = r"(cell_rise \(delay_template_7x7\) \{\n(?:.*?\n){2}.*?\"(?:[^,]*, ){2})"
+
 
 @pytest.mark.parametrize("corner, pattern, replacement, message", [
     (0, r"cell \(arq_sum_dcvspg_1\)", "cell (arq_sum_dcvspg_2)", r"has no cell \(arq_sum_dcvspg_1\)"),
@@ -404,9 +412,9 @@ TIMING = r"      timing \(\) \{\n.*?\n      \}\n"
     (0, r'when : "\(!B&C\)\|\(B&!C\)";', 'when : "B";', "has no arc from A to S when B"),
     (0, r"timing_sense : negative_unate", "timing_sense : positive_unate", "is positive_unate, not negative_unate"),
     (1, r"        cell_fall \(delay_template_7x7\) \{\n.*?\n        \}\n", "", "has no cell_fall"),
-    (0, r"0\.0729513", "0.07295l3", "'0.07295l3' in cell_rise .* is not a number"),
+    (0, FIRST_ROW + r"[^,]*", r"\g<1>0.07295l3", "'0.07295l3' in cell_rise .* is not a number"),
     (1, r"(cell_fall [^\n]*\n\s*values \(\")[^,]*", r"\g<1>nan", "'nan' in cell_fall .* is not a number"),
-    (0, r"0\.0586915, ", "", "a row of cell_rise .* has 6 numbers, not 7"),
+    (0, FIRST_ROW + r"[^,]*, ", r"\g<1>", "a row of cell_rise .* has 6 numbers, not 7"),
     (0, r"cell_rise \(delay_template_7x7\)", "cell_rise (delay_template_5x5)", "names no lu_table_template"),
     (0, r"\}\n\Z", "", "the file ends inside a statement"),
     (1, r"\Z", "}\n", "text after the library group"),
@@ -791,3 +799,46 @@ def test_lef_read_by_openroad_with_kit_technology(tmp_path):
     for line in ["master 1440 5040 arq_site CORE", "term A INPUT SIGNAL 1", "term X OUTPUT SIGNAL 1",
                  "term VDD INOUT POWER 1", "term VSS INOUT GROUND 1", "obstructions 8"]:
         assert line in output.splitlines(), output
+
+
+# datasheet pictures
+
+def datasheet_corners():
+    found = spec_corners()
+    return [found["typ"], found["slow"]]
+
+
+def test_datasheet_links_both_pictures():
+    text = datasheet.write(CELLS["arq_merge_dcvspg_1"](), 41.1264, {}, datasheet_corners())
+    assert "\n## Layout\n\n![Layout of arq_merge_dcvspg_1](arq_merge_dcvspg_1.svg)\n" in text
+    assert ("\n## Delay against load\n\n![Delay against load of arq_merge_dcvspg_1]"
+            "(arq_merge_dcvspg_1_delay.svg)\n") in text
+    assert "input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib." in text
+    assert ".png" not in text and "build/" not in text
+
+
+def test_datasheet_of_a_cell_without_arcs_links_the_layout_only():
+    text = datasheet.write(CELLS["arq_tap_1"](), 2.4192, {}, datasheet_corners())
+    assert "![Layout of arq_tap_1](arq_tap_1.svg)" in text
+    assert "Delay against load" not in text and "_delay.svg" not in text
+
+
+def test_datasheet_pictures_are_the_linked_files(tmp_path):
+    rules = RuleTable.load()
+    cell = CELLS["arq_drbuf_1"]()
+    gds.write([draw(cell, rules, Template.load(rules))], tmp_path / "arq_drbuf_1.gds")
+    drawings = datasheet.drawings(cell, tmp_path / "arq_drbuf_1.gds", liberty_paths()[0][1])
+    text = datasheet.write(cell, 7.2576, {}, datasheet_corners())
+    assert sorted(drawings) == sorted(re.findall(r"!\[[^]]*\]\(([^)]+)\)", text))
+    assert sorted(drawings) == ["arq_drbuf_1.svg", "arq_drbuf_1_delay.svg"]
+    assert all(picture.startswith('<?xml version="1.0" encoding="UTF-8"?>\n') for picture in drawings.values())
+
+
+def test_datasheet_pictures_fail_on_a_missing_gds(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="arq_drbuf_1.gds is missing"):
+        datasheet.drawings(CELLS["arq_drbuf_1"](), tmp_path / "arq_drbuf_1.gds", liberty_paths()[0][1])
+
+
+def test_datasheet_with_a_delay_plot_needs_the_typical_corner():
+    with pytest.raises(datasheet.DatasheetError, match="no typical corner"):
+        datasheet.write(CELLS["arq_drbuf_1"](), 7.2576, {}, datasheet_corners()[1:])

@@ -8,6 +8,6 @@ module arq_buf_1 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.080:0.080:0.119, 0.081:0.081:0.120);
+    (A => X) = (0.087:0.087:0.133, 0.087:0.087:0.132);
   endspecify
 endmodule

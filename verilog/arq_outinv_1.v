@@ -9,6 +9,6 @@ module arq_outinv_1 (A, A_N, Y);
   assign Y = (A == A_N) ? 1'bx : ~A;
 
   specify
-    (A => Y) = (0.041:0.041:0.053, 0.043:0.043:0.059);
+    (A => Y) = (0.044:0.044:0.061, 0.048:0.048:0.069);
   endspecify
 endmodule

@@ -198,6 +198,7 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
         "corner": corner.name,
         "netlist_sha256": digest(job.netlist),
         "max_step_ps": max_step_ps,
+        "driver_waveform": [list(point) for point in writer.waveform.points],
         "capacitance_pf": dict(sorted(capacitance.items(), key=lambda item: cell.inputs.index(item[0]))),
         "leakage_nw": [{"when": state_when(cell, state), "value": leakage[state]} for state in leakage],
         "groups": results,

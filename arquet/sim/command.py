@@ -1,11 +1,13 @@
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from arquet import ROOT
 from arquet.build import commit_views, write_view
 from arquet.cells import CELLS
+from arquet.cells.kit import KIT_CELLS, kit_cells, kit_corner_liberty, kit_size, liberty_figures
 from arquet.sim.characterise import Job, run_jobs
 from arquet.sim.deck import DeckError
 from arquet.sim.grid import CornerError, corners as spec_corners
@@ -13,12 +15,34 @@ from arquet.sim.library import area_from_lef, liberty_text, library_name, load_r
 from arquet.sim import skew
 from arquet.sim.measure import SimError
 from arquet.views import datasheet, verilog
+from arquet.views import library as library_page
 
-COMMITTED = {"lib": "lib", "v": "verilog", "datasheets": "doc/datasheets"}
+COMMITTED = {"lib": "lib", "v": "verilog", "datasheets": "doc/datasheets", "results": "doc/results"}
+EXTRACT = "signoff extract signoff/arquet.toml"
 
 
 def characterisable(cell):
     return bool(cell.outputs)
+
+
+def timed(job):
+    started = time.monotonic()
+    [(_, result)] = run_jobs([job], 1)
+    return result, time.monotonic() - started
+
+
+def run_timed(work, workers, echo):
+    """Runs the jobs in parallel and prints each one's run time as it is collected."""
+    seconds = []
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [(job, pool.submit(timed, job)) for job in work]
+        for job, future in futures:
+            result, elapsed = future.result()
+            counts = result["counts"]
+            seconds.append((job, elapsed))
+            echo(f"{job.cell.name} at {job.corner.name}: {counts['transients']} transients, "
+                 f"{counts['operating points']} operating points, {elapsed:.1f} s")
+    return seconds
 
 
 def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
@@ -33,27 +57,40 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
     names = list(dict.fromkeys(names))
     cells = {name: CELLS[name]() for name in CELLS}
     for name in names:
-        if name not in cells:
-            raise SimError(f"no cell {name}; the library has {', '.join(cells)}")
+        if name not in cells and name not in KIT_CELLS:
+            raise SimError(f"no cell {name}; the library has {', '.join(cells)}, and the library page sets "
+                           f"the kit's {', '.join(KIT_CELLS)} beside them")
+    typical = next(c for c in corners.values() if c.process == "tt")
+    slow = next(c for c in corners.values() if c.process == "ss")
+
+    # kit cells, described from the kit's files and checked against its Liberty before any run
+    libraries = {name: kit_corner_liberty(corner) for name, corner in corners.items()}
+    kit = kit_cells(typical, library=libraries[typical.name])
+    for name in names:
+        if name in kit:
+            for corner in chosen:
+                liberty_figures(kit[name], libraries[corner.name])
 
     # characterisation
     work = []
     for name in names:
-        cell = cells[name]
+        cell = cells[name] if name in cells else kit[name]
         if not characterisable(cell):
             continue
         netlist = out / "extracted" / f"{name}.spice"
         if not netlist.exists():
-            raise SimError(f"{netlist} is missing; run signoff extract signoff/arquet.toml first")
+            command = f"{EXTRACT} {' '.join(KIT_CELLS)}" if name in kit else EXTRACT
+            raise SimError(f"{netlist} is missing; run {command} first")
         for corner in chosen:
             work.append(Job(cell, corner, netlist, out / "sim" / name / corner.name))
     started = time.monotonic()
-    for job, result in run_jobs(work, jobs or os.cpu_count() or 1):
-        counts = result["counts"]
-        echo(f"{job.cell.name} at {job.corner.name}: {counts['transients']} transients, "
-             f"{counts['operating points']} operating points")
+    seconds = run_timed(work, jobs or os.cpu_count() or 1, echo)
     if work:
         echo(f"characterisation wall time: {time.monotonic() - started:.1f} s")
+    kit_seconds = [elapsed for job, elapsed in seconds if job.cell.name in kit]
+    if kit_seconds:
+        sessions = f"{len(kit_seconds)} session{'s' if len(kit_seconds) != 1 else ''}"
+        echo(f"kit cells of the library page: {sum(kit_seconds):.1f} s in {sessions}")
 
     # rail skew of the input stage
     if skew.CELL in names:
@@ -82,37 +119,82 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
         text = liberty_text(list(cells.values()), corner, by_cell, areas)
         written.append(write_view(out / "lib" / f"{library_name(corner)}.lib", text))
 
-    typical = next(c for c in corners.values() if c.process == "tt")
-    slow = next(c for c in corners.values() if c.process == "ss")
     missing = [name for name, cell in cells.items() if characterisable(cell)
                and ((name, typical.name) not in results or (name, slow.name) not in results)]
     if missing:
         echo(f"Verilog and datasheets not written: {', '.join(missing)} lacks current results at "
              f"{typical.name} and {slow.name}")
     else:
+        typical_library = out / "lib" / f"{library_name(typical)}.lib"
         for name, cell in cells.items():
             lines = []
             if characterisable(cell):
                 lines = specify(cell, results[(name, typical.name)], results[(name, slow.name)])
             written.append(write_view(out / "v" / f"{name}.v", verilog.write(cell, specify=lines)))
             by_corner = {c.name: results[(name, c.name)] for c in (typical, slow) if (name, c.name) in results}
-            picture = out / "datasheets" / f"{name}.png"
-            datasheet.picture(out / "gds" / f"{name}.gds", picture)
+            drawings = datasheet.drawings(cell, out / "gds" / f"{name}.gds", typical_library)
+            for picture, text in drawings.items():
+                written.append(write_view(out / "datasheets" / picture, text))
             skews = {}
             for corner in (typical, slow):
                 found = out / "sim" / name / corner.name / "skew.json"
                 if name == skew.CELL and found.exists():
                     skews[corner.name] = skew.load(found)
-            text = datasheet.write(cell, areas[name], by_corner, [typical, slow], picture, skews)
+            text = datasheet.write(cell, areas[name], by_corner, [typical, slow], skews)
             written.append(write_view(out / "datasheets" / f"{name}.md", text))
+
+    # library page, once every cell and kit cell has results at both corners
+    page = out / "results" / library_page.PAGE
+    kit_results = {}
+    for name, cell in kit.items():
+        for corner in (typical, slow):
+            try:
+                kit_results[(name, corner.name)] = load_result(cell, corner, out / "sim" / name / corner.name,
+                                                               out / "extracted" / f"{name}.spice")
+            except SimError:
+                if name in names and corner in chosen:
+                    raise
+    lacking = [name for name in library_page.page_cells() + library_page.page_kit_cells()
+               if any((name, corner.name) not in (kit_results if name in kit else results)
+                      for corner in (typical, slow))]
+    if lacking:
+        page.unlink(missing_ok=True)
+        echo(f"library page not written: {', '.join(lacking)} lacks current results at {typical.name} and "
+             f"{slow.name}")
+    else:
+        text = library_text(cells, kit, results, kit_results, libraries, areas, out, (typical, slow))
+        written.append(write_view(page, text))
 
     if update:
         commit_views(written, COMMITTED)
     return written
 
 
+def library_text(cells, kit, results, kit_results, libraries, areas, out, corners):
+    unplaced = [name for name, cell in cells.items() if characterisable(cell) and cell.devices
+                and name not in library_page.page_cells()]
+    if unplaced:
+        raise SimError(f"{', '.join(unplaced)} has no group on the library page")
+    entries = {}
+    for name in library_page.page_cells():
+        cell = cells[name]
+        entries[name] = library_page.Entry(
+            cell, library_page.lef_width(out / "lef" / f"{name}.lef"), areas[name],
+            library_page.wiring_ff(out / "extracted" / f"{name}.spice", name),
+            {c.name: library_page.nominal_figures(cell, results[(name, c.name)]) for c in corners})
+    for name in library_page.page_kit_cells():
+        cell = kit[name]
+        width, height = kit_size(name)
+        entries[name] = library_page.Entry(
+            cell, width, round(width * height, 6), library_page.wiring_ff(out / "extracted" / f"{name}.spice", name),
+            {c.name: library_page.nominal_figures(cell, kit_results[(name, c.name)]) for c in corners},
+            {c.name: liberty_figures(cell, libraries[c.name]) for c in corners}, kit=True)
+    names = {c.name: libraries[c.name].names[0] for c in corners}
+    return library_page.write(entries, corners, names)
+
+
 def main(args):
-    names = list(CELLS) if args.all else args.cells
+    names = list(CELLS) + list(KIT_CELLS) if args.all else args.cells
     if not names:
         print("arquet: sim needs a cell name or --all", file=sys.stderr)
         return 2

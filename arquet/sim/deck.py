@@ -4,11 +4,12 @@ from functools import cached_property
 from pathlib import Path
 
 from arquet.sim import arcs as arcs_module
+from arquet.sim import waveform as waveform_module
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, SLEW_HIGH, SLEW_LOW
 
-# a straight ramp whose 20% to 80% time is the Liberty transition
-RAMP_SHARE = SLEW_HIGH - SLEW_LOW
-RAMP_START_NS = 0.02
+# edges follow the driver waveform, scaled so that 20% to 80% is the Liberty transition; the
+# settling time counts from where the edge closes at the rail, well after its slow tail
+EDGE_START_NS = 0.02
 SETTLE_NS = 0.4
 SETTLE_NS_PER_FF = 0.06
 
@@ -26,12 +27,15 @@ class Transient:
     load_ff: float
 
     @property
-    def ramp_ns(self):
-        return self.slew_ns / RAMP_SHARE
+    def edge_ns(self):
+        return waveform_module.driver().duration(self.slew_ns)
 
     @property
     def stop_ns(self):
-        return RAMP_START_NS + self.ramp_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff
+        return EDGE_START_NS + self.edge_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff
+
+    def label(self):
+        return f"{self.event.label()}, {number(self.slew_ns)} ns, {number(self.load_ff)} fF"
 
 
 @dataclass(frozen=True)
@@ -73,10 +77,7 @@ class Deck:
         if measure is None:
             return f"no measure {name}"
         run = self.runs[measure.run]
-        if isinstance(run, Transient):
-            where = f"{run.event.label()}, {run.slew_ns} ns, {run.load_ff} fF"
-        else:
-            where = "state " + " ".join(f"{variable}={value}" for variable, value in run)
+        where = run.label() if isinstance(run, Transient) else state_label(run)
         subject = {"delay": f"delay from {measure.pin} to {measure.output}",
                    "slew": f"slew of {measure.output}", "final": f"final level of {measure.output}",
                    "supply": "charge from VDD", "charge": f"charge through {measure.pin}",
@@ -102,6 +103,10 @@ def net(name):
     return name.lower()
 
 
+def state_label(assignment):
+    return "state " + " ".join(f"{variable}={value}" for variable, value in assignment)
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -124,7 +129,9 @@ class DeckWriter:
         self.netlist = os.path.abspath(netlist)
         self.pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
         self.max_step_ps = max_step_ps
+        self.waveform = waveform_module.driver()
         self.measures = []
+        self.taken = set()
         self.runs = []
         self.control = []
         self.vdd = corner.vdd
@@ -137,11 +144,20 @@ class DeckWriter:
         if missing:
             raise DeckError(f"{cell.name}: the extracted netlist has no port {', '.join(missing)}")
 
-    def measure(self, kind, statement, **fields):
-        name = f"m{len(self.measures)}"
-        self.measures.append(Measure(name, len(self.runs) - 1, kind, **fields))
+    def measure(self, kind, statement, subject="", **fields):
+        """One measure of the current run, named after its kind, subject and run."""
+        run = len(self.runs) - 1
+        name = "_".join(part for part in (kind, subject, str(run)) if part)
+        if name in self.taken:
+            raise DeckError(f"{self.cell.name}: two measures named {name} in run {run}")
+        self.taken.add(name)
+        self.measures.append(Measure(name, run, kind, **fields))
         self.control.append(statement.format(name=name))
         return name
+
+    def begin(self, run, label):
+        self.runs.append(run)
+        self.control += ["", f"* run {len(self.runs) - 1}: {label}"]
 
     def hold(self, values):
         for pin in self.cell.inputs:
@@ -150,16 +166,19 @@ class DeckWriter:
 
     def transient(self, run, capacitance=False):
         cell, event = self.cell, run.event
-        self.runs.append(run)
+        self.begin(run, run.label() + (", pin charge" if capacitance else ""))
         start = 0 if event.rising else 1
         before = arcs_module.pin_values(cell, event.side + ((event.variable, start),))
         after = arcs_module.pin_values(cell, event.side + ((event.variable, 1 - start),))
 
         # stimulus
-        t0, t1 = RAMP_START_NS * 1e-9, (RAMP_START_NS + run.ramp_ns) * 1e-9
         for pin in cell.inputs:
-            low, high = self.vdd * before[pin], self.vdd * after[pin]
-            points = [(0, low), (t0, low), (t1, high), (1, high)] if low != high else [(0, low), (1, low)]
+            first, last = self.vdd * before[pin], self.vdd * after[pin]
+            if first == last:
+                points = [(0, first), (1, first)]
+            else:
+                edge = self.waveform.edge(run.slew_ns * 1e-9, EDGE_START_NS * 1e-9, first, last)
+                points = [(0, first)] + edge + [(1, last)]
             self.control.append(f"alter @v{net(pin)}[pwl] = {pwl(points)}")
         for output in cell.outputs:
             self.control.append(f"alter cload_{net(output)} = {number(run.load_ff * 1e-15)}")
@@ -175,7 +194,7 @@ class DeckWriter:
             out_edge = "rise" if value else "fall"
             switched[output] = value
             self.measure("delay", f"meas tran {{name}} trig v({net(pin)}) val={half} {pin_edge}=1 "
-                         f"targ v({net(output)}) val={half} {out_edge}=last",
+                         f"targ v({net(output)}) val={half} {out_edge}=last", f"{net(pin)}_{net(output)}_{out_edge}",
                          pin=pin, output=output, rises=bool(value))
         for output, value in switched.items():
             if value:
@@ -183,11 +202,12 @@ class DeckWriter:
             else:
                 first, second, edge = high, low, "fall"
             self.measure("slew", f"meas tran {{name}} trig v({net(output)}) val={first} {edge}=last "
-                         f"targ v({net(output)}) val={second} {edge}=last", output=output, rises=bool(value))
+                         f"targ v({net(output)}) val={second} {edge}=last", f"{net(output)}_{edge}",
+                         output=output, rises=bool(value))
         # ngspice cannot find a value at the very end of the run
         for output in cell.outputs:
             self.measure("final", f"meas tran {{name}} find v({net(output)}) at={number(stop - 1e-12)}",
-                         output=output)
+                         net(output), output=output)
 
         # charge
         self.measure("supply", f"meas tran {{name}} integ i(vvdd) from=0 to={number(stop)}")
@@ -195,16 +215,16 @@ class DeckWriter:
             variable = arcs_module.variable_of(cell, event.variable)
             for pin in variable.pins:
                 self.measure("charge", f"meas tran {{name}} integ i(v{net(pin)}) from=0 to={number(stop)}",
-                             pin=pin, rises=bool(after[pin]))
+                             net(pin), pin=pin, rises=bool(after[pin]))
         self.control.append("destroy all")
 
     def leakage(self, assignment):
-        self.runs.append(assignment)
+        self.begin(assignment, "leakage in " + state_label(assignment))
         values = arcs_module.pin_values(self.cell, assignment)
         self.hold(values)
         self.control.append("op")
         for source in ["VDD"] + list(self.cell.inputs):
-            name = self.measure("current", "let {name} = i(v" + net(source) + ")", pin=source)
+            name = self.measure("current", "let {name} = i(v" + net(source) + ")", net(source), pin=source)
             self.control.append(f"print {name}")
         self.control.append("destroy all")
 
@@ -222,5 +242,5 @@ class DeckWriter:
         lines.append(".option method=gear noinit")
         lines.append(".control")
         lines += self.control
-        lines += ["quit", ".endc", ".end"]
+        lines += ["", "quit", ".endc", ".end"]
         return Deck("\n".join(lines) + "\n", list(self.measures), list(self.runs))

@@ -8,6 +8,7 @@ from arquet.sim.arcs import arcs
 from arquet.sim.characterise import FORMAT, digest
 from arquet.sim.grid import LOADS_FF, NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, SLEWS_NS, at_nominal, corners as spec_corners
 from arquet.sim.measure import SimError
+from arquet.sim.waveform import driver
 from arquet.views import liberty
 from arquet.views.verilog import parse, render_condition
 
@@ -15,7 +16,7 @@ LIBRARY = "arquet"
 DELAY_TEMPLATE = "delay_template_7x7"
 ENERGY_TEMPLATE = "energy_template_7x7"
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
-LIBERTY_TOKEN = re.compile(r'\s+|\\[ \t]*\r?\n|/\*.*?\*/|"[^"\n]*"|[{}():;,]|(?:[^\s{}():;,"\\/]|/(?!\*))+',
+LIBERTY_TOKEN = re.compile(r'\s+|\\[ \t]*\r?\n|/\*.*?\*/|"(?:[^"\\\n]|\\[ \t]*\r?\n|\\.)*"|[{}():;,]|(?:[^\s{}():;,"\\/]|/(?!\*))+',
                            re.DOTALL)
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?\Z")
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -50,6 +51,8 @@ def load_result(cell, corner, folder, netlist):
         raise SimError(f"cannot read the extracted netlist of {cell.name}: {error}") from None
     if result.get("netlist_sha256") != current:
         raise SimError(f"{path} was made from another extracted netlist of {cell.name}")
+    if result.get("driver_waveform") != [list(point) for point in driver().points]:
+        raise SimError(f"{path} was made with another driver waveform than the sign-off configuration's")
     return result
 
 

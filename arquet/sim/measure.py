@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-RESULT = re.compile(rf"^(m\d+)\s*=\s*(\S+)(?:\s+(?:targ|from|at)=\s*{NUMBER})*(?:\s+(?:trig|to)=\s*{NUMBER})*\s*$")
+RESULT = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:targ|from|at)=\s*{NUMBER})*(?:\s+(?:trig|to)=\s*{NUMBER})*\s*$")
 VALUE = re.compile(rf"{NUMBER}\Z")
 
 # what ngspice 45 prints in batch mode when all goes well
@@ -99,7 +99,7 @@ def parse(log, expected, where="", describe=None):
             elif not any(pattern.match(line) for pattern in CHATTER):
                 problem = f"unparsed log line {number}: {line}"
             if problem:
-                named = [word for word in re.findall(r"\bm\d+\b", line) if word in wanted]
+                named = [word for word in re.findall(r"\w+", line) if word in wanted]
                 culprit = named[0] if named else next((name for name in expected if name not in values), None)
 
     if stepping and problem is None:

@@ -1,10 +1,8 @@
-import os
-from pathlib import Path
-
+from arquet.sim.arcs import arcs
 from arquet.sim.grid import NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, at_nominal
+from arquet.sim.library import library_name
 from arquet.sim.skew import LOAD_FF as SKEW_LOAD_FF
-
-PICTURE_SIZE = (900, 800)
+from arquet.views import svg
 
 
 class DatasheetError(RuntimeError):
@@ -15,26 +13,26 @@ def pass_pins(cell):
     return [pin for pin in cell.inputs if any(pin in device.diffusion for device in cell.devices)]
 
 
-def picture(gds, png, pdk_root=None):
-    """Draws the layout with the kit's layer colours, for the datasheet."""
+def pictures(cell):
+    """The file names of a cell's pictures beside its datasheet: the layout, and the delay plot of a cell
+    with arcs."""
+    names = {"layout": f"{cell.name}.svg"}
+    if arcs(cell):
+        names["delay"] = f"{cell.name}_delay.svg"
+    return names
+
+
+def drawings(cell, gds, library):
+    """The text of each picture of a cell's datasheet by file name, from its GDS and the Liberty file of
+    the typical corner."""
+    names = pictures(cell)
     try:
-        import klayout.lay as lay
-    except ImportError as error:
-        raise DatasheetError(f"cannot draw {png.name}: {error}") from None
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    colours = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
-    for path in (Path(gds), colours):
-        if not path.exists():
-            raise DatasheetError(f"cannot draw {png.name}: {path} is missing")
-    view = lay.LayoutView()
-    view.load_layout(str(gds))
-    view.load_layer_props(str(colours))
-    view.max_hier()
-    view.zoom_fit()
-    png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), *PICTURE_SIZE)
-    if not png.exists():
-        raise DatasheetError(f"KLayout wrote no {png}")
+        found = {names["layout"]: svg.layout(gds, cell.name)}
+        if "delay" in names:
+            found[names["delay"]] = svg.delay_plot(cell, library)
+    except svg.PictureError as error:
+        raise DatasheetError(str(error)) from None
+    return found
 
 
 def femto(value):
@@ -59,7 +57,7 @@ def table(header, rows):
     return lines
 
 
-def write(cell, area, results, corners, picture_path, skews=None):
+def write(cell, area, results, corners, skews=None):
     """The datasheet of one cell, from its characterisation at each corner, with the rail skew of
     an input stage where it was measured."""
     named = [corner for corner in corners if corner.name in results]
@@ -142,6 +140,20 @@ def write(cell, area, results, corners, picture_path, skews=None):
                              pico(entry["q_ns"]), pico(entry["q_n_ns"])])
         lines += table(["corner", "skew", "edge", "later rail", "A to Q (ps)", "A to Q_N (ps)"], rows) + [""]
 
-    lines += ["## Layout", "",
-              f"{run} draws the layout at build/datasheets/{picture_path.name}, which is not committed.", ""]
+    # pictures
+    names = pictures(cell)
+    layers = [name for name, purpose in svg.LAYERS if (name, purpose) != svg.BOUNDARY]
+    lines += ["## Layout", "", f"![Layout of {cell.name}]({names['layout']})", "",
+              f"The drawing shows the cell's shapes on {', '.join(layers[:-1])} and {layers[-1]}, and its "
+              "boundary, in the fill patterns and colours of the kit's KLayout layer properties, at "
+              f"{svg.SCALE} px a micrometre, with each pin's name above its label.", ""]
+    if "delay" in names:
+        typical = next((corner for corner in corners if corner.process == "tt"), None)
+        if typical is None:
+            raise DatasheetError(f"the datasheet of {cell.name} has no typical corner for its delay plot")
+        slews = ", ".join(f"{slew:g}" for slew in svg.PLOT_SLEWS_NS[:-1]) + f" and {svg.PLOT_SLEWS_NS[-1]:g}"
+        lines += ["## Delay against load", "", f"![Delay against load of {cell.name}]({names['delay']})", "",
+                  f"Rise and fall delay of each arc at {typical.name} against the output load, at input "
+                  f"transitions of {slews} ns, from lib/{library_name(typical)}.lib. Arcs with the same tables, "
+                  "such as the two rails of an input pair, share a panel.", ""]
     return "\n".join(lines)

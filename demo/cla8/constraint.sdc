@@ -2,4 +2,7 @@
 create_clock -name vclk -period 10.0
 set_input_delay 0.0 -clock vclk [all_inputs]
 set_output_delay 0.0 -clock vclk [all_outputs]
-set_load 0.002 [all_outputs]
+
+# port drive and load, as the block is timed
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
+set_load 0.005 [all_outputs]

@@ -5,7 +5,8 @@ export PROCESS = ihp-sg13g2
 export TECH_LEF = $(PLATFORM_DIR)/lef/sg13g2_tech.lef
 export SC_LEF = $(PLATFORM_DIR)/lef/arq_site.lef
 export ADDITIONAL_LEFS += $(sort $(filter-out $(PLATFORM_DIR)/lef/arq_site.lef $(TECH_LEF),$(wildcard $(PLATFORM_DIR)/lef/*.lef)))
-export LIB_FILES = $(PLATFORM_DIR)/lib/arquet_typ_1p20V_25C.lib
+# the kit's Liberty only times the buffer that drives each port, so none of its cells may be placed
+export LIB_FILES = $(PLATFORM_DIR)/lib/arquet_typ_1p20V_25C.lib $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))
 
 # cells that the flow inserts
@@ -13,7 +14,7 @@ export TIEHI_CELL_AND_PORT = arq_tiehi_1 Y
 export TIELO_CELL_AND_PORT = arq_tielo_1 Y
 export MIN_BUF_CELL_AND_PORTS = arq_buf_1 A X
 export FILL_CELLS = arq_fill_8 arq_fill_4 arq_fill_2 arq_fill_1
-export DONT_USE_CELLS =
+export DONT_USE_CELLS = sg13g2_*
 
 # every dual-rail net is fixed, so the resizer may only buffer single-rail nets
 export REMOVE_ABC_BUFFERS = 0

@@ -2,20 +2,39 @@
 
 arquet draws dual-rail adder cells for IHP SG13G2 with gdstk, straight from a table of the kit's layout rule values. It asks whether the DCVSPG logic of Lai and Hwang still beats static DCVS and static CMOS at 1.2 V on sg13_lv devices once parasitics are extracted, and it answers on cells that are clean in the kit's DRC and LVS, that abut, and that route in a real block.
 
-The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A B and P = A xor B), arq_merge_dcvspg_1 (GO = G + GI P and PO = P PI) and arq_sum_dcvspg_1 (S = A xor B xor C), each on both rails, the static cells around them (arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, arq_tiehi_1 and arq_tielo_1), and the tap and fill cells, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. Their pass trees come from `arquet synth`, the recursive Karnaugh-map minimisation of the paper, which also runs on its own as `arquet synth 'EXPR' --control a,b`. The reference manual is doc/reference.rst, the datasheets are in doc/datasheets, and the design review table is doc/design_review.rst.
+The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A B and P = A xor B), arq_merge_dcvspg_1 (GO = G + GI P and PO = P PI) and arq_sum_dcvspg_1 (S = A xor B xor C), each on both rails, the static cells around them (arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, arq_tiehi_1 and arq_tielo_1), and the tap and fill cells, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. Their pass trees come from `arquet synth`, the recursive Karnaugh-map minimisation of the paper, which also runs on its own as `arquet synth 'EXPR' --control a,b`. The reference manual is doc/reference.rst and the design review table is doc/design_review.rst.
 
 ## Commands
 
 Both commands do all set-up on a fresh machine. They install the package and its Python dependencies with pip, so run them as a user who may install packages.
 
-| command | what it does |
-|---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off |
-| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off |
+| command | what it does | wall time on 8 cores |
+|---|---|---|
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off | about 8 minutes |
+| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off | about 11 minutes |
+
+The times are those of the steps that `make test` printed in the run of this change: set-up 5 s, cell build 16 s, extraction 2 s, characterisation with the kit cells of the library page 85 s, both block flows at once 60 s, pytest 162 s, the Icarus check 7 s, block timing 54 s, fill and density 12 s, the buffer depth study 9 s and `signoff run` 50 s. On 2 cores each step takes two to three times as long.
 
 Every `arquet` command, also as `python3 -m arquet`, works on the project tree it is run in, the nearest folder at or above the current one that holds rules/sg13g2.toml.
 
-`make views` rebuilds the committed CDL, LEF, Liberty, Verilog and datasheets in cells/, lef/, lib/, verilog/ and doc/datasheets/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs, the flow's run folder build/demo/cla8 and all other build products stay in build/.
+`make views` rebuilds the committed CDL, LEF, Liberty, Verilog, datasheets and results pages in cells/, lef/, lib/, verilog/, doc/datasheets/ and doc/results/ after a change to a cell, the rules, the generator or the characterisation. GDS, extracted netlists, simulation decks and logs, the flow's run folder build/demo/cla8 and all other build products stay in build/.
+
+## Results so far
+
+Every measured figure lives in a generated page, each naming the run that made it.
+
+| page | what it holds |
+|---|---|
+| doc/datasheets/CELL.md, with CELL.svg and CELL_delay.svg | each cell's pins, timing, energy and leakage at both corners, its layout and its delay against load |
+| doc/results/library.rst | every cell beside the kit cells of like function, characterised by the same code in the same run, with the kit's own Liberty figures |
+| doc/results/drbuf_depth.rst | the buffer depth of the carry chain that the demonstrator uses |
+| doc/results/cla8.rst | the routed DCVSPG adder against the same adder from the kit's cells: area, delay and power |
+
+So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut and route, and the compact generator brings the merge to 17 sites and the carry stage under its 190 ps row at typ. In a routed 8-bit adder, though, the DCVSPG cells lose to the kit's cells: the block is several times slower, with nearly twice the cell area and more power, mostly because every pass pin hands the load behind it back to its driver, and the complement rails are made and paid for inside the block. The kit cells of like function are smaller and carry less wiring than the DCVSPG cells on the library page.
+
+## What the project cannot answer yet
+
+The question itself, whether DCVSPG beats static DCVS and static CMOS once parasitics are extracted, needs the two rival sums, arq_sum_dcvs_1 and arq_sum_cmos_1, and `arquet compare sum`, which are not built. The current-mode XOR2 and its bias cell, the critical charge study and the block comparison without rival banks are not built either. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation, which the pending list holds. Each of these stands as a row in signoff/pending.
 
 ## Tools the project needs
 
@@ -23,10 +42,12 @@ Every `arquet` command, also as `python3 -m arquet`, works on the project tree i
 |---|---|
 | `signoff` | the project's sign-off, run as `signoff run signoff/arquet.toml` |
 | the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | layer map, rules document, DRC and models, read by signoff |
-| Python 3.11 with pip | the package, gdstk, the KLayout module (for the datasheet pictures) and pytest |
+| Python 3.11 with pip | the package, gdstk, the KLayout module (for the layout generator's gap filling and the density check) and pytest |
 | ngspice 45 | characterisation, with the kit's sg13_lv models and their PSP 103 OSDI modules |
 | OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and KLayout | placing and routing demo/cla8 |
 | Icarus Verilog, OpenSTA, Yosys | the view tests and the Icarus check of demo/cla8 |
 | pdftotext (poppler-utils) | `arquet rules check`, which compares the rule table with the kit's layout rules document |
+
+## Sign-off
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which holds every figure not met and every cell, fault, command and study of the architecture not built yet. No release is cut while that list holds a row.

@@ -13,7 +13,7 @@ Single-rail buffer X = A of two inverters.
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.25 | 2.20 |
+| A | input |  | 2.26 | 2.20 |
 | X | output | A |  |  |
 | VDD | inout | power |  |  |
 | VSS | inout | ground |  |  |
@@ -26,13 +26,13 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | X | any | 79.7 | 80.8 | 29.1 | 30.5 | 8.03 |
+| A | X | any | 87.1 | 87.0 | 30.2 | 31.5 | 8.04 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | X | any | 118.8 | 120.0 | 45.5 | 50.8 | 6.66 |
+| A | X | any | 132.5 | 131.7 | 46.7 | 51.8 | 6.63 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -47,4 +47,12 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_buf_1.png, which is not committed.
+![Layout of arq_buf_1](arq_buf_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
+
+## Delay against load
+
+![Delay against load of arq_buf_1](arq_buf_1_delay.svg)
+
+Rise and fall delay of each arc at typ against the output load, at input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib. Arcs with the same tables, such as the two rails of an input pair, share a panel.

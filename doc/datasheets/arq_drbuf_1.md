@@ -13,8 +13,8 @@ Dual-rail buffer, each rail restored by a static inverter of the other rail, Q =
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.03 | 1.96 |
-| A_N | input |  | 2.72 | 2.67 |
+| A | input |  | 2.02 | 1.96 |
+| A_N | input |  | 2.73 | 2.67 |
 | Q | output | !A_N |  |  |
 | Q_N | output | !A |  |  |
 | VDD | inout | power |  |  |
@@ -28,15 +28,15 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A_N | Q | any | 46.4 | 49.2 | 29.4 | 28.9 | 2.53 |
-| A | Q_N | any | 41.5 | 44.0 | 29.3 | 28.7 | 2.53 |
+| A_N | Q | any | 51.3 | 55.3 | 36.6 | 37.2 | 2.58 |
+| A | Q_N | any | 45.1 | 48.9 | 35.9 | 36.4 | 2.58 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A_N | Q | any | 62.2 | 69.7 | 42.2 | 47.0 | 2.18 |
-| A | Q_N | any | 53.9 | 60.3 | 40.4 | 44.3 | 2.18 |
+| A_N | Q | any | 72.2 | 81.9 | 52.3 | 57.5 | 2.21 |
+| A | Q_N | any | 62.4 | 70.8 | 50.7 | 55.8 | 2.21 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -51,4 +51,12 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_drbuf_1.png, which is not committed.
+![Layout of arq_drbuf_1](arq_drbuf_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
+
+## Delay against load
+
+![Delay against load of arq_drbuf_1](arq_drbuf_1_delay.svg)
+
+Rise and fall delay of each arc at typ against the output load, at input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib. Arcs with the same tables, such as the two rails of an input pair, share a panel.

@@ -18,4 +18,6 @@ Rails, NWell and pSD across 1 site, with no device.
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_fill_1.png, which is not committed.
+![Layout of arq_fill_1](arq_fill_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.

@@ -14,13 +14,13 @@ Group generate GO = G + GI P and propagate PO = P PI, both rails.
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
 | G | input |  | 2.60 | 2.58 |
-| G_N | input |  | 3.82 | 3.78 |
-| P | input |  | 6.10 | 6.03 |
-| P_N | input |  | 6.15 | 6.06 |
-| GI | input |  | 5.69 | 5.75 |
-| GI_N | input |  | 5.73 | 5.85 |
-| PI | input |  | 3.33 | 3.39 |
-| PI_N | input |  | 3.49 | 3.55 |
+| G_N | input |  | 3.82 | 3.77 |
+| P | input |  | 6.09 | 6.02 |
+| P_N | input |  | 6.14 | 6.06 |
+| GI | input |  | 5.77 | 5.81 |
+| GI_N | input |  | 5.80 | 5.91 |
+| PI | input |  | 3.41 | 3.46 |
+| PI_N | input |  | 3.56 | 3.61 |
 | GO | output | (G_N & P & GI) \| G |  |  |
 | GO_N | output | G_N & (P_N \| (P & GI_N)) |  |  |
 | PO | output | P & PI |  |  |
@@ -51,43 +51,43 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| G | GO | any | 97.7 | 54.2 | 96.6 | 42.9 | 2.88 |
-| G_N | GO | any | 97.7 | 54.2 | 96.6 | 42.9 | 2.88 |
-| P | GO | any | 103.7 | 61.4 | 103.3 | 43.5 | 3.60 |
-| P_N | GO | any | 103.7 | 61.4 | 103.3 | 43.5 | 3.60 |
-| GI | GO | any | 94.5 | 61.6 | 142.9 | 39.0 | 5.20 |
-| G | GO_N | any | 93.3 | 57.2 | 102.5 | 46.7 | 2.87 |
-| G_N | GO_N | any | 93.3 | 57.2 | 102.5 | 46.7 | 2.87 |
-| P | GO_N | any | 103.4 | 61.3 | 100.2 | 41.3 | 3.60 |
-| P_N | GO_N | any | 103.4 | 61.3 | 100.2 | 41.3 | 3.60 |
-| GI_N | GO_N | any | 94.4 | 60.5 | 142.7 | 37.5 | 5.21 |
-| P | PO | any | 92.7 | 56.1 | 87.3 | 41.3 | 2.83 |
-| P_N | PO | any | 92.7 | 56.1 | 87.3 | 41.3 | 2.83 |
-| PI | PO | any | 83.2 | 52.1 | 130.5 | 36.7 | 4.49 |
-| P | PO_N | any | 92.9 | 56.2 | 89.6 | 43.0 | 2.77 |
-| P_N | PO_N | any | 92.9 | 56.2 | 89.6 | 43.0 | 2.77 |
-| PI_N | PO_N | any | 82.8 | 53.1 | 130.2 | 37.7 | 4.49 |
+| G | GO | any | 118.0 | 62.6 | 108.8 | 53.2 | 3.11 |
+| G_N | GO | any | 118.0 | 62.6 | 108.8 | 53.2 | 3.11 |
+| P | GO | any | 116.3 | 67.9 | 109.5 | 50.4 | 3.86 |
+| P_N | GO | any | 116.3 | 67.9 | 109.5 | 50.4 | 3.86 |
+| GI | GO | any | 110.7 | 76.0 | 160.5 | 53.1 | 5.21 |
+| G | GO_N | any | 106.4 | 69.6 | 111.4 | 61.2 | 3.11 |
+| G_N | GO_N | any | 106.4 | 69.6 | 111.4 | 61.2 | 3.11 |
+| P | GO_N | any | 116.3 | 67.5 | 106.8 | 48.3 | 3.86 |
+| P_N | GO_N | any | 116.3 | 67.5 | 106.8 | 48.3 | 3.86 |
+| GI_N | GO_N | any | 110.6 | 74.6 | 160.3 | 51.4 | 5.23 |
+| P | PO | any | 112.2 | 67.6 | 99.8 | 55.3 | 3.13 |
+| P_N | PO | any | 112.2 | 67.6 | 99.8 | 55.3 | 3.13 |
+| PI | PO | any | 97.2 | 63.7 | 146.6 | 51.9 | 4.55 |
+| P | PO_N | any | 112.1 | 68.0 | 101.6 | 57.1 | 3.13 |
+| P_N | PO_N | any | 112.1 | 68.0 | 101.6 | 57.1 | 3.13 |
+| PI_N | PO_N | any | 96.8 | 64.9 | 146.3 | 52.9 | 4.55 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| G | GO | any | 153.0 | 75.2 | 161.8 | 67.8 | 2.25 |
-| G_N | GO | any | 153.0 | 75.2 | 161.8 | 67.8 | 2.25 |
-| P | GO | any | 161.1 | 88.7 | 170.9 | 70.4 | 2.86 |
-| P_N | GO | any | 161.1 | 88.7 | 170.9 | 70.4 | 2.86 |
-| GI | GO | any | 149.5 | 86.5 | 209.1 | 65.2 | 4.47 |
-| G | GO_N | any | 142.6 | 80.6 | 169.5 | 77.6 | 2.25 |
-| G_N | GO_N | any | 142.6 | 80.6 | 169.5 | 77.6 | 2.25 |
-| P | GO_N | any | 160.7 | 88.4 | 166.0 | 66.8 | 2.86 |
-| P_N | GO_N | any | 160.7 | 88.4 | 166.0 | 66.8 | 2.86 |
-| GI_N | GO_N | any | 149.1 | 85.2 | 208.6 | 62.4 | 4.45 |
-| P | PO | any | 144.0 | 78.6 | 146.6 | 68.0 | 2.20 |
-| P_N | PO | any | 144.0 | 78.6 | 146.6 | 68.0 | 2.20 |
-| PI | PO | any | 132.1 | 72.0 | 189.7 | 62.4 | 3.88 |
-| P | PO_N | any | 144.2 | 78.8 | 150.1 | 71.1 | 2.15 |
-| P_N | PO_N | any | 144.2 | 78.8 | 150.1 | 71.1 | 2.15 |
-| PI_N | PO_N | any | 131.4 | 73.7 | 188.9 | 64.2 | 3.88 |
+| G | GO | any | 178.4 | 88.4 | 171.7 | 79.4 | 2.40 |
+| G_N | GO | any | 178.4 | 88.4 | 171.7 | 79.4 | 2.40 |
+| P | GO | any | 177.0 | 99.8 | 174.7 | 77.3 | 2.99 |
+| P_N | GO | any | 177.0 | 99.8 | 174.7 | 77.3 | 2.99 |
+| GI | GO | any | 170.7 | 107.6 | 229.6 | 77.3 | 4.43 |
+| G | GO_N | any | 160.3 | 100.2 | 178.4 | 92.8 | 2.40 |
+| G_N | GO_N | any | 160.3 | 100.2 | 178.4 | 92.8 | 2.40 |
+| P | GO_N | any | 176.9 | 99.3 | 170.0 | 73.9 | 2.99 |
+| P_N | GO_N | any | 176.9 | 99.3 | 170.0 | 73.9 | 2.99 |
+| GI_N | GO_N | any | 170.3 | 106.1 | 229.4 | 74.5 | 4.43 |
+| P | PO | any | 169.0 | 97.1 | 157.1 | 83.1 | 2.37 |
+| P_N | PO | any | 169.0 | 97.1 | 157.1 | 83.1 | 2.37 |
+| PI | PO | any | 152.6 | 90.7 | 210.3 | 77.6 | 3.89 |
+| P | PO_N | any | 168.8 | 97.6 | 160.4 | 86.0 | 2.37 |
+| P_N | PO_N | any | 168.8 | 97.6 | 160.4 | 86.0 | 2.37 |
+| PI_N | PO_N | any | 151.9 | 92.7 | 209.5 | 79.3 | 3.89 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -116,4 +116,12 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_merge_dcvspg_1.png, which is not committed.
+![Layout of arq_merge_dcvspg_1](arq_merge_dcvspg_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
+
+## Delay against load
+
+![Delay against load of arq_merge_dcvspg_1](arq_merge_dcvspg_1_delay.svg)
+
+Rise and fall delay of each arc at typ against the output load, at input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib. Arcs with the same tables, such as the two rails of an input pair, share a panel.

@@ -13,7 +13,7 @@ Dual-rail to single-rail output Y = !A, with A_N on a dummy gate that matches th
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 2.03 | 1.96 |
+| A | input |  | 2.02 | 1.97 |
 | A_N | input |  | 1.62 | 1.57 |
 | Y | output | !A |  |  |
 | VDD | inout | power |  |  |
@@ -27,13 +27,13 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Y | any | 41.0 | 43.4 | 28.6 | 28.2 | 2.05 |
+| A | Y | any | 44.4 | 48.1 | 35.1 | 35.6 | 2.08 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Y | any | 53.2 | 59.2 | 39.3 | 43.1 | 1.74 |
+| A | Y | any | 61.4 | 69.5 | 49.6 | 54.5 | 1.77 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -48,4 +48,12 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_outinv_1.png, which is not committed.
+![Layout of arq_outinv_1](arq_outinv_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
+
+## Delay against load
+
+![Delay against load of arq_outinv_1](arq_outinv_1_delay.svg)
+
+Rise and fall delay of each arc at typ against the output load, at input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib. Arcs with the same tables, such as the two rails of an input pair, share a panel.

@@ -15,8 +15,8 @@ Generate G = A B and propagate P = A xor B, both rails.
 |---|---|---|---|---|
 | A | input |  | 4.06 | 4.00 |
 | A_N | input |  | 4.52 | 4.46 |
-| B | input |  | 8.33 | 8.42 |
-| B_N | input |  | 7.12 | 7.23 |
+| B | input |  | 8.45 | 8.54 |
+| B_N | input |  | 7.27 | 7.35 |
 | G | output | A & B |  |  |
 | G_N | output | A_N \| (A & B_N) |  |  |
 | P | output | (A_N & B) \| (A & B_N) |  |  |
@@ -45,55 +45,55 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | G | any | 89.8 | 55.1 | 86.0 | 41.4 | 2.72 |
-| A_N | G | any | 89.8 | 55.1 | 86.0 | 41.4 | 2.72 |
-| B | G | any | 80.3 | 52.2 | 127.8 | 37.1 | 2.91 |
-| A | G_N | any | 90.0 | 54.2 | 87.4 | 41.7 | 2.72 |
-| A_N | G_N | any | 90.0 | 54.2 | 87.4 | 41.7 | 2.72 |
-| B_N | G_N | any | 80.5 | 52.1 | 127.4 | 36.4 | 2.91 |
-| A | P | B | 90.8 | 54.2 | 87.5 | 41.4 | 2.72 |
-| A | P | !B | 90.9 | 55.1 | 87.5 | 41.9 | 2.84 |
-| A_N | P | !B | 90.9 | 55.1 | 87.5 | 41.9 | 2.84 |
-| A_N | P | B | 90.8 | 54.2 | 87.5 | 41.4 | 2.72 |
-| B | P | A | 82.2 | 53.1 | 126.9 | 35.6 | 2.91 |
-| B | P | !A | 82.7 | 52.0 | 131.6 | 38.1 | 2.24 |
-| B_N | P | !A | 82.7 | 52.0 | 131.6 | 38.1 | 2.24 |
-| B_N | P | A | 82.2 | 53.1 | 126.9 | 35.6 | 2.91 |
-| A | P_N | !B | 91.1 | 54.4 | 89.5 | 42.8 | 2.84 |
-| A | P_N | B | 90.6 | 55.9 | 85.8 | 41.7 | 2.72 |
-| A_N | P_N | B | 90.6 | 55.9 | 85.8 | 41.7 | 2.72 |
-| A_N | P_N | !B | 91.1 | 54.4 | 89.5 | 42.8 | 2.84 |
-| B | P_N | !A | 82.9 | 54.1 | 128.3 | 36.8 | 2.24 |
-| B | P_N | A | 81.7 | 52.1 | 130.0 | 38.0 | 2.91 |
-| B_N | P_N | A | 81.7 | 52.1 | 130.0 | 38.0 | 2.91 |
-| B_N | P_N | !A | 82.9 | 54.1 | 128.3 | 36.8 | 2.24 |
+| A | G | any | 108.8 | 66.5 | 98.2 | 55.3 | 3.04 |
+| A_N | G | any | 108.8 | 66.5 | 98.2 | 55.3 | 3.04 |
+| B | G | any | 94.1 | 63.7 | 143.7 | 52.2 | 2.94 |
+| A | G_N | any | 108.9 | 65.5 | 99.9 | 55.5 | 3.04 |
+| A_N | G_N | any | 108.9 | 65.5 | 99.9 | 55.5 | 3.04 |
+| B_N | G_N | any | 94.3 | 63.5 | 143.4 | 51.4 | 2.94 |
+| A | P | B | 109.8 | 65.6 | 100.0 | 55.2 | 3.04 |
+| A | P | !B | 110.1 | 66.6 | 99.9 | 55.9 | 3.18 |
+| A_N | P | !B | 110.1 | 66.6 | 99.9 | 55.9 | 3.18 |
+| A_N | P | B | 109.8 | 65.6 | 100.0 | 55.2 | 3.04 |
+| B | P | A | 96.2 | 64.6 | 143.1 | 50.2 | 2.94 |
+| B | P | !A | 96.8 | 63.7 | 147.6 | 53.3 | 2.26 |
+| B_N | P | !A | 96.8 | 63.7 | 147.6 | 53.3 | 2.26 |
+| B_N | P | A | 96.2 | 64.6 | 143.1 | 50.2 | 2.94 |
+| A | P_N | !B | 110.1 | 66.0 | 101.8 | 56.7 | 3.18 |
+| A | P_N | B | 109.6 | 67.4 | 97.9 | 55.5 | 3.04 |
+| A_N | P_N | B | 109.6 | 67.4 | 97.9 | 55.5 | 3.04 |
+| A_N | P_N | !B | 110.1 | 66.0 | 101.8 | 56.7 | 3.18 |
+| B | P_N | !A | 97.0 | 65.9 | 144.5 | 51.7 | 2.26 |
+| B | P_N | A | 95.5 | 63.8 | 145.9 | 53.2 | 2.94 |
+| B_N | P_N | A | 95.5 | 63.8 | 145.9 | 53.2 | 2.94 |
+| B_N | P_N | !A | 97.0 | 65.9 | 144.5 | 51.7 | 2.26 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | G | any | 138.7 | 76.8 | 144.0 | 68.0 | 2.15 |
-| A_N | G | any | 138.7 | 76.8 | 144.0 | 68.0 | 2.15 |
-| B | G | any | 127.6 | 72.0 | 185.4 | 62.8 | 2.51 |
-| A | G_N | any | 139.2 | 75.2 | 146.7 | 68.2 | 2.15 |
-| A_N | G_N | any | 139.2 | 75.2 | 146.7 | 68.2 | 2.15 |
-| B_N | G_N | any | 127.8 | 71.9 | 184.3 | 61.6 | 2.51 |
-| A | P | B | 140.6 | 75.4 | 146.8 | 67.7 | 2.15 |
-| A | P | !B | 140.7 | 76.8 | 146.7 | 68.8 | 2.27 |
-| A_N | P | !B | 140.7 | 76.8 | 146.7 | 68.8 | 2.27 |
-| A_N | P | B | 140.6 | 75.4 | 146.8 | 67.7 | 2.15 |
-| B | P | A | 130.0 | 73.7 | 181.8 | 60.3 | 2.51 |
-| B | P | !A | 132.0 | 71.7 | 192.4 | 64.4 | 1.93 |
-| B_N | P | !A | 132.0 | 71.7 | 192.4 | 64.4 | 1.93 |
-| B_N | P | A | 130.0 | 73.7 | 181.8 | 60.3 | 2.51 |
-| A | P_N | !B | 141.1 | 75.7 | 150.2 | 70.1 | 2.27 |
-| A | P_N | B | 140.0 | 78.2 | 143.7 | 68.6 | 2.15 |
-| A_N | P_N | B | 140.0 | 78.2 | 143.7 | 68.6 | 2.15 |
-| A_N | P_N | !B | 141.1 | 75.7 | 150.2 | 70.1 | 2.27 |
-| B | P_N | !A | 131.3 | 75.4 | 184.3 | 62.7 | 1.93 |
-| B | P_N | A | 129.9 | 71.9 | 189.5 | 64.3 | 2.51 |
-| B_N | P_N | A | 129.9 | 71.9 | 189.5 | 64.3 | 2.51 |
-| B_N | P_N | !A | 131.3 | 75.4 | 184.3 | 62.7 | 1.93 |
+| A | G | any | 163.4 | 95.1 | 154.9 | 83.2 | 2.34 |
+| A_N | G | any | 163.4 | 95.1 | 154.9 | 83.2 | 2.34 |
+| B | G | any | 147.8 | 90.7 | 205.9 | 78.1 | 2.52 |
+| A | G_N | any | 163.6 | 93.6 | 157.9 | 83.7 | 2.34 |
+| A_N | G_N | any | 163.6 | 93.6 | 157.9 | 83.7 | 2.34 |
+| B_N | G_N | any | 148.1 | 90.5 | 204.8 | 76.9 | 2.52 |
+| A | P | B | 165.2 | 93.7 | 157.9 | 83.1 | 2.34 |
+| A | P | !B | 165.4 | 95.2 | 157.5 | 84.1 | 2.46 |
+| A_N | P | !B | 165.4 | 95.2 | 157.5 | 84.1 | 2.46 |
+| A_N | P | B | 165.2 | 93.7 | 157.9 | 83.1 | 2.34 |
+| B | P | A | 150.6 | 92.4 | 202.3 | 75.0 | 2.52 |
+| B | P | !A | 152.4 | 90.6 | 212.9 | 79.9 | 1.93 |
+| B_N | P | !A | 152.4 | 90.6 | 212.9 | 79.9 | 1.93 |
+| B_N | P | A | 150.6 | 92.4 | 202.3 | 75.0 | 2.52 |
+| A | P_N | !B | 165.5 | 94.2 | 161.1 | 85.6 | 2.46 |
+| A | P_N | B | 164.7 | 96.7 | 154.2 | 83.6 | 2.34 |
+| A_N | P_N | B | 164.7 | 96.7 | 154.2 | 83.6 | 2.34 |
+| A_N | P_N | !B | 165.5 | 94.2 | 161.1 | 85.6 | 2.46 |
+| B | P_N | !A | 152.0 | 94.4 | 204.8 | 77.3 | 1.93 |
+| B | P_N | A | 150.1 | 90.8 | 209.9 | 79.6 | 2.52 |
+| B_N | P_N | A | 150.1 | 90.8 | 209.9 | 79.6 | 2.52 |
+| B_N | P_N | !A | 152.0 | 94.4 | 204.8 | 77.3 | 1.93 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -110,4 +110,12 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_pg_dcvspg_1.png, which is not committed.
+![Layout of arq_pg_dcvspg_1](arq_pg_dcvspg_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
+
+## Delay against load
+
+![Delay against load of arq_pg_dcvspg_1](arq_pg_dcvspg_1_delay.svg)
+
+Rise and fall delay of each arc at typ against the output load, at input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib. Arcs with the same tables, such as the two rails of an input pair, share a panel.

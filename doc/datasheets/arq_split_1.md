@@ -29,15 +29,15 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Q | any | 93.3 | 73.1 | 27.6 | 21.0 | 8.17 |
-| A | Q_N | any | 76.9 | 100.2 | 28.1 | 41.7 | 8.17 |
+| A | Q | any | 104.4 | 79.3 | 29.1 | 22.2 | 8.24 |
+| A | Q_N | any | 90.8 | 118.0 | 32.4 | 46.3 | 8.24 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Q | any | 144.1 | 105.4 | 43.5 | 33.7 | 6.75 |
-| A | Q_N | any | 117.1 | 158.1 | 43.2 | 66.3 | 6.75 |
+| A | Q | any | 161.1 | 116.9 | 44.6 | 34.9 | 6.75 |
+| A | Q_N | any | 137.6 | 180.5 | 45.9 | 68.1 | 6.75 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -61,4 +61,12 @@ The skew is the difference between the delays from A to Q and from A to Q_N over
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_split_1.png, which is not committed.
+![Layout of arq_split_1](arq_split_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
+
+## Delay against load
+
+![Delay against load of arq_split_1](arq_split_1_delay.svg)
+
+Rise and fall delay of each arc at typ against the output load, at input transitions of 0.01, 0.05 and 0.2 ns, from lib/arquet_typ_1p20V_25C.lib. Arcs with the same tables, such as the two rails of an input pair, share a panel.

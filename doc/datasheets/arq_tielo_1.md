@@ -43,4 +43,6 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 ## Layout
 
-`arquet sim --all` draws the layout at build/datasheets/arq_tielo_1.png, which is not committed.
+![Layout of arq_tielo_1](arq_tielo_1.svg)
+
+The drawing shows the cell's shapes on NWell, pSD, Activ, GatPoly, Cont, Metal1, Via1 and Metal2, and its boundary, in the fill patterns and colours of the kit's KLayout layer properties, at 100 px a micrometre, with each pin's name above its label.
