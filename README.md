@@ -10,10 +10,10 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does | wall time on 8 cores |
 |---|---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off | about 8 minutes |
-| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off | about 11 minutes |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off | about 5 minutes |
+| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off | about 8 minutes |
 
-The times are those of the steps that `make test` printed in the run of this change: set-up 5 s, cell build 16 s, extraction 2 s, characterisation with the kit cells of the library page 85 s, both block flows at once 60 s, pytest 162 s, the Icarus check 7 s, block timing 54 s, fill and density 12 s, the buffer depth study 9 s and `signoff run` 50 s. On 2 cores each step takes two to three times as long.
+The times come from the steps that .ci/run printed on a fresh clone of the change that added the library page, which took 469 s in all: set-up 4 s, cell build 16 s, extraction 2 s, characterisation with the kit cells of the library page 98 s, both block flows at once 65 s, pytest 181 s, the Icarus check 5 s, block timing 39 s, fill and density 8 s, the buffer depth study 5 s and `signoff run` 38 s. On 2 cores each step takes two to three times as long.
 
 Every `arquet` command, also as `python3 -m arquet`, works on the project tree it is run in, the nearest folder at or above the current one that holds rules/sg13g2.toml.
 
