@@ -39,33 +39,38 @@ study: extract
 	@$(call timed,study,arquet study drbuf-depth)
 
 netlist: rules
-	@$(call timed,netlist,arquet demo cla8 --out build/demo/cla8.v)
+	@$(call timed,netlist,arquet demo cla8 --out build/demo/cla8.v \
+		&& arquet demo cla8 --block cla8_dcvspg --out build/demo/cla8_dcvspg.v)
 
 platform: cells
 	@$(call timed,platform,arquet demo platform)
 
-# each block's flow in its own run folder, both at once on half the cores each; the flow of demo/cla8
-# reads the committed Liberty, so it starts once characterisation has checked it
+# each block's flow in its own run folder, all three at once on a share of the cores, half of them for
+# demo/cla8, whose detailed routing takes longest, and a quarter each for the others; the flows of the
+# own blocks read the committed Liberty, so they start once characterisation has checked it
 flow = rm -rf build/demo/$(1) && mkdir -p build/demo/$(1) && $(MAKE) --no-print-directory -C build/demo/$(1) \
 	-f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(1)/config.mk ARQUET=$(CURDIR) \
-	WORK_HOME=$(CURDIR)/build/demo/$(1) NUM_CORES=$$(( ($$(nproc) + 1) / 2 )) > build/demo/$(1).log 2>&1 \
+	WORK_HOME=$(CURDIR)/build/demo/$(1) NUM_CORES=$$(( ($$(nproc) + $(2) - 1) / $(2) )) > build/demo/$(1).log 2>&1 \
 	|| { tail -40 build/demo/$(1).log; exit 1; }
 
 blocks: sim platform netlist
-	@$(call timed,block flows,($(call flow,cla8)) & own=$$!; ($(call flow,cla8_kit)) & kit=$$!; \
-		wait $$own; first=$$?; wait $$kit; second=$$?; test $$first -eq 0 -a $$second -eq 0)
+	@$(call timed,block flows,($(call flow,cla8,2)) & own=$$!; ($(call flow,cla8_dcvspg,4)) & compared=$$!; \
+		($(call flow,cla8_kit,4)) & kit=$$!; failed=0; for job in $$own $$compared $$kit; do \
+		wait $$job || failed=1; done; test $$failed -eq 0)
 
 cla8: blocks
 
 icarus: cla8
-	@$(call timed,icarus,arquet demo icarus)
+	@$(call timed,icarus,arquet demo icarus && arquet demo icarus --block cla8_dcvspg)
 
+# the comparison is between the block without rival banks and the kit's block
 sta: blocks
-	@$(call timed,block timing,arquet demo sta & own=$$!; arquet demo sta --block cla8_kit & kit=$$!; \
+	@$(call timed,block timing,arquet demo sta --block cla8_dcvspg & own=$$!; \
+		arquet demo sta --block cla8_kit & kit=$$!; \
 		wait $$own; first=$$?; wait $$kit; second=$$?; test $$first -eq 0 -a $$second -eq 0)
 
 power: blocks
-	@$(call timed,block power,arquet demo power && arquet demo power --block cla8_kit)
+	@$(call timed,block power,arquet demo power --block cla8_dcvspg && arquet demo power --block cla8_kit)
 
 results: sta power
 	@$(call timed,results,arquet demo results)
@@ -76,7 +81,8 @@ density: blocks
 views: rules
 	@$(call timed,views,arquet build --all --update && $(SIGNOFF) extract signoff/arquet.toml \
 		&& $(SIGNOFF) extract signoff/arquet.toml $(KIT_CELLS) \
-		&& arquet sim --all --update && arquet study drbuf-depth --update && arquet demo cla8)
+		&& arquet sim --all --update && arquet study drbuf-depth --update && arquet demo cla8 \
+		&& arquet demo cla8 --block cla8_dcvspg)
 
 pytest: sim cla8 pex
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)

@@ -1,5 +1,7 @@
+import os
 import re
 import shutil
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from arquet import ROOT
@@ -24,6 +26,20 @@ def draw(cell, rules, template):
     if "fill" in cell.name:
         return draw_fill(cell.name, cell.width_sites, template)
     return draw_tap(cell.name, rules, template)
+
+
+def drawn(name):
+    rules = RuleTable.load()
+    return draw(CELLS[name](), rules, Template.load(rules))
+
+
+def draw_all(names, jobs=None):
+    """The layouts of the cells named, drawn in parallel processes, in the order named."""
+    jobs = min(jobs or os.cpu_count() or 1, len(names))
+    if jobs <= 1:
+        return [drawn(name) for name in names]
+    with ProcessPoolExecutor(jobs) as pool:
+        return list(pool.map(drawn, names))
 
 
 def specify_lines(cell, echo):
@@ -54,9 +70,8 @@ def build(names, out=None, update=False, echo=print):
     template = Template.load(rules)
     written = []
     layouts = {}
-    for name in names:
+    for name, layout in zip(names, draw_all(names)):
         cell = CELLS[name]()
-        layout = draw(cell, rules, template)
         layouts[name] = (cell, layout)
         gds.write([layout], out / "gds" / f"{name}.gds")
         written += [

@@ -39,6 +39,7 @@ class Cell:
     width_sites: int = 0
     about: str = ""
     trees: dict = field(default_factory=dict)
+    settle_ns: float | None = None
 
     def port(self, name):
         for port in self.ports:

@@ -111,12 +111,13 @@ def parser():
 
     demo = commands.add_parser("demo", help="write the demonstrator's netlist or its ORFS platform")
     demo.add_argument("part", choices=["cla8", "platform", "icarus", "sta", "power", "results", "density"])
-    demo.add_argument("--block", default="cla8", choices=["cla8", "cla8_kit"],
-                      help="routed block that sta and power measure (default: cla8)")
+    demo.add_argument("--block", default="cla8", choices=["cla8", "cla8_dcvspg", "cla8_kit"],
+                      help="block whose netlist is written, checked or measured (default: cla8, the block with "
+                           "the rival sum banks)")
     demo.add_argument("--width", type=int, default=8, help="adder width (default: 8, the only one built)")
-    demo.add_argument("--out", help="netlist file or platform folder (default: demo/cla8/cla8.v or "
+    demo.add_argument("--out", help="netlist file or platform folder (default: demo/BLOCK/BLOCK.v or "
                                     "build/platform/arquet)")
-    demo.add_argument("--netlist", help="netlist that icarus checks (default: the routed netlist of cla8)")
+    demo.add_argument("--netlist", help="netlist that icarus checks (default: the routed netlist of the block)")
 
     return parser
 
@@ -193,6 +194,9 @@ def run_demo(args):
     if args.part in ("sta", "power", "results"):
         return run_measure(args)
     if args.part == "density":
+        if args.block != "cla8":
+            print("arquet: the density check runs on cla8, the block that signoff checks", file=sys.stderr)
+            return 1
         from arquet.demo import density
         from arquet.demo.blocks import BLOCKS
         routed = BLOCKS["cla8"].results / "6_final.gds"
@@ -206,30 +210,37 @@ def run_demo(args):
             print(f"density violation: {violation}")
         print(f"density: {'PASS' if not violations else 'FAIL'}")
         return 0 if not violations else 1
+    if args.part in ("cla8", "icarus") and args.block == "cla8_kit":
+        print("arquet: cla8_kit is synthesised by ORFS from demo/cla8_kit, so it has no generated netlist",
+              file=sys.stderr)
+        return 1
+    banks = args.block == "cla8"
     if args.part == "icarus":
         from arquet.demo import icarus
-        netlist = Path(args.netlist or ROOT / "build" / "demo" / "cla8" / "results" / "ihp-sg13g2" / "cla8" / "base"
-                       / "6_final.v")
+        from arquet.demo.blocks import BLOCKS
+        netlist = Path(args.netlist or BLOCKS[args.block].results / "6_final.v")
         if not netlist.exists():
             print(f"arquet: {netlist} is missing; route the block first with make blocks", file=sys.stderr)
             return 1
         try:
-            count = icarus.check(netlist, icarus.MODELS, ROOT / "build" / "demo" / "icarus")
+            count = icarus.check(netlist, icarus.MODELS, ROOT / "build" / "demo" / "icarus" / args.block,
+                                 banks=banks)
         except icarus.DemoCheckError as error:
             print(f"arquet: {error}", file=sys.stderr)
             return 1
-        print(f"{netlist}: {count} vectors checked, {{CO, S}} equals A + B + CI in every one")
+        checked = "{CO, S}, S_DCVS and S_CMOS agree" if banks else "{CO, S} agrees"
+        print(f"{netlist}: {count} vectors checked, {checked} with A + B + CI in every one")
         return 0
     try:
         if args.part == "platform":
             folder = platform.assemble(Path(args.out or ROOT / "build" / "platform" / "arquet"))
             print(f"platform written to {folder}")
             return 0
-        netlist = cla8.build(args.width)
+        netlist = cla8.build(args.width, banks=banks)
     except (cla8.DemoError, SimError) as error:
         print(f"arquet: {error}", file=sys.stderr)
         return 1
-    path = Path(args.out or ROOT / "demo" / "cla8" / "cla8.v")
+    path = Path(args.out or ROOT / "demo" / args.block / f"{args.block}.v")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(cla8.verilog(netlist, args.width))
     counts = {}

@@ -19,7 +19,7 @@ The last column names the test that covers a finding now, or else the key of the
      - The routed check fails every row cell that has devices and no instance in the block, and the 8-bit adder used neither rival sum.
      - blocks release
      - The demonstrator carries a bank of DCVS sums and a bank of CMOS sums with outputs S_DCVS and S_CMOS, which the Icarus check compares like S.
-     - the routed check of ``signoff run``, which finds every row cell of the library in demo/cla8, and cell:arq_sum_dcvs_1 and cell:arq_sum_cmos_1 for the banks that join it with the rival sums
+     - the routed check of ``signoff run``, which finds every row cell of the library, the rival sums included, in demo/cla8, tests/test_cla8.py test_netlist_uses_every_row_cell_with_devices, and tests/test_cla8_icarus.py test_wrong_rival_sum_fails, whose wrong input, wrong CO_N and swapped rails in one rival sum each fail the Icarus check
    * - R2
      - Taps placed at the template's tap distance break LU.a and LU.b.
      - ``tapcell -distance 36`` on seven rows of arq_site put four taps, all near x = 38 um and none in rows 1, 3 and 5, so Activ at the start of a row lay up to 35.5 um from a tie.
@@ -121,13 +121,13 @@ The last column names the test that covers a finding now, or else the key of the
      - The rival sum banks hang on the same inputs and carries, and the count takes in only the carry tree, the DCVSPG sum bank and the output cells.
      - wrong result
      - A second cla8 without the rival banks is routed for the comparison, and every cell in it is counted.
-     - case:comparison_block
+     - demo/cla8_dcvspg, timed and measured by ``arquet demo sta`` and ``arquet demo power`` with ``--block cla8_dcvspg`` for doc/results/cla8.rst, tests/test_cla8.py test_comparison_block_has_no_rival_sum, and tests/test_results.py, which reads that block's runs
    * - S4
      - Carry-out is never checked against integer addition.
      - The Icarus check compares S, S_DCVS and S_CMOS only, so a wrong CO passes.
      - wrong result
      - {CO, S} is compared with the full 9-bit sum over all 2^17 inputs.
-     - case:carry_out
+     - tests/test_cla8_icarus.py test_co_swap_fails_on_the_carry_out, whose planted inverted carry out fails the check
    * - R16
      - The kit's global density minimums cannot be met inside the block's core.
      - The density deck requires Activ at 35%, GatPoly at 15% and TopMetal1 and TopMetal2 at 25% over the whole layout, the PG cell holds 7.6% Activ and 11.9% GatPoly, and the kit's Activ filler needs about 5.6 um of empty sites in two rows, so almost no Activ fill lands in the core.
@@ -145,13 +145,13 @@ The last column names the test that covers a finding now, or else the key of the
      - The demonstrator needs Liberty, because ORFS reads it, and a rival sum listed in the sign-off configuration without an instance in the routed block fails the routed check.
      - blocks release
      - Cells are characterised before any block, and each rival sum adds its bank to demo/cla8 in the change that adds it.
-     - the Makefile, which characterises every cell before the flow of demo/cla8 and before sign-off, and cell:arq_sum_dcvs_1 and cell:arq_sum_cmos_1
+     - the Makefile, which characterises every cell before the flows of the blocks and before sign-off, and the routed check of ``signoff run`` on demo/cla8, which carries both rival banks from the change that added the rival sums
    * - R19
      - The block comparison gave the DCVSPG adder its complement rails for free.
      - cla8 took 34 rails from the bench against the baseline's 17, and B is a pass pin, so the B to G rise took 168 ps from sg13g2_inv_1 against 116 ps from an ideal source, while 17 inverters would add about 92 um2.
      - wrong result
      - The ports are single-rail through arq_split_1, both blocks are driven by the same kit buffer into the same load, and both get the same ngspice path check.
-     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ for the input stage, demo/cla8_kit and ``arquet demo sta``, which times both blocks driven by sg13g2_buf_2 into 5 fF in OpenSTA and in the same ngspice path run, doc/results/cla8.rst, and case:comparison_block for the block without rival banks
+     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ for the input stage, demo/cla8_kit and ``arquet demo sta``, which times both blocks driven by sg13g2_buf_2 into 5 fF in OpenSTA and in the same ngspice path run, doc/results/cla8.rst, which compares demo/cla8_dcvspg, the block without rival banks, with the baseline
    * - R20
      - The planted carry-out fault could not show what it was meant to show.
      - Joining arq_outinv_1's A to G(7), with A_N already on G(7), makes CO X on every vector, which a != comparison never reports.
@@ -242,8 +242,13 @@ The runs below found faults in the project's own work after the reviews. Each ch
      - tests/test_sim_units.py test_failed_gmin_stepping_that_source_stepping_completes_is_read and test_failed_gmin_stepping_with_no_later_method_completed_fails
    * - F7
      - The density frame passes only from a margin on.
-     - The fill grids make the metal densities swing by about 0.4% with the margin, so a few margins below 269 um pass on a crest of that swing while their neighbours fail Metal3 to Metal5.
+     - The fill grids make the metal densities swing by about 0.4% with the margin, so a few margins below the chosen one pass on a crest of that swing while their neighbours fail Metal3 to Metal5.
      - blocks release
-     - The frame is 269 um, the least margin that passes together with every larger one tried.
+     - The frame is the least margin that passes together with every larger one tried, 269 um for the block of that time and 270 um since the rival banks widened its die.
      - tests/test_density.py test_margin_below_the_chosen_one_fails and ``arquet demo density``
-
+   * - F8
+     - The static DCVS sum at the architecture's sizing flipped nanoseconds late.
+     - With pMOS of two units, the extracted arq_sum_dcvs_1 in the screening deck of ``arquet sim`` left S_N at 0.8 V for most of 2 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ, and S crossed half of VDD 2.0 ns after C, and 9.6 ns after at slow, while the tree fought a pMOS held fully on by an S that C's edge had kicked to -0.2 V.
+     - wrong result
+     - The DCVS pMOS are one unit, which flipped in 0.45 ns and 0.80 ns in the same runs, and the cell's runs settle for 4 ns.
+     - the arcs check of ``signoff run``, which passes every item of arq_sum_dcvs_1 that it simulates at typ and slow, and tests/test_layout.py test_device_counts_and_sizes_of_the_rival_sums

@@ -177,7 +177,7 @@ template/arquet12t.toml fixes the geometry that every row cell shares, so that a
 Row generator
 -------------
 
-arquet/layout/generator.py draws a row cell from its devices in four steps, each in a module of its own: placement in arquet/layout/placement.py, channel routing in arquet/layout/channel.py, pin access in arquet/layout/access.py and drawing in arquet/layout/drawing.py. The generator places the cell in the fewest sites that its rows and its pins allow, routes the six placements with the least estimated wiring, and draws the one whose routes cost least. When none of them routes, it tries again one site wider, up to three sites.
+arquet/layout/generator.py draws a row cell from its devices in four steps, each in a module of its own: placement in arquet/layout/placement.py, channel routing in arquet/layout/channel.py, pin access in arquet/layout/access.py and drawing in arquet/layout/drawing.py. The generator places the cell in the fewest sites that its rows and its pins allow, routes the six placements with the least estimated wiring, and draws the one whose routes cost least. When none of them routes, it tries again one site wider. After one extra site it folds the devices into narrower fingers, two units and then one, which widens the rows but leaves more of the channel free, and at one unit it goes up to three extra sites. At each width it routes in Metal1 and poly first and lets Metal2 run along the tracks only where that fails.
 
 Placement
 ~~~~~~~~~
@@ -186,12 +186,14 @@ Each device folds into equal fingers no wider than the template's finger limit, 
 
 Contacts and gates alternate along a strip at the table's column_pitch. A series node that joins only two finger ends and no gate or port, such as the node inside a stack, gets no contact, and the two gates beside it stand stack_pitch apart. Strips of a row lie Act.b apart. The nMOS row starts Act.b / 2 from the cell's side, because the nearest shape beside it is a neighbour's Activ, and the pMOS row starts NW.c from the side, because its own NWell ends at the cell edge.
 
+A static CMOS cell, in which every gate net drives both rows, is also placed gate over gate. Its fingers are folded so that each gate net has as many nMOS as pMOS fingers, the nMOS strips are laid out as below, and the pMOS strips follow them finger for finger, so that each pair shares one poly column. These paired placements compete with the free ones below at each width, and the cheaper routing wins.
+
 Every order and flip of the nMOS strips is laid out, and the narrowest are kept. Over the best of them the pMOS strips are placed in every order and flip, each strip at the starts that bring one of its nets over a terminal of the same net in the nMOS row, so that cross-coupled loads stand over the devices that drive their outputs. A placement's estimate is the half-perimeter of every net with more than one terminal, weighted by the net's kind, plus the height of the channel for every net that crosses it and for every net over the busiest column. A net that carries data through diffusion, such as a pass tree's inner node, a pass-data input or an output, weighs more than a net that only drives gates, and the supplies weigh least.
 
 Channel routing
 ~~~~~~~~~~~~~~~
 
-The channel is a graph over the signal tracks 2 to 10 and the columns of the placement, which are every contact, every gate and every Metal2 track. Metal1 runs along the tracks and between them at every column. GatPoly runs between the tracks at each gate column, for the nets of that column's gates only, so that a gate's contact may sit on any track over its gate and a gate shared by an nMOS and a pMOS may join across the channel in poly. Metal2 runs between the tracks at every contact and every Metal2 track, joined to Metal1 by a Via1 with its pads. A gate contact sits over its gate, or for a gate beside a stacked neighbour, pushed away from the neighbour until the neighbour's poly clears its pad by Gat.b. Each source or drain contact has a Metal1 stub over its contacts that reaches towards its rail as far as M1.e allows and up to its first track, and a contact of a row's own supply runs straight into the rail. Every wire reaches half its width past its column or track, so that corners are square.
+The channel is a graph over the signal tracks 2 to 10 and the columns of the placement, which are every contact, every gate and every Metal2 track. Metal1 runs along the tracks and between them at every column. GatPoly runs between the tracks at each gate column, for the nets of that column's gates only, so that a gate's contact may sit on any track over its gate and a gate shared by an nMOS and a pMOS may join across the channel in poly. Metal2 runs between the tracks at every contact and every Metal2 track, joined to Metal1 by a Via1 with its pads. Where a cell routes no other way, Metal2 may also run along a track between two Metal2 columns, at three times the cost of Metal1, because it takes that track from the block's router. A gate contact sits over its gate, or for a gate beside a stacked neighbour, pushed away from the neighbour until the neighbour's poly clears its pad by Gat.b. Each source or drain contact has a Metal1 stub over its contacts that reaches towards its rail as far as M1.e allows and up to its first track, and a contact of a row's own supply runs straight into the rail. Every wire reaches half its width past its column or track, so that corners are square.
 
 Each piece of the graph carries the rectangles it would draw, and two pieces conflict where those rectangles, given to different nets, come closer than the layer's spacing rule (M1.b, M1.e to a rail, Mn.b, V1.b, Gat.b, Cnt.b), or where a contact or a poly wire comes closer to diffusion than Cnt.e or Gat.d. A piece that a fixed shape of another net conflicts with is barred to every net but that one, and the cell's sides bar every piece within half a spacing of the edge.
 
@@ -237,6 +239,14 @@ Every cell has the template's height. The library page doc/results/library.rst g
      - S = A xor B xor C, both rails
      - inputs A, A_N, B, B_N, C, C_N, outputs S, S_N
      - 8 nMOS of two units and 2 pMOS
+   * - arq_sum_dcvs_1
+     - S = A xor B xor C, both rails, static DCVS
+     - inputs A, A_N, B, B_N, C, C_N, outputs S, S_N
+     - a tree of 10 nMOS of three units and a cross-coupled pair of pMOS of one unit
+   * - arq_sum_cmos_1
+     - S = (A + B + C) CO_N + A B C, the sum of a static CMOS mirror adder
+     - inputs A, B, C, CO_N, output S
+     - a mirror stage of 7 nMOS and 7 pMOS and an inverter, each pMOS twice its nMOS
    * - arq_drbuf_1
      - Q = !A_N and Q_N = !A, a static inverter on each rail, cross-wired
      - inputs A, A_N, outputs Q, Q_N
@@ -303,6 +313,10 @@ Each cell also has the supply pins VDD and VSS. The pass trees come from the dua
 
 Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes.
 
+The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn by the same generator in the same template. arq_sum_dcvs_1 is the static DCVS sum of the paper's Table I. One nMOS tree of depth 3 pulls S or S_N to VSS, its A level onto the nodes where B xor C is 1 and 0, its B level onto the nodes where C is 1 and 0, and its C level to VSS. Each tree device is three units wide, so each path conducts like one unit device, and the cross-coupled pMOS that hold the other output high are one unit each. The architecture gives them two units, but with two the extracted latch flipped 2.0 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ and 9.6 ns after at slow, because the tree could not pull its side far enough below VDD against a pMOS held fully on. With one unit it flips in 0.45 ns and 0.80 ns in the same runs, which were ngspice runs of the screening deck of ``arquet sim`` on the two extracted layouts. The latch still flips only once the tree has won that fight, so ``arquet sim`` lets each of its runs settle for 4 ns instead of 0.4 ns. Its datasheet gives its delays, which are several times those of arq_sum_dcvspg_1.
+
+arq_sum_cmos_1 is the eight-and-eight sum stage of a static mirror adder with its output inverter. It takes the complement of its own carry out, CO_N, as the paper's circuit does, and its stage pulls low when (A + B + C) CO_N + A B C is true. Each nMOS path, A, B or C in series with CO_N at two units each and A, B and C in series at three units each, conducts like one unit device, each pMOS is twice its nMOS, and the inverter is of one and two units. The stage's pull-up mirrors the pull-down, so the cell is placed gate over gate.
+
 The static cells use an nMOS of one unit and a pMOS of two in every inverter, but for arq_split_1. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, with 5 fF on each rail and a 0.05 ns input transition, and the specification bounds it at 10% at typ on both edges of A. Q comes from two inverters, a first of one nMOS unit and three pMOS units and a second of two and three. Q_N comes from A through a transmission gate of one unit each, whose nMOS gate sits at VDD and whose pMOS gate at VSS so that it always conducts, and then an inverter of two and four units. The transmission gate stands in for the first inverter of Q, so both rails end in inverters of nearly one strength and the match holds over a range of loads, where a dummy gate on a single inverter would match the rails at one load only. A therefore reaches a source and drain as well as gates, and its datasheet lists it as a pin that passes data. arquet/sim/skew.py measures the skew on the extracted netlist at each corner during ``arquet sim``, and the datasheet doc/datasheets/arq_split_1.md gives both. tests/test_split_skew.py holds the typ figure to the limit. The tie cells drive Y through a device whose gate is an inner net, so that no gate that a block wires to a constant sits on a rail. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
 
 The LEF class of the logic cells is CORE, that of arq_tap_1 is CORE WELLTAP, that of the fill cells is CORE SPACER and those of the tie cells are CORE TIEHIGH and CORE TIELOW. All use SITE arq_site.
@@ -364,12 +378,12 @@ Over every function of three inputs the synthesis meets the 6 devices of a plain
 Demonstrator
 ------------
 
-demo/cla8 is the 8-bit carry-look-ahead adder of equations (1) to (6) of Lai and Hwang's DCVSPG paper, section IV, on the project's own site and cells. It adds A[7:0], B[7:0] and CI into S[7:0] and CO, all single-rail ports.
+demo/cla8 is the 8-bit carry-look-ahead adder of equations (1) to (6) of Lai and Hwang's DCVSPG paper, section IV, on the project's own site and cells. It adds A[7:0], B[7:0] and CI into S[7:0] and CO, all single-rail ports. Beside its own sums it carries a bank of each rival sum, with the outputs S_DCVS[7:0] and S_CMOS[7:0], so that every row cell of the library is routed in one block. demo/cla8_dcvspg is the same adder without the banks, routed on its own as the block that is compared with the kit's adder, because the banks load its inputs and carries.
 
 Netlist
 ~~~~~~~
 
-``arquet demo cla8`` writes the structural Verilog demo/cla8/cla8.v, which is committed with a first line that names its generator. Each single-rail input enters through arq_split_1. Position -1 carries G = CI and P = 0, with P from arq_tielo_1 and its complement from arq_tiehi_1. An arq_pg_dcvspg_1 for each bit gives its generate and propagate, and a Brent-Kung tree of arq_merge_dcvspg_1 over positions -1 to 7 gives every carry. Each sum bit is an arq_sum_dcvspg_1 on the bit's A and B and the carry into it, and leaves through arq_outinv_1. CO leaves through arq_outinv_1 and arq_buf_1.
+``arquet demo cla8`` writes the structural Verilog demo/cla8/cla8.v, which is committed with a first line that names its generator. Each single-rail input enters through arq_split_1. Position -1 carries G = CI and P = 0, with P from arq_tielo_1 and its complement from arq_tiehi_1. An arq_pg_dcvspg_1 for each bit gives its generate and propagate, and a Brent-Kung tree of arq_merge_dcvspg_1 over positions -1 to 7 gives every carry. Each sum bit is an arq_sum_dcvspg_1 on the bit's A and B and the carry into it, and leaves through arq_outinv_1. CO leaves through arq_outinv_1 and arq_buf_1. In demo/cla8, each bit also has an arq_sum_dcvs_1 on the same rails, whose S drives S_DCVS of the bit, and an arq_sum_cmos_1 on the true rails of A, B and the carry into the bit, whose CO_N is the complement rail of G of the bit from the merge tree, the carry out's complement, and whose S drives S_CMOS. That rail reaches only gates in the CMOS sum, so it is taken as the tree leaves it. ``arquet demo cla8 --block cla8_dcvspg`` writes demo/cla8_dcvspg/cla8_dcvspg.v, the same netlist without the banks under the module name cla8_dcvspg.
 
 A merge passes GI to GO and PI to PO, the sum passes its carry to S, and the PG cell passes B to its outputs, so each of these adds one pass level to what it passes. Before a pass input would receive a signal with as many pass levels as the buffer depth, the generator restores that signal with one arq_drbuf_1, which every later use shares. The depth is read from doc/results/drbuf_depth.toml through ``arquet.studies.drbuf_depth.chosen_depth``. The generator refuses any width but 8, and refuses a wire whose name equals a port's but for case, because LVS joins such a wire to the port.
 
@@ -389,6 +403,10 @@ A merge passes GI to GO and PI to PO, the sum passes its carry to S, and the PG 
      - 6
    * - arq_sum_dcvspg_1
      - 8
+   * - arq_sum_dcvs_1, only in demo/cla8
+     - 8
+   * - arq_sum_cmos_1, only in demo/cla8
+     - 8
    * - arq_outinv_1
      - 9
    * - arq_buf_1
@@ -401,7 +419,7 @@ The taps and fills that the flow adds come on top of these.
 Platform and flow
 ~~~~~~~~~~~~~~~~~
 
-``arquet demo platform`` assembles the ORFS platform in build/platform/arquet. It copies the kit's technology LEF, the project's LEF, the typ Liberty and the GDS of every cell, the files of demo/platform, the kit's typ Liberty, and the parasitics, KLayout technology and layer map files of the ORFS ihp-sg13g2 platform, and it writes make_tracks.tcl and pdn.tcl from the template, so that no pitch or rail width is typed twice. The kit's Liberty is there only to time the kit buffer that drives each port, and the platform makes every kit cell dont_use, so the flow places none of them. The command stops and names the view when a cell's LEF, GDS or Liberty cell is missing. ``make cla8`` runs ORFS with demo/cla8/config.mk in its own run folder, build/demo/cla8, after characterisation and with OR_SEED = 1, and prints its wall time.
+``arquet demo platform`` assembles the ORFS platform in build/platform/arquet. It copies the kit's technology LEF, the project's LEF, the typ Liberty and the GDS of every cell, the files of demo/platform, the kit's typ Liberty, and the parasitics, KLayout technology and layer map files of the ORFS ihp-sg13g2 platform, and it writes make_tracks.tcl and pdn.tcl from the template, so that no pitch or rail width is typed twice. The kit's Liberty is there only to time the kit buffer that drives each port, and the platform makes every kit cell dont_use, so the flow places none of them. The command stops and names the view when a cell's LEF, GDS or Liberty cell is missing. ``make cla8`` runs ORFS with demo/cla8/config.mk in its own run folder, build/demo/cla8, after characterisation and with OR_SEED = 1, and prints its wall time. demo/cla8_dcvspg/config.mk and the kit baseline run at the same time in their own folders, each flow on a third of the cores. demo/cla8_dcvspg takes the settings below, but for its netlist, its constraints file, which is a copy of that of demo/cla8, and its floorplan of 12 rows of 125 sites in a die of 69.6 by 70.56 um.
 
 .. list-table::
    :header-rows: 1
@@ -412,13 +430,13 @@ Platform and flow
    * - netlist
      - demo/cla8/cla8.v as SYNTH_NETLIST_FILES, so that Yosys does not remap it
    * - floorplan
-     - 12 rows of 125 arq_site sites in a die of 69.6 by 70.56 um
+     - 14 rows of 155 arq_site sites in a die of 84 by 80.64 um, which the rival banks leave about as full as demo/cla8_dcvspg
    * - tracks
      - make_tracks.tcl, Metal1, Metal3 and Metal5 on the template's track pitch from the core's edge, Metal2 and Metal4 on the site width through every site's centre, and the top metals as the kit's platform lays them
    * - constraints
      - demo/cla8/constraint.sdc, every input driven by the kit's sg13g2_buf_2 and every output loaded with 5 fF, as the block is timed
    * - fixed nets
-     - every net of the netlist but the ports is dont_touch (demo/platform/dont_touch.tcl), so the resizer can buffer only single-rail ports, with arq_buf_1
+     - every net of the netlist but the ports A, B, S, S_DCVS, S_CMOS, CI and CO is dont_touch (demo/platform/dont_touch.tcl), so the resizer can buffer only single-rail ports, with arq_buf_1
    * - taps
      - ``tapcell -distance 18`` with arq_tap_1 as tap and endcap
    * - supplies
@@ -433,31 +451,31 @@ The config names the kit's platform, ihp-sg13g2, because ORFS looks up the GDS l
 Checks of the block
 ~~~~~~~~~~~~~~~~~~~
 
-The routed check of ``signoff run`` reads build/demo/cla8/results/ihp-sg13g2/cla8/base/6_final.odb and 6_final.gds. It requires every row cell with devices as now drawn in the block, and runs the kit's DRC and an LVS of the whole block. ``arquet demo icarus`` runs demo/cla8/cla8_tb.v in Icarus Verilog on the routed netlist with the cells' Verilog models from verilog/. The bench reads all 2^17 vectors from a file that arquet/demo/icarus.py writes with its count on the first line, compares {CO, S} with the 9-bit sum by !==, so that an X fails, stops at the first mismatch and prints the number of vectors checked. The check fails on a truncated or garbled vector file and on any output line that the bench does not print.
+The routed check of ``signoff run`` reads build/demo/cla8/results/ihp-sg13g2/cla8/base/6_final.odb and 6_final.gds. It requires every row cell with devices as now drawn in the block, and runs the kit's DRC and an LVS of the whole block. ``arquet demo icarus`` runs demo/cla8/cla8_tb.v in Icarus Verilog on the routed netlist with the cells' Verilog models from verilog/. The bench reads all 2^17 vectors from a file that arquet/demo/icarus.py writes with its count on the first line, compares {CO, S} with the 9-bit sum by !==, so that an X fails, and S_DCVS and S_CMOS with its low 8 bits, because the rival sums have no carry out. It stops at the first mismatch and prints the number of vectors checked. ``arquet demo icarus --block cla8_dcvspg`` runs the same bench without the macro BANKS on the routed demo/cla8_dcvspg, which it then instantiates instead, and compares {CO, S} alone. The check fails on a truncated or garbled vector file and on any output line that the bench does not print.
 
 Block timing
 ~~~~~~~~~~~~
 
-``arquet demo sta`` times the routed block in OpenSTA at typ and slow with the project's Liberty, the router's parasitics from 6_final.spef and the constraints of demo/cla8/constraint.sdc. Every input is driven as by the kit's sg13g2_buf_2 and every output carries 5 fF, as in the kit baseline. A pass pin's Liberty capacitance is measured with the outputs unloaded, so before timing, arquet/demo/timing.py adds to each net that drives a pass pin the whole load of the output that the pin reaches. That load is the output's wiring, its pins and, in turn, what its own pass pins see, taken from the outputs back, and the largest output where a pin reaches several, since one path conducts at a time. OpenSTA takes these as ``set_load`` on top of the parasitics.
+``arquet demo sta --block cla8_dcvspg`` times the routed comparison block in OpenSTA at typ and slow with the project's Liberty, the router's parasitics from 6_final.spef and the block's constraints. Every input is driven as by the kit's sg13g2_buf_2 and every output carries 5 fF, as in the kit baseline. A pass pin's Liberty capacitance is measured with the outputs unloaded, so before timing, arquet/demo/timing.py adds to each net that drives a pass pin the whole load of the output that the pin reaches. That load is the output's wiring, its pins and, in turn, what its own pass pins see, taken from the outputs back, and the largest output where a pin reaches several, since one path conducts at a time. OpenSTA takes these as ``set_load`` on top of the parasitics.
 
-The slowest path at typ then runs once in ngspice on the whole routed block, every cell from its netlist by ``signoff extract`` and every wire from the SPEF, with the kit's sg13g2_buf_2 on each input. The input vector is the first, in a fixed pseudo-random order, whose switching moves the path's end as OpenSTA's path does and toggles every net of the path. OpenSTA's delay from port to port must lie between 0.95 and 1.20 times the ngspice delay, and the command fails otherwise or when either delay is missing. doc/results/cla8.rst gives the slowest path, both delays, their ratio and the largest load added, from the run ``arquet demo sta``.
+The slowest path at typ then runs once in ngspice on the whole routed block, every cell from its netlist by ``signoff extract`` and every wire from the SPEF, with the kit's sg13g2_buf_2 on each input. The input vector is the first, in a fixed pseudo-random order, whose switching moves the path's end as OpenSTA's path does and toggles every net of the path. OpenSTA's delay from port to port must lie between 0.95 and 1.20 times the ngspice delay, and the command fails otherwise or when either delay is missing. doc/results/cla8.rst gives the slowest path, both delays, their ratio and the largest load added, from the run ``arquet demo sta``. The make targets time demo/cla8_dcvspg and the kit baseline, and demo/cla8 with its banks is not timed.
 
 Kit baseline
 ~~~~~~~~~~~~
 
-demo/cla8_kit is the same adder, ``assign {CO, S} = A + B + CI``, through ORFS on the kit's own ihp-sg13g2 platform with the kit's standard cells, in its own run folder build/demo/cla8_kit with OR_SEED = 1. Its constraints drive every input as by sg13g2_buf_2 and load every output with 5 fF. Its core is 15 rows of 113 kit sites, 54.24 by 56.7 um, the smallest that the platform's supply grid accepts, inside a die of 96.48 by 102.06 um whose margins keep the output pins clear of the supply ring. Synthesis keeps ORFS's defaults, abc included. The baseline's slowest path goes through the same OpenSTA and ngspice steps as demo/cla8, with the kit's cell netlists in ngspice, which are schematics without the wiring inside each cell.
+demo/cla8_kit is the same adder, ``assign {CO, S} = A + B + CI``, through ORFS on the kit's own ihp-sg13g2 platform with the kit's standard cells, in its own run folder build/demo/cla8_kit with OR_SEED = 1. Its constraints drive every input as by sg13g2_buf_2 and load every output with 5 fF. Its core is 15 rows of 113 kit sites, 54.24 by 56.7 um, the smallest that the platform's supply grid accepts, inside a die of 96.48 by 102.06 um whose margins keep the output pins clear of the supply ring. Synthesis keeps ORFS's defaults, abc included. The baseline's slowest path goes through the same OpenSTA and ngspice steps as demo/cla8_dcvspg, with the kit's cell netlists in ngspice, which are schematics without the wiring inside each cell.
 
 Density
 ~~~~~~~
 
 The kit's global density minimums, such as 35% of Activ and of every metal and 15% of GatPoly, cannot be met inside a core of these cells. ``arquet demo density`` therefore places the routed block in a die frame with the kit's seal ring from sealring.py, fills the frame with the kit's filler.py (Activ and GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2) while the block itself stays unfilled, so that its parasitics remain the router's, and runs the kit's density deck, run_drc.py with --density_only, on the whole die. Any violation fails the command, and so does a missing tool, a missing or garbled report, or a fill layer left empty.
 
-The frame is 269 um on every side, the least whole margin that passes together with every larger one, set in arquet/demo/density.py. The seal ring leaves a wide band with little fill in it, which is why the frame is so wide. The command prints the core and die area.
+The frame is 270 um on every side, the least whole margin that passes together with every larger one, set in arquet/demo/density.py. The seal ring leaves a wide band with little fill in it, which is why the frame is so wide. The command prints the core and die area.
 
 Power
 ~~~~~
 
-``arquet demo power`` runs a fixed random sequence of 1,000 input vectors, one every 10 ns, through the routed netlist in Icarus with the cells' Verilog models, and hands the activity to OpenSTA's report_power at typ with the router's parasitics. ``arquet demo results`` writes doc/results/cla8.rst from the timing and power runs of demo/cla8 and of the kit baseline. tests/test_power.py checks the switching power against a sum of half C times VDD squared over every toggle of the same run, from the parasitics, the Liberty pin capacitance and the activity.
+``arquet demo power`` runs a fixed random sequence of 1,000 input vectors, one every 10 ns, through the routed netlist in Icarus with the cells' Verilog models, and hands the activity to OpenSTA's report_power at typ with the router's parasitics. ``arquet demo results`` writes doc/results/cla8.rst from the timing and power runs of demo/cla8_dcvspg and of the kit baseline. tests/test_power.py checks the switching power against a sum of half C times VDD squared over every toggle of the same run, from the parasitics, the Liberty pin capacitance and the activity.
 
 Characterisation
 ----------------
@@ -504,7 +522,7 @@ Stimulus and measurements
 
 Every input edge follows the driver waveform of the sign-off configuration, the list under [models] waveform in signoff/arquet.toml, which the characteriser reads from there. The list is the rising output of an extracted sg13g2_buf_1 at typ driving one like input, itself driven by a like buffer so that its edge is a real one. Its time is in units of its 20% to 80% time, its early dip below the start is clipped to 0, and its tail is cut where it reaches 99.5% and closed at 1, so that it rises strictly. ``python3 -m arquet.sim.waveform`` derives it by simulation and prints it, and ``--write`` puts it into the configuration. A rising pin follows the list scaled so that its 20% to 80% time is the Liberty input transition, and a falling pin follows its mirror, VDD times 1 less the share of swing, as signoff does, so a pair is driven by one rising and one mirrored edge.
 
-Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
+Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given 4 ns in place of the 0.4 ns, for the reason given under Cells. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
 
 .. list-table::
    :header-rows: 1
@@ -570,7 +588,7 @@ Library page
 Run size
 ~~~~~~~~
 
-``arquet sim`` prints each session's count of transients and operating points and its run time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and sum cells screen every group with more than one allowed state. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
+``arquet sim`` prints each session's count of transients and operating points and its run time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and the three sums screen every group with more than one allowed state. arq_sum_dcvs_1 takes the longest, because of its longer runs. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
 
 Commands
 --------
@@ -615,22 +633,22 @@ Commands
      - with synth, compares the tree given with the expression instead and lists the inputs where they differ
    * - ``arquet study drbuf-depth [--jobs N] [--update]``
      - runs the buffer depth study and writes build/results/drbuf_depth.rst and .toml, with --update also to doc/results/
-   * - ``arquet demo cla8 [--out FILE]``
-     - writes the netlist of the demonstrator, demo/cla8/cla8.v unless another file is given
+   * - ``arquet demo cla8 [--block cla8|cla8_dcvspg] [--out FILE]``
+     - writes the netlist of the demonstrator, demo/cla8/cla8.v, or of the comparison block, demo/cla8_dcvspg/cla8_dcvspg.v, unless another file is given
    * - ``arquet demo platform``
      - assembles the ORFS platform in build/platform/arquet
-   * - ``arquet demo icarus [--netlist FILE]``
-     - checks the routed netlist of demo/cla8, or the netlist given, over all 2^17 inputs
-   * - ``arquet demo sta [--block cla8|cla8_kit]``
+   * - ``arquet demo icarus [--block cla8|cla8_dcvspg] [--netlist FILE]``
+     - checks the routed netlist of the block, or the netlist given as that block, over all 2^17 inputs
+   * - ``arquet demo sta [--block cla8|cla8_dcvspg|cla8_kit]``
      - times the routed block at typ and slow, runs its slowest typ path in ngspice and checks the ratio
-   * - ``arquet demo power [--block cla8|cla8_kit]``
+   * - ``arquet demo power [--block cla8|cla8_dcvspg|cla8_kit]``
      - the block's power at typ over the fixed random sequence
    * - ``arquet demo results [--out DIR]``
-     - writes cla8.rst from both blocks' timing and power runs, in build/results unless another folder is given
+     - writes cla8.rst from the timing and power runs of demo/cla8_dcvspg and demo/cla8_kit, in build/results unless another folder is given
    * - ``arquet demo density``
      - frames, seals and fills the routed demo/cla8 and runs the kit's density deck on the die
    * - ``make blocks``, ``make icarus``, ``make results``, ``make density``
-     - builds, characterises and routes demo/cla8 and demo/cla8_kit at once in build/demo, and then checks cla8 in Icarus, measures both blocks or checks the density
+     - builds, characterises and routes demo/cla8, demo/cla8_dcvspg and demo/cla8_kit at once in build/demo, and then checks both own blocks in Icarus, measures demo/cla8_dcvspg and the baseline, or checks the density of demo/cla8
    * - ``make views``
      - builds every cell, extracts it and the kit cells, characterises them, and updates every committed view
    * - ``make pex``
@@ -647,7 +665,7 @@ Every command works on the project tree in which it is run, the nearest folder a
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the driver waveform under [models], the routed block demo/cla8 under [routed], the carry bench, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets and their pictures, library page, study results and demonstrator netlist with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and routes demo/cla8 before ``signoff run``, so the rebuilt and routed checks judge fresh views.
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the driver waveform under [models], the routed block demo/cla8 under [routed], the carry bench, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets and their pictures, library page, study results and both demonstrator netlists with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and routes demo/cla8 before ``signoff run``, so the rebuilt and routed checks judge fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 
@@ -674,6 +692,9 @@ Each [[fault]] entry of signoff/arquet.toml names a patch in tests/faults whose 
    * - sum_q_swap
      - exchanges S and S_N in the device lines of the committed schematic of arq_sum_dcvspg_1
      - lvs
+   * - dcvs_c_swap
+     - exchanges C and C_N in the devices of arq_sum_dcvs_1, so that its schematic and layout both follow while its function, Verilog model and Liberty stay as they are
+     - logic
    * - drbuf_q_swap
      - exchanges Q and Q_N in the devices of arq_drbuf_1, so that its schematic and layout both follow while its function, Verilog model and Liberty stay as they are
      - logic
@@ -691,7 +712,3 @@ The parts below are not built. Each carries a rule that its first version must k
      - rule
    * - current-mode XOR2 benches
      - Swing, delay and rate are each the worst result over switching A and switching B, in both states of the other input and for both output edges, with every input pair driven by a like gate.
-   * - block comparison with the kit's adder
-     - A second cla8 without the DCVS and CMOS sum banks is routed for the comparison, and every cell in it counts, the pg cells and buffers included.
-   * - Icarus check of the rival banks
-     - The check compares S_DCVS and S_CMOS with the low 8 bits of the sum over all 2^17 inputs, beside {CO, S} against the full 9-bit sum.

@@ -150,3 +150,16 @@ def test_routing_is_deterministic(generator, rules, template):
     second = Channel(placement, cell, rules, template, generator.weights(cell)).route()
     assert {net: [(e.start, e.end) for e in r.edges] for net, r in first.items()} == \
         {net: [(e.start, e.end) for e in r.edges] for net, r in second.items()}
+
+
+def metal2_along_tracks(channel):
+    return [edge for edges in channel.edges.values() for edge in edges
+            if edge.start[0] == edge.end[0] == "Metal2" and edge.start[1] == edge.end[1]]
+
+
+def test_metal2_runs_along_a_track_only_when_offered(drbuf, rules, template, generator):
+    cell, channel, _ = drbuf
+    assert not metal2_along_tracks(channel)
+    offered = Channel(channel.placement, cell, rules, template, generator.weights(cell), across=True)
+    found = metal2_along_tracks(offered)
+    assert found and all(edge.cost >= 3 * abs(edge.end[2] - edge.start[2]) for edge in found)

@@ -129,3 +129,37 @@ def test_platform_names_a_missing_liberty_cell(tmp_path, monkeypatch):
 def test_platform_refuses_a_missing_kit(tmp_path):
     with pytest.raises(DemoError, match="the kit's technology LEF is missing"):
         platform.assemble(tmp_path / "platform", pdk_root=tmp_path / "nokit")
+
+
+def test_comparison_block_has_no_rival_sum():
+    netlist = build(banks=False)
+    cells = {cell for cell, _, _ in netlist.instances}
+    assert not cells & {"arq_sum_dcvs_1", "arq_sum_cmos_1"}
+    assert [line for line in verilog(netlist).splitlines() if line.startswith("module")] == \
+        ["module cla8_dcvspg (A, B, CI, S, CO);"]
+    assert [entry for entry in build().instances if entry[0] not in ("arq_sum_dcvs_1", "arq_sum_cmos_1")] == \
+        netlist.instances
+
+
+def test_committed_comparison_netlist_is_the_generated_one():
+    assert (ROOT / "demo" / "cla8_dcvspg" / "cla8_dcvspg.v").read_text() == verilog(build(banks=False))
+
+
+def test_rival_sums_take_the_inputs_and_carries_of_the_dcvspg_sum():
+    netlist = build()
+    sums = [pins for cell, _, pins in netlist.instances if cell == "arq_sum_dcvspg_1"]
+    dcvs = [pins for cell, _, pins in netlist.instances if cell == "arq_sum_dcvs_1"]
+    cmos = [pins for cell, _, pins in netlist.instances if cell == "arq_sum_cmos_1"]
+    assert len(sums) == len(dcvs) == len(cmos) == 8
+    for bit, (own, first, second) in enumerate(zip(sums, dcvs, cmos)):
+        inputs = {pin: own[pin] for pin in ("A", "A_N", "B", "B_N", "C", "C_N")}
+        assert {pin: first[pin] for pin in inputs} == inputs
+        assert (first["S"], second["S"]) == (f"S_DCVS[{bit}]", f"S_CMOS[{bit}]")
+        assert {pin: second[pin] for pin in ("A", "B", "C")} == {pin: own[pin] for pin in ("A", "B", "C")}
+
+    # CO_N is the complement of the carry that the next bit's sum takes, or of the carry out
+    carries = [pins["C"] for pins in sums[1:]]
+    carry_out = next(pins for cell, _, pins in netlist.instances if cell == "arq_outinv_1" and pins["Y"] == "co_single")
+    for bit, pins in enumerate(cmos):
+        carry = carries[bit] if bit < 7 else carry_out["A_N"]
+        assert pins["CO_N"] in (f"{carry}_n", f"{carry.removesuffix('_b')}_n"), (bit, pins["CO_N"], carry)

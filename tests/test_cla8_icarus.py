@@ -63,6 +63,37 @@ def test_routed_netlist_with_taps_fills_and_buffers_passes(netlist, tmp_path):
     assert check(routed, MODELS, tmp_path / "run") == TOTAL
 
 
+def test_block_without_banks_passes(tmp_path):
+    path = tmp_path / "cla8_dcvspg.v"
+    path.write_text(verilog(build(banks=False)))
+    assert check(path, MODELS, tmp_path / "run", banks=False) == TOTAL
+
+
+def test_block_checked_as_the_other_kind_fails(netlist, tmp_path):
+    with pytest.raises(DemoCheckError, match="iverilog exits with"):
+        check(netlist, MODELS, tmp_path, banks=False)
+
+
+# rival sums
+
+@pytest.mark.parametrize("bank, old, new", [
+    ("S_CMOS", "sum_cmos_4 (.A(a3), .B(b3),", "sum_cmos_4 (.A(a3_n), .B(b3),"),
+    ("S_CMOS", ".CO_N(g3_m1_n), .S(S_CMOS[3]));", ".CO_N(g3_m1), .S(S_CMOS[3]));"),
+    ("S_DCVS", ".S(S_DCVS[5]), .S_N(s_dcvs5_n));", ".S(s_dcvs5_n), .S_N(S_DCVS[5]));"),
+])
+def test_wrong_rival_sum_fails(netlist, tmp_path, bank, old, new):
+    text = netlist.read_text()
+    line = next(line for line in text.splitlines(keepends=True) if old in line)
+    broken = edited(netlist, tmp_path / "cla8.v", line, line.replace(old, new))
+    with pytest.raises(DemoCheckError) as caught:
+        check(broken, MODELS, tmp_path / "run")
+    mismatch = caught.value.mismatch
+    assert mismatch is not None, caught.value
+    low = f"{mismatch.expected & 255:08b}"
+    assert (mismatch.dcvs if bank == "S_DCVS" else mismatch.cmos) != low
+    assert (mismatch.cmos if bank == "S_DCVS" else mismatch.dcvs) == low
+
+
 # unknown outputs
 
 @pytest.mark.parametrize("change, got", [("x", "X"), ("z", "Z")])
@@ -129,6 +160,12 @@ def test_parser_reads_the_count():
     assert parse_output((CASES / "checked.txt").read_text(), 0) == TOTAL
 
 
+def test_parser_gives_a_failing_rival_sum():
+    with pytest.raises(DemoCheckError, match=r"255 \+ 1 \+ 0 = 256, got S_DCVS 00000000, S_CMOS 0000000x") as caught:
+        parse_output((CASES / "bank_mismatch.txt").read_text(), 1)
+    assert caught.value.mismatch.cmos == "0000000x"
+
+
 def test_parser_gives_the_first_failing_vector():
     with pytest.raises(DemoCheckError, match=r"255 \+ 1 \+ 0 = 256, got 0") as caught:
         parse_output((CASES / "mismatch.txt").read_text(), 1)
@@ -140,6 +177,8 @@ def test_parser_gives_the_first_failing_vector():
     ("bench_error.txt", 1, "ends after 1000 of 131072 vectors"),
     ("mismatch_cut.txt", 1, "line 1 of the bench output is garbled"),
     ("mismatch_wrong_sum.txt", 1, "line 1 of the bench output is garbled"),
+    ("bank_mismatch_equal.txt", 1, "line 1 of the bench output is garbled"),
+    ("bank_mismatch_cut.txt", 1, "line 1 of the bench output is garbled"),
     ("fatal_unknown.txt", 1, "line 1 of the bench output is garbled"),
     ("count_garbled.txt", 0, "line 1 of the bench output is not one the bench prints"),
     ("unknown_line.txt", 0, "line 1 of the bench output is not one the bench prints"),

@@ -7,6 +7,7 @@ import sys
 import pytest
 
 from arquet import ROOT
+from arquet.cells import CELLS
 from common import tool
 
 COMMITTED = ("cells", "lef", "lib", "verilog", "doc/datasheets", "doc/results")
@@ -148,6 +149,31 @@ def test_demo_without_a_routed_block_names_the_missing_netlist(project, part):
     one_failure_line(code, stderr, "6_final", "make")
 
 
+@pytest.mark.parametrize("part", ["power", "sta", "icarus"])
+def test_demo_of_the_comparison_block_names_its_missing_netlist(project, part):
+    code, _, stderr = arquet("demo", part, "--block", "cla8_dcvspg", cwd=project)
+    one_failure_line(code, stderr, "cla8_dcvspg", "6_final", "make")
+
+
+@pytest.mark.parametrize("part, words", [
+    ("cla8", ["cla8_kit", "no generated netlist"]),
+    ("icarus", ["cla8_kit", "no generated netlist"]),
+    ("density", ["density", "cla8"]),
+])
+def test_demo_part_that_a_block_lacks_fails_in_one_line(project, part, words):
+    block = "cla8_kit" if part != "density" else "cla8_dcvspg"
+    code, _, stderr = arquet("demo", part, "--block", block, cwd=project)
+    one_failure_line(code, stderr, *words)
+
+
+def test_demo_writes_the_comparison_netlist(project, tmp_path):
+    code, stdout, stderr = arquet("demo", "cla8", "--block", "cla8_dcvspg", "--out", str(tmp_path / "block.v"),
+                                  cwd=project)
+    assert code == 0, stderr
+    assert "arq_sum_dcvs_1" not in stdout
+    assert "module cla8_dcvspg (A, B, CI, S, CO);" in (tmp_path / "block.v").read_text()
+
+
 # views that builds reproduce
 
 def test_two_builds_give_the_same_gds(tmp_path):
@@ -172,4 +198,4 @@ def test_library_lef_reads_in_openroad_with_the_site_first(tmp_path):
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert "ERROR" not in log and "WARNING" not in log, log
-    assert "created 14 library cells" in log
+    assert f"created {len(CELLS)} library cells" in log

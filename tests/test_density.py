@@ -33,8 +33,8 @@ def below_minimum(violations):
 def test_filled_die_passes(routed, tmp_path):
     core_area, die_area, violations = check_block(routed, tmp_path)
     assert violations == [], ", ".join(map(str, violations))
-    assert core_area == pytest.approx(60 * 60.48)
-    assert die_area == pytest.approx((69.6 + 2 * MARGIN) * (70.56 + 2 * MARGIN))
+    assert core_area == pytest.approx(74.4 * 70.56)
+    assert die_area == pytest.approx((84 + 2 * MARGIN) * (80.64 + 2 * MARGIN))
 
 
 def test_die_without_fill_fails_every_minimum(routed, tmp_path):

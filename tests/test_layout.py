@@ -4,10 +4,11 @@ import subprocess
 import sys
 import tomllib
 
+import klayout.db as db
 import pytest
 
 from arquet import ROOT
-from arquet.build import draw
+from arquet.build import draw, draw_all
 from arquet.cells import CELLS, REGISTRY, cell_names, row_cells
 from arquet.layout.channel import Rules
 from arquet.layout.geometry import Rect
@@ -39,8 +40,8 @@ ROW_CELLS = row_cells()
 
 
 @pytest.fixture(scope="module")
-def layouts(rules, template):
-    return {name: draw(CELLS[name](), rules, template) for name in ROW_CELLS}
+def layouts():
+    return dict(zip(ROW_CELLS, draw_all(ROW_CELLS)))
 
 
 @pytest.fixture(scope="module", params=ROW_CELLS)
@@ -97,6 +98,14 @@ def test_pg_pass_trees_match_function():
         assert values["P"] == (a ^ b) and values["P_N"] == 1 - (a ^ b)
 
 
+def covered(shapes, box):
+    """Whether the union of the shapes covers the box, which the merge may have cut into strips."""
+    def region(boxes):
+        return db.Region([db.Box(*(round(value * 1000) for value in corners)) for corners in boxes])
+
+    return (region([box]) - region([(s.x0, s.y0, s.x1, s.y1) for s in shapes])).is_empty()
+
+
 def test_pins_reach_metal2(row_cell, rules, template):
     name, layout = row_cell
     cell = CELLS[name]()
@@ -105,10 +114,9 @@ def test_pins_reach_metal2(row_cell, rules, template):
     for net, (x, y) in layout.access.items():
         metal2 = [(s.x0, s.y0, s.x1, s.y1) for s in layout.shapes if s.layer == "Metal2" and s.net != net]
         assert round((x - template.site_width / 2) / template.site_width, 6).is_integer(), net
-        pins = [s for s in layout.shapes if s.purpose == "pin" and s.net == net]
-        reach = half_via + rules["V1.c1"] - 1e-9
-        assert any(p.x0 <= x - reach and x + reach <= p.x1
-                   and p.y0 <= y <= p.y1 for p in pins), net
+        pins = [s for s in layout.shapes if s.purpose == "pin" and s.net == net and s.layer == "Metal1"]
+        reach = half_via + rules["V1.c1"]
+        assert covered(pins, (x - reach, y - half_via, x + reach, y + half_via)), net
         pad = (x - half_via - rules["Mn.c"], y - half_via - rules["Mn.c1"],
                x + half_via + rules["Mn.c"], y + half_via + rules["Mn.c1"])
         assert all(gap(pad, other) >= rules["Mn.b"] - 1e-9 for other in metal2), net
@@ -281,3 +289,49 @@ def test_tie_output_is_driven_through_a_gate_protected_device(name, constant):
     holders = [d for d in cell.devices if d.gate == driver.gate and d is not driver]
     assert len(holders) == 1 and holders[0].drain == holders[0].gate
     assert holders[0].source == ("VSS" if constant else "VDD")
+
+
+def connected(devices, values, start, end):
+    """Whether the devices whose gates are on join start to end."""
+    joined, changed = {start}, True
+    while changed:
+        changed = False
+        for device in devices:
+            on = values[device.gate] == (1 if device.kind == "nmos" else 0)
+            if on and (device.source in joined) != (device.drain in joined):
+                joined |= {device.source, device.drain}
+                changed = True
+    return end in joined
+
+
+def test_device_counts_and_sizes_of_the_rival_sums():
+    dcvs, cmos = CELLS["arq_sum_dcvs_1"](), CELLS["arq_sum_cmos_1"]()
+    assert (sum(d.kind == "nmos" for d in dcvs.devices), sum(d.kind == "pmos" for d in dcvs.devices)) == (10, 2)
+    assert (sum(d.kind == "nmos" for d in cmos.devices), sum(d.kind == "pmos" for d in cmos.devices)) == (8, 8)
+    assert {d.units for d in dcvs.devices if d.kind == "nmos"} == {3}
+    assert {d.units for d in dcvs.devices if d.kind == "pmos"} == {1}
+    stage = [d for d in cmos.devices if d.name[1:] != "8"]
+    for device in stage:
+        partner = next(d for d in stage if d.name[1:] == device.name[1:] and d.kind != device.kind)
+        assert device.units == (2 if device.kind == "pmos" else 0.5) * partner.units, device.name
+
+
+@pytest.mark.parametrize("a, b, c", list(itertools.product((0, 1), repeat=3)))
+def test_dcvs_tree_pulls_down_the_rail_that_is_low(a, b, c):
+    cell = CELLS["arq_sum_dcvs_1"]()
+    tree = [d for d in cell.devices if d.kind == "nmos"]
+    values = {"A": a, "A_N": 1 - a, "B": b, "B_N": 1 - b, "C": c, "C_N": 1 - c}
+    total = a ^ b ^ c
+    assert connected(tree, values, "S", "VSS") == (total == 0)
+    assert connected(tree, values, "S_N", "VSS") == (total == 1)
+
+
+@pytest.mark.parametrize("a, b, c", list(itertools.product((0, 1), repeat=3)))
+def test_cmos_stage_gives_the_sum_from_the_carry_complement(a, b, c):
+    cell = CELLS["arq_sum_cmos_1"]()
+    stage = [d for d in cell.devices if d.name[1:] != "8"]
+    carry = int(a + b + c >= 2)
+    values = {"A": a, "B": b, "C": c, "CO_N": 1 - carry}
+    total = a ^ b ^ c
+    assert connected(stage, values, "stage", "VSS") == (total == 1)
+    assert connected(stage, values, "stage", "VDD") == (total == 0)

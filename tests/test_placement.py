@@ -3,8 +3,8 @@ import pytest
 from arquet.cells import CELLS
 from arquet.circuit import Cell, Device, Port
 from arquet.layout.placement import (
-    Finger, Pitches, PlacementError, cell_width, density, floating_nets, fold, lay_row, lay_strip, least_trails,
-    odd_nets, placements, row_extent, trails, wire_estimate)
+    Finger, Pitches, PlacementError, cell_width, complementary, density, floating_nets, fold, lay_row, lay_strip,
+    least_trails, matched_top, odd_nets, paired_fold, placements, row_extent, trails, wire_estimate)
 from arquet.rules import RuleTable
 from arquet.template import Template
 
@@ -168,3 +168,59 @@ def test_placements_are_narrowest_first_and_inside_the_cell(pitches):
             assert row_extent(side, strips, pitches) <= placement.width
         devices = sorted(f.device for strip in placement.strips() for f in strip.fingers)
         assert devices == sorted(d.name for d in cell.devices)
+
+
+# paired placement
+
+def test_complementary_cells_are_the_static_gates():
+    assert complementary(nand2()) and complementary(CELLS["arq_sum_cmos_1"]())
+    assert not complementary(CELLS["arq_sum_dcvs_1"]()) and not complementary(CELLS["arq_pg_dcvspg_1"]())
+
+
+def test_paired_fold_gives_each_gate_as_many_fingers_in_both_rows(pitches):
+    cell = CELLS["arq_sum_cmos_1"]()
+    for units in (3, 2):
+        nfingers, pfingers = paired_fold(cell, pitches, units)
+        for gate in {d.gate for d in cell.devices}:
+            assert sum(f.gate == gate for f in nfingers) == sum(f.gate == gate for f in pfingers), (units, gate)
+        assert all(f.width <= units * pitches.unit for f in nfingers + pfingers)
+
+
+def test_paired_fold_splits_the_side_with_fewer_fingers(pitches):
+    cell = Cell("probe_inverter", [Port("A", "input"), Port("Y", "output")] + SUPPLIES,
+                [Device("N1", "nmos", "Y", "A", "VSS", 2), Device("P1", "pmos", "Y", "A", "VDD", 4)], {"Y": "!A"})
+    nfingers, pfingers = paired_fold(cell, pitches, 2)
+    assert [f.width for f in nfingers] == [300, 300] and [f.width for f in pfingers] == [600, 600]
+
+
+def test_paired_fold_refuses_fingers_below_a_unit(pitches):
+    # one-unit pMOS fingers would need the 3-unit nMOS of the sum's carry stack in half units
+    assert paired_fold(CELLS["arq_sum_cmos_1"](), pitches, 1) is None
+    cell = Cell("probe_inverter", [Port("A", "input"), Port("Y", "output")] + SUPPLIES,
+                [Device("N1", "nmos", "Y", "A", "VSS", 1), Device("P1", "pmos", "Y", "A", "VDD", 4)], {"Y": "!A"})
+    assert paired_fold(cell, pitches, 2) is None
+
+
+def test_paired_placements_stand_gate_over_gate(pitches):
+    cell = CELLS["arq_sum_cmos_1"]()
+    found = placements(cell, pitches, {}, 4080, keep=3, least_sites=len(cell.signal_ports), paired=True,
+                       finger_units=2)
+    assert found and all(p.width == found[0].width for p in found)
+    for placement in found:
+        columns = {side: sorted((g.x, g.net) for strip in strips for g in strip.gates)
+                   for side, strips in placement.rows.items()}
+        assert columns["bottom"] == columns["top"]
+
+
+def test_paired_placement_of_a_ratioed_cell_fails(pitches):
+    cell = CELLS["arq_sum_dcvs_1"]()
+    with pytest.raises(PlacementError, match="not every gate drives both rows"):
+        placements(cell, pitches, {}, 4080, paired=True)
+
+
+def test_matched_top_follows_the_bottom_gates(pitches):
+    nfingers, pfingers = paired_fold(nand2(), pitches, 3)
+    bottom = [[nfingers[0], nfingers[1]]]
+    top = matched_top(bottom, pfingers)
+    assert [f.gate for strip in top for f in strip] == ["A", "B"]
+    assert matched_top([[nfingers[0]]], pfingers) is None

@@ -7,7 +7,7 @@ from arquet.demo.results import write_results
 from arquet.demo.timing import Block
 
 
-def summaries(folder, blocks=("cla8", "cla8_kit")):
+def summaries(folder, blocks=("cla8_dcvspg", "cla8_kit")):
     for index, block in enumerate(blocks):
         (folder / block).mkdir(parents=True)
         timing = {"core_um2": 100.0 + index, "cells_um2": 50.0, "instances": 10, "spice_ns": 1.0, "ratio": 1.1,
@@ -19,6 +19,12 @@ def summaries(folder, blocks=("cla8", "cla8_kit")):
         (folder / block / "power.json").write_text(json.dumps(power))
 
 
+def test_results_page_compares_the_block_without_banks(tmp_path):
+    summaries(tmp_path / "measured", blocks=("cla8", "cla8_kit"))
+    with pytest.raises(ValueError, match="cla8_dcvspg/timing.json is missing"):
+        write_results(tmp_path / "measured", tmp_path / "out")
+
+
 def test_results_page_holds_both_blocks(tmp_path):
     summaries(tmp_path / "measured")
     text = write_results(tmp_path / "measured", tmp_path / "out").read_text()
@@ -28,7 +34,7 @@ def test_results_page_holds_both_blocks(tmp_path):
 
 
 def test_results_page_needs_every_run(tmp_path):
-    summaries(tmp_path / "measured", blocks=("cla8",))
+    summaries(tmp_path / "measured", blocks=("cla8_dcvspg",))
     with pytest.raises(ValueError, match="cla8_kit/timing.json is missing"):
         write_results(tmp_path / "measured", tmp_path / "out")
 
@@ -42,5 +48,6 @@ def test_cell_area_needs_every_cell(tmp_path):
 
 
 def test_core_areas_come_from_the_configurations():
-    assert BLOCKS["cla8"].core_area() == pytest.approx(60 * 60.48)
+    assert BLOCKS["cla8"].core_area() == pytest.approx(74.4 * 70.56)
+    assert BLOCKS["cla8_dcvspg"].core_area() == pytest.approx(60 * 60.48)
     assert BLOCKS["cla8_kit"].core_area() == pytest.approx((75.36 - 21.12) * (79.38 - 22.68))

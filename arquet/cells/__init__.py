@@ -24,6 +24,8 @@ REGISTRY = [
     Entry("arq_pg_dcvspg_1", "pg", "dcvspg", pg.cell),
     Entry("arq_merge_dcvspg_1", "merge", "dcvspg", merge.cell),
     Entry("arq_sum_dcvspg_1", "sum", "dcvspg", sum_cell.cell),
+    Entry("arq_sum_dcvs_1", "sum", "dcvs", sum_cell.dcvs),
+    Entry("arq_sum_cmos_1", "sum", "cmos", sum_cell.cmos),
     Entry("arq_drbuf_1", "drbuf", None, buffers.drbuf),
     Entry("arq_outinv_1", "outinv", None, buffers.outinv),
     Entry("arq_buf_1", "buf", None, buffers.buf),

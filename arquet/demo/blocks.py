@@ -35,6 +35,7 @@ class Block:
 
 BLOCKS = {
     "cla8": Block("cla8", "cla8", True, "cla8"),
+    "cla8_dcvspg": Block("cla8_dcvspg", "cla8_dcvspg", True, "cla8_dcvspg"),
     "cla8_kit": Block("cla8_kit", "cla8_kit", False, "cla8_kit"),
 }
 

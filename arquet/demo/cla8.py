@@ -25,6 +25,7 @@ class Pair:
 @dataclass
 class Netlist:
     depth: int
+    banks: bool = True
     instances: list = field(default_factory=list)
     wires: list = field(default_factory=list)
     counts: dict = field(default_factory=dict)
@@ -66,11 +67,12 @@ def brent_kung(count):
     return steps
 
 
-def build(width=WIDTH, depth=None):
+def build(width=WIDTH, depth=None, banks=True):
+    """The adder, with the rival sum banks unless banks is false."""
     if width != WIDTH:
         raise DemoError(f"cla{width} is not built: only the 8-bit adder exists")
     depth = chosen_depth() if depth is None else depth
-    netlist = Netlist(depth)
+    netlist = Netlist(depth, banks)
 
     # single-rail inputs through the split
     a, b = [], []
@@ -117,14 +119,42 @@ def build(width=WIDTH, depth=None):
                                                 "C_N": carry.complement, "S": total.true, "S_N": total.complement})
         netlist.add("arq_outinv_1", "outinv", {"A": total.complement, "A_N": total.true, "Y": f"S[{bit}]"})
     carry_out = groups[width][0]
+    if banks:
+        rival_banks(netlist, a, b, [groups[bit][0] for bit in range(width + 1)])
     netlist.wires.append("co_single")
     netlist.add("arq_outinv_1", "outinv", {"A": carry_out.complement, "A_N": carry_out.true, "Y": "co_single"})
     netlist.add("arq_buf_1", "buf", {"A": "co_single", "X": "CO"})
     return netlist
 
 
-def check_names(netlist, ports=("A", "B", "CI", "S", "CO")):
+def rival_banks(netlist, a, b, carries):
+    """The static DCVS and static CMOS sums of every bit, on the inputs and carries of the DCVSPG
+    sums. carries[i] is G(i - 1), the carry into bit i, and carries[i + 1] the carry out of bit i."""
+    for bit in range(len(a)):
+        carry = netlist.restored(carries[bit])
+        netlist.add("arq_sum_dcvs_1", "sum_dcvs", {"A": a[bit].true, "A_N": a[bit].complement, "B": b[bit].true,
+                                                   "B_N": b[bit].complement, "C": carry.true,
+                                                   "C_N": carry.complement, "S": f"S_DCVS[{bit}]",
+                                                   "S_N": f"s_dcvs{bit}_n"})
+        netlist.wires.append(f"s_dcvs{bit}_n")
+
+        # the carry out's complement reaches only gates here, so it is taken as the tree leaves it
+        netlist.add("arq_sum_cmos_1", "sum_cmos", {"A": a[bit].true, "B": b[bit].true, "C": carry.true,
+                                                   "CO_N": carries[bit + 1].complement,
+                                                   "S": f"S_CMOS[{bit}]"})
+
+
+def ports(netlist):
+    return ("A", "B", "CI", "S", "CO") + (("S_DCVS", "S_CMOS") if netlist.banks else ())
+
+
+def module_name(netlist, width=WIDTH):
+    return f"cla{width}" if netlist.banks else f"cla{width}_dcvspg"
+
+
+def check_names(netlist, ports=None):
     """Refuses a wire whose name equals a port's but for case, which LVS would join to the port."""
+    ports = globals()["ports"](netlist) if ports is None else ports
     folded = {port.lower() for port in ports}
     clashes = [wire for wire in netlist.wires if wire.lower() in folded]
     if clashes:
@@ -136,10 +166,13 @@ def check_names(netlist, ports=("A", "B", "CI", "S", "CO")):
 
 def verilog(netlist, width=WIDTH):
     check_names(netlist)
+    names = ports(netlist)
     lines = [NOTICE, f"// a buffer after every {netlist.depth} pass levels, the depth of doc/results/drbuf_depth.rst",
-             "", f"module cla{width} (A, B, CI, S, CO);",
+             "", f"module {module_name(netlist, width)} ({', '.join(names)});",
              f"  input [{width - 1}:0] A;", f"  input [{width - 1}:0] B;", "  input CI;",
-             f"  output [{width - 1}:0] S;", "  output CO;", ""]
+             f"  output [{width - 1}:0] S;", "  output CO;"]
+    lines += [f"  output [{width - 1}:0] {bank};" for bank in names[5:]]
+    lines.append("")
     lines += [f"  wire {wire};" for wire in netlist.wires]
     lines.append("")
     for cell, name, pins in netlist.instances:

@@ -16,10 +16,10 @@ TOP = "cla8"
 KIT = "ihp-sg13g2"
 TIMEOUT_S = 600
 
-# frame the block by 269 um on every side, the least whole-um margin that passes together with every
-# larger margin tried, up to 291 um. The fill grids make the metal densities swing by about 0.4 % with
-# the margin, so 260, 263 and 264 pass on a crest while 259, 261, 262, 265 and 268 miss M3.j to M5.j.
-MARGIN = 269
+# frame the block by 270 um on every side, the least whole-um margin that passes together with every
+# larger margin tried, up to 300 um. The fill grids make the metal densities swing by about 0.4 % with
+# the margin, so 265, 267 and 268 pass on a crest while 266 and 269 miss M3.j to M5.j.
+MARGIN = 270
 
 EDGE_SEAL = (39, 0)
 SEAL_BOUNDARY = (39, 4)

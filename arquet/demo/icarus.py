@@ -19,6 +19,8 @@ FATAL = re.compile(r"FATAL: .+?:\d+: (.*)")
 WHERE = re.compile(rf"\s+Time: \d+\s+Scope: {TOP}")
 MISMATCH = re.compile(r"mismatch at vector (\d+): (\d+) \+ (\d+) \+ ([01]) = (\d+), "
                       r"got (\d+|[xXzZ]) \(CO ([01xz]), S ([01xz]{8})\)")
+BANK = re.compile(r"bank mismatch at vector (\d+): (\d+) \+ (\d+) \+ ([01]) = (\d+), "
+                  r"got S_DCVS ([01xz]{8}), S_CMOS ([01xz]{8})")
 ERROR = re.compile(r"error: (.+)")
 
 
@@ -40,6 +42,20 @@ class Mismatch:
 
     def __str__(self):
         return f"{self.a} + {self.b} + {self.carry_in} = {self.expected}, got {self.got} ({{CO,S}} = {self.bits})"
+
+
+@dataclass(frozen=True)
+class BankMismatch:
+    index: int
+    a: int
+    b: int
+    carry_in: int
+    expected: int
+    dcvs: str
+    cmos: str
+
+    def __str__(self):
+        return f"{self.a} + {self.b} + {self.carry_in} = {self.expected}, got S_DCVS {self.dcvs}, S_CMOS {self.cmos}"
 
 
 def vector(index):
@@ -96,6 +112,17 @@ def mismatch_from(match, line, number, title):
     return Mismatch(index, a, b, carry_in, expected, got, f"{co}_{s}")
 
 
+def bank_mismatch_from(match, line, number, title):
+    index, a, b, carry_in, expected = (int(match[group]) for group in range(1, 6))
+    dcvs, cmos = match[6], match[7]
+    low = f"{expected & (1 << WIDTH) - 1:0{WIDTH}b}"
+    consistent = (a < 1 << WIDTH and b < 1 << WIDTH and expected == a + b + carry_in
+                  and index == (a << (WIDTH + 1) | b << 1 | carry_in) and (dcvs != low or cmos != low))
+    if not consistent:
+        raise DemoCheckError(f"{title}: line {number} of the bench output is garbled: {line!r}")
+    return BankMismatch(index, a, b, carry_in, expected, dcvs, cmos)
+
+
 def parse_output(text, status, title="cla8"):
     """The number of vectors that the bench output shows checked, or a DemoCheckError."""
     counts, mismatches, errors = [], [], []
@@ -106,6 +133,8 @@ def parse_output(text, status, title="cla8"):
         elif match := FATAL.fullmatch(line):
             if found := MISMATCH.fullmatch(match[1]):
                 mismatches.append(mismatch_from(found, line, number, title))
+            elif found := BANK.fullmatch(match[1]):
+                mismatches.append(bank_mismatch_from(found, line, number, title))
             elif found := ERROR.fullmatch(match[1]):
                 errors.append(found[1])
             else:
@@ -131,8 +160,9 @@ def parse_output(text, status, title="cla8"):
     return counts[0]
 
 
-def check(netlist_path, models, folder, vectors=None):
-    """Runs the bench on the netlist and returns the number of vectors it checked."""
+def check(netlist_path, models, folder, vectors=None, banks=True):
+    """Runs the bench on the netlist and returns the number of vectors it checked. With banks, the
+    netlist is cla8 and its rival sums are checked too, and without, it is cla8_dcvspg."""
     netlist_path = Path(netlist_path).resolve()
     title = netlist_path.name
     if not netlist_path.is_file():
@@ -155,7 +185,7 @@ def check(netlist_path, models, folder, vectors=None):
     # warns about at every min:typ:max triple.
     image = folder / f"{TOP}.vvp"
     command = [iverilog, "-g2005", "-gno-specify", "-Wall", "-Wno-timescale", "-Ttyp", "-s", TOP,
-               "-o", str(image), str(BENCH), str(netlist_path), *map(str, models)]
+               *(["-DBANKS"] if banks else []), "-o", str(image), str(BENCH), str(netlist_path), *map(str, models)]
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired:

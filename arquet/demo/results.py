@@ -1,7 +1,7 @@
 import json
 from pathlib import Path
 
-NAMES = {"cla8": "demo/cla8, DCVSPG cells", "cla8_kit": "demo/cla8_kit, kit cells"}
+NAMES = {"cla8_dcvspg": "demo/cla8_dcvspg, DCVSPG cells", "cla8_kit": "demo/cla8_kit, kit cells"}
 
 
 def read(folder, block, kind):
@@ -35,8 +35,9 @@ def write_results(measured, out):
         "blocks; do not edit.",
         "",
         "Both blocks add A[7:0], B[7:0] and CI into S[7:0] and CO through single-rail ports, each input driven as "
-        "by the kit's sg13g2_buf_2 and each output loaded with 5 fF. demo/cla8 is built from the project's DCVSPG "
-        "cells and carries no rival sum bank yet, so it is also the comparison block. demo/cla8_kit is the same "
+        "by the kit's sg13g2_buf_2 and each output loaded with 5 fF. demo/cla8_dcvspg is built from the project's "
+        "DCVSPG cells. It is demo/cla8 without the static DCVS and static CMOS sum banks, which demo/cla8 carries "
+        "for the routed check and which would load its carry tree. demo/cla8_kit is the same "
         "function from the kit's standard cells through ORFS on the kit's platform. Every cell of each routed "
         "netlist counts, the input stages, PG cells and buffers included, while taps and fills do not.",
         "",

@@ -11,6 +11,9 @@ BLOCKED = None
 
 ITERATIONS = 40
 
+# the cost of Metal2 along a track against Metal1 of the same length
+ACROSS = 3.0
+
 
 class RoutingError(Exception):
     pass
@@ -114,8 +117,9 @@ class Channel:
     different nets, would break a spacing rule. Routing negotiates the conflicts away.
     """
 
-    def __init__(self, placement, cell, rules, template, weights=None):
+    def __init__(self, placement, cell, rules, template, weights=None, across=False):
         self.placement = placement
+        self.across = across
         self.cell = cell
         self.r = Rules(rules, template)
         self.width = placement.width
@@ -180,6 +184,13 @@ class Channel:
                 element = self.add([Rect("Metal1", left - r.m1_half, y - r.m1_half, right + r.m1_half,
                                          y + r.m1_half)])
                 self.connect(("Metal1", level, left), ("Metal1", level, right), right - left, [element])
+
+            # Metal2 along a track is offered only to cells that route no other way, and at a higher
+            # cost, since it takes those tracks from the block's router
+            for left, right in zip(self.metal2_columns, self.metal2_columns[1:]) if self.across else ():
+                element = self.add([Rect("Metal2", left - r.m2_half, y - r.m2_half, right + r.m2_half,
+                                         y + r.m2_half)])
+                self.connect(("Metal2", level, left), ("Metal2", level, right), ACROSS * (right - left), [element])
         for lower, upper in zip(self.levels, self.levels[1:]):
             rise = ys[upper] - ys[lower]
             for x in self.columns:

@@ -1,9 +1,10 @@
+import itertools
 from decimal import Decimal, ROUND_CEILING
 
 from arquet.circuit import SUPPLIES
 from arquet.layout.channel import Channel, RoutingError
 from arquet.layout.drawing import DrawingError, draw_cell
-from arquet.layout.placement import Pitches, PlacementError, placements
+from arquet.layout.placement import Pitches, PlacementError, complementary, placements
 
 CANDIDATES = 6
 EXTRA_SITES = 3
@@ -56,25 +57,45 @@ class RowGenerator:
         (placement, channel, routes)."""
         weights = self.weights(cell)
         failures = []
-        for extra in range(EXTRA_SITES + 1):
-            try:
-                options = placements(cell, self.pitches, weights, self.crossing(), keep=self.candidates,
-                                     least_sites=len(cell.signal_ports), extra_sites=extra)
-            except PlacementError as error:
-                raise LayoutError(f"{cell.name}: {error}") from None
-            found = []
-            for order, placement in enumerate(options):
+
+        # narrower fingers leave more of the channel to route in, at the cost of width
+        widest = self.template.max_finger_units
+        tries = [(units, extra) for units in range(widest, 0, -1) for extra in range(EXTRA_SITES + 1 if units == 1 else 2)]
+        styles = (False, True) if complementary(cell) else (False,)
+        for units, extra in tries:
+            options = []
+            for paired in styles:
                 try:
-                    channel = Channel(placement, cell, self.rules, self.template, weights)
-                    routes = channel.route()
-                except RoutingError as error:
+                    found = placements(cell, self.pitches, weights, self.crossing(), keep=self.candidates,
+                                       least_sites=len(cell.signal_ports), extra_sites=extra,
+                                       finger_units=units, paired=paired)
+                except PlacementError as error:
+                    if units == widest and not paired:
+                        raise LayoutError(f"{cell.name}: {error}") from None
                     failures.append(str(error))
                     continue
-                cost = sum(weights.get(net, 1.0) * length for net, length in channel.wiring(routes).items())
-                found.append((cost, order, placement, channel, routes))
-            found.sort(key=lambda item: item[:2])
-            for _, _, placement, channel, routes in found:
-                yield placement, channel, routes
+                options += [(paired, placement) for placement in found]
+
+            # the narrowest first, and at one width Metal2 along the tracks only where Metal1 fails and
+            # gate over gate only where the free placement fails, since the long poly of a paired gate
+            # loads its input more
+            for width in sorted({placement.width for _, placement in options}):
+                for across, paired in itertools.product((False, True), styles):
+                    found = []
+                    for order, (style, placement) in enumerate(options):
+                        if placement.width != width or style != paired:
+                            continue
+                        try:
+                            channel = Channel(placement, cell, self.rules, self.template, weights, across)
+                            routes = channel.route()
+                        except RoutingError as error:
+                            failures.append(str(error))
+                            continue
+                        cost = sum(weights.get(net, 1.0) * length for net, length in channel.wiring(routes).items())
+                        found.append((cost, order, placement, channel, routes))
+                    found.sort(key=lambda item: item[:2])
+                    for _, _, placement, channel, routes in found:
+                        yield placement, channel, routes
         reasons = sorted(set(failures))[:3]
         raise LayoutError(f"{cell.name}: no placement routes in the template ({'; '.join(reasons) or 'none'})")
 

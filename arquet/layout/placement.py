@@ -90,10 +90,10 @@ class Pitches:
 
 # folding
 
-def fold(devices, pitches):
+def fold(devices, pitches, finger_units=None):
     fingers = []
     for device in devices:
-        count = math.ceil(device.units / pitches.max_finger_units)
+        count = math.ceil(device.units / (finger_units or pitches.max_finger_units))
         width = device.units * pitches.unit / count
         if width != int(width) or int(width) % 5:
             raise PlacementError(f"{device.name}: {device.units} units do not fold into {count} fingers "
@@ -359,11 +359,124 @@ def top_starts(order, bottom, width, pitches, floating, limit):
     return found
 
 
-def placements(cell, pitches, weights, crossing, keep=6, least_sites=0, extra_sites=0,
-               trail_limit=60, bottom_orders=400, top_orders=48, top_places=60):
-    """The best placements of a cell's devices by estimated wiring, narrowest first."""
-    nfingers = fold([d for d in cell.devices if d.kind == "nmos"], pitches)
-    pfingers = fold([d for d in cell.devices if d.kind == "pmos"], pitches)
+# paired placement
+
+def complementary(cell):
+    """Whether every gate net drives nMOS and pMOS alike, as in a static CMOS gate."""
+    ngates = {d.gate for d in cell.devices if d.kind == "nmos"}
+    pgates = {d.gate for d in cell.devices if d.kind == "pmos"}
+    return bool(ngates) and ngates == pgates
+
+
+def paired_fold(cell, pitches, finger_units=None):
+    """Fingers of both rows, with as many nMOS as pMOS fingers on every gate net, so that the rows
+    can stand gate over gate. None where a device would need a finger narrower than a unit."""
+    limit = finger_units or pitches.max_finger_units
+    counts = {d.name + d.kind: math.ceil(d.units / limit) for d in cell.devices}
+    for gate in sorted({d.gate for d in cell.devices}):
+        sides = {kind: [d for d in cell.devices if d.gate == gate and d.kind == kind] for kind in ("nmos", "pmos")}
+        while True:
+            totals = {kind: sum(counts[d.name + d.kind] for d in devices) for kind, devices in sides.items()}
+            if totals["nmos"] == totals["pmos"]:
+                break
+            fewer = min(totals, key=totals.get)
+            splittable = [d for d in sides[fewer] if d.units / (counts[d.name + d.kind] + 1) >= 1]
+            if not splittable:
+                return None
+            widest = max(splittable, key=lambda d: (d.units / counts[d.name + d.kind], d.name))
+            counts[widest.name + widest.kind] += 1
+    fingers = {"nmos": [], "pmos": []}
+    for device in cell.devices:
+        count = counts[device.name + device.kind]
+        width = device.units * pitches.unit / count
+        if width != int(width) or int(width) % 5:
+            return None
+        for index in range(count):
+            left, right = (device.source, device.drain) if index % 2 == 0 else (device.drain, device.source)
+            fingers[device.kind].append(Finger(device.name, device.kind, left, device.gate, right, int(width)))
+    return fingers["nmos"], fingers["pmos"]
+
+
+def matched_top(order, pfingers, budget=20000):
+    """pMOS strips whose gates stand over the nMOS strips' gates one for one, with a break in the top
+    row only where the bottom row breaks, or None."""
+    steps = [budget]
+    shape = [[f.gate for f in strip] for strip in order]
+
+    def extend(strip_index, position, remaining, current, done):
+        steps[0] -= 1
+        if steps[0] < 0:
+            return None
+        if strip_index == len(shape):
+            return done if not remaining else None
+        if position == len(shape[strip_index]):
+            return extend(strip_index + 1, 0, remaining, [], done + [current])
+        gate = shape[strip_index][position]
+        for index, finger in enumerate(remaining):
+            if finger.gate != gate:
+                continue
+            for oriented in _orientations(finger):
+                if current and oriented.left != current[-1].right:
+                    continue
+                found = extend(strip_index, position + 1, remaining[:index] + remaining[index + 1:],
+                               current + [oriented], done)
+                if found is not None:
+                    return found
+        return None
+
+    return extend(0, 0, list(pfingers), [], [])
+
+
+def paired_placements(cell, pitches, weights, crossing, least_sites, extra_sites, finger_units, trail_limit,
+                      bottom_orders):
+    """Placements of a static CMOS cell whose nMOS and pMOS of one gate share a poly column."""
+    folded = paired_fold(cell, pitches, finger_units)
+    if folded is None:
+        return []
+    nfingers, pfingers = folded
+    floating = floating_nets(cell, nfingers + pfingers)
+    start = max(pitches.bottom_margin, pitches.top_margin) + pitches.contact_reach
+    found = []
+    for decomposition in trails(nfingers, trail_limit):
+        for order in orders(decomposition, bottom_orders):
+            top_order = matched_top(order, pfingers)
+            if top_order is None:
+                continue
+            bottom = lay_row("bottom", order, pitches, floating, _starts(order, start, pitches, floating))
+            top = lay_row("top", top_order, pitches, floating, [strip.left for strip in bottom])
+            if [g.x for s in top for g in s.gates] != [g.x for s in bottom for g in s.gates]:
+                continue
+            rows = {"bottom": bottom, "top": top}
+            width = cell_width(rows, pitches, least_sites) + extra_sites * pitches.site
+            found.append((width, wire_estimate(rows, weights, crossing), len(found), rows))
+    return found
+
+
+def _starts(order, start, pitches, floating):
+    starts, x = [], start
+    for fingers in order:
+        starts.append(x)
+        x = lay_strip("bottom", fingers, x, pitches, floating).right + 2 * pitches.contact_reach + pitches.strip_space
+    return starts
+
+
+def placements(cell, pitches, weights, crossing, keep=6, least_sites=0, extra_sites=0, finger_units=None,
+               paired=False, trail_limit=60, bottom_orders=400, top_orders=48, top_places=60):
+    """The best placements of a cell's devices by estimated wiring, narrowest first. Paired placements
+    stand each nMOS gate under the pMOS gate of the same net, as in a static CMOS gate."""
+    if paired:
+        if not complementary(cell):
+            raise PlacementError(f"{cell.name}: not every gate drives both rows")
+        found = paired_placements(cell, pitches, weights, crossing, least_sites, extra_sites, finger_units,
+                                  trail_limit, bottom_orders)
+        if not found:
+            raise PlacementError(f"{cell.name}: no paired placement fits")
+        least = min(item[0] for item in found)
+        found = sorted(item for item in found if item[0] == least)
+        return [Placement(rows, width, score) for width, score, _, rows in found[:keep]]
+
+    nfingers = fold([d for d in cell.devices if d.kind == "nmos"], pitches, finger_units)
+    pfingers = fold([d for d in cell.devices if d.kind == "pmos"], pitches, finger_units)
     floating = floating_nets(cell, nfingers + pfingers)
     ndecompositions = trails(nfingers, trail_limit)
     pdecompositions = trails(pfingers, trail_limit)

@@ -125,13 +125,13 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
                 screened.setdefault(event, [])
     for event in screened:
         for row, column in SCREEN_POINTS:
-            writer.transient(Transient(event, SLEWS_NS[row], LOADS_FF[column]))
+            writer.transient(Transient(event, SLEWS_NS[row], LOADS_FF[column], cell.settle_ns))
             screened[event].append(len(writer.runs) - 1)
     for variable in variables:
         for side in arcs_module.side_states(cell, variable):
             for rising in (True, False):
-                writer.transient(Transient(arcs_module.Event(variable.name, rising, side), NOMINAL_SLEW_NS, 0),
-                                 capacitance=True)
+                writer.transient(Transient(arcs_module.Event(variable.name, rising, side), NOMINAL_SLEW_NS, 0,
+                                           cell.settle_ns), capacitance=True)
     states = list(itertools.product((0, 1), repeat=len(variables)))
     for bits in states:
         writer.leakage(tuple((v.name, bit) for v, bit in zip(variables, bits)))
@@ -166,7 +166,7 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
     index = {}
     for event in dict.fromkeys(picks.values()):
         for row, column in itertools.product(range(len(SLEWS_NS)), range(len(LOADS_FF))):
-            writer.transient(Transient(event, SLEWS_NS[row], LOADS_FF[column]))
+            writer.transient(Transient(event, SLEWS_NS[row], LOADS_FF[column], cell.settle_ns))
             index[(event, row, column)] = len(writer.runs) - 1
     table = writer.write(f"{cell.name} tables at {corner.name}")
     values = run_session(table, job.folder / "table", f"{title}, table session", pdk_root)

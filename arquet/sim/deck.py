@@ -25,6 +25,7 @@ class Transient:
     event: arcs_module.Event
     slew_ns: float
     load_ff: float
+    settle_ns: float | None = None
 
     @property
     def edge_ns(self):
@@ -32,7 +33,8 @@ class Transient:
 
     @property
     def stop_ns(self):
-        return EDGE_START_NS + self.edge_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff
+        settle = SETTLE_NS if self.settle_ns is None else self.settle_ns
+        return EDGE_START_NS + self.edge_ns + settle + SETTLE_NS_PER_FF * self.load_ff
 
     def label(self):
         return f"{self.event.label()}, {number(self.slew_ns)} ns, {number(self.load_ff)} fF"

@@ -29,9 +29,11 @@ GROUPS = (
     Group("Merge", ("arq_merge_dcvspg_1",), ("sg13g2_a21o_1", "sg13g2_and2_1"),
           "A single-rail design makes GO = G + GI P in sg13g2_a21o_1 and PO = P PI in sg13g2_and2_1, while "
           "arq_merge_dcvspg_1 makes both with their complements."),
-    Group("Sum", ("arq_sum_dcvspg_1",), ("sg13g2_xor2_1",),
+    Group("Sum", ("arq_sum_dcvspg_1", "arq_sum_dcvs_1", "arq_sum_cmos_1"), ("sg13g2_xor2_1",),
           "A single-rail design makes S = A xor B xor C from two sg13g2_xor2_1 in a row, so its sum takes twice "
-          "the XOR2's area, wiring, energy and leakage and about twice its delay."),
+          "the XOR2's area, wiring, energy and leakage and about twice its delay. arq_sum_dcvs_1 and "
+          "arq_sum_cmos_1 are the static DCVS and static CMOS rivals of arq_sum_dcvspg_1. The CMOS sum also "
+          "needs the carry out's complement CO_N, whose own cell is not counted here."),
     Group("Buffers", ("arq_drbuf_1", "arq_buf_1"), ("sg13g2_buf_1", "sg13g2_inv_1"),
           "arq_buf_1 does the work of sg13g2_buf_1. Each rail of arq_drbuf_1 is one inverter, the work of "
           "sg13g2_inv_1, so the pair of rails takes two of them."),

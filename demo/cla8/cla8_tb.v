@@ -9,6 +9,10 @@ module cla8_tb;
   reg [8:0] expected;
   wire [7:0] s;
   wire co;
+`ifdef BANKS
+  wire [7:0] s_dcvs;
+  wire [7:0] s_cmos;
+`endif
 
   reg [8*1024-1:0] path;
   reg [8*64-1:0] line;
@@ -18,7 +22,11 @@ module cla8_tb;
   integer index;
   integer fields;
 
-  cla8 adder (.A(a), .B(b), .CI(carry_in), .S(s), .CO(co));
+`ifdef BANKS
+  cla8 adder (.A(a), .B(b), .CI(carry_in), .S(s), .CO(co), .S_DCVS(s_dcvs), .S_CMOS(s_cmos));
+`else
+  cla8_dcvspg adder (.A(a), .B(b), .CI(carry_in), .S(s), .CO(co));
+`endif
 
   initial begin
     if (!$value$plusargs("vectors=%s", path))
@@ -54,6 +62,13 @@ module cla8_tb;
       if ({co, s} !== expected)
         $fatal(1, "mismatch at vector %0d: %0d + %0d + %0d = %0d, got %0d (CO %b, S %b)",
                index, a, b, carry_in, expected, {co, s}, co, s);
+
+`ifdef BANKS
+      // the rival sums have no carry out, so they meet the low 8 bits only
+      if (s_dcvs !== expected[7:0] || s_cmos !== expected[7:0])
+        $fatal(1, "bank mismatch at vector %0d: %0d + %0d + %0d = %0d, got S_DCVS %b, S_CMOS %b",
+               index, a, b, carry_in, expected, s_dcvs, s_cmos);
+`endif
     end
 
     if ($fgets(line, file) != 0)

@@ -9,8 +9,9 @@ export VERILOG_FILES = $(ARQUET)/demo/cla8/cla8.v
 export SYNTH_NETLIST_FILES = $(ARQUET)/demo/cla8/cla8.v
 export SDC_FILE = $(ARQUET)/demo/cla8/constraint.sdc
 
-# 12 rows of 125 sites, with room for the pins and the supply stripes around them
-export DIE_AREA = 0 0 69.6 70.56
-export CORE_AREA = 4.8 5.04 64.8 65.52
+# 14 rows of 155 sites, with room for the pins and the supply stripes around them, so that the
+# rival sum banks leave the rows about as full as in demo/cla8_dcvspg
+export DIE_AREA = 0 0 84 80.64
+export CORE_AREA = 4.8 5.04 79.2 75.6
 
 export OR_SEED = 1

@@ -3,7 +3,7 @@
 set block [ord::get_db_block]
 foreach net [$block getNets] {
   if { [$net getSigType] == "SIGNAL" && ![$net isSpecial] } {
-    if { ![regexp {^(A|B|S)\[[0-9]+\]$|^(CI|CO)$} [$net getName]] } {
+    if { ![regexp {^(A|B|S|S_DCVS|S_CMOS)\[[0-9]+\]$|^(CI|CO)$} [$net getName]] } {
       $net setDoNotTouch 1
     }
   }

@@ -2,7 +2,7 @@
 
 arquet draws dual-rail adder cells for IHP SG13G2 with gdstk, straight from a table of the kit's layout rule values. It asks whether the DCVSPG logic of Lai and Hwang still beats static DCVS and static CMOS at 1.2 V on sg13_lv devices once parasitics are extracted, and it answers on cells that are clean in the kit's DRC and LVS, that abut, and that route in a real block.
 
-The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A B and P = A xor B), arq_merge_dcvspg_1 (GO = G + GI P and PO = P PI) and arq_sum_dcvspg_1 (S = A xor B xor C), each on both rails, the static cells around them (arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, arq_tiehi_1 and arq_tielo_1), and the tap and fill cells, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. Their pass trees come from `arquet synth`, the recursive Karnaugh-map minimisation of the paper, which also runs on its own as `arquet synth 'EXPR' --control a,b`. The reference manual is doc/reference.rst and the design review table is doc/design_review.rst.
+The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A B and P = A xor B), arq_merge_dcvspg_1 (GO = G + GI P and PO = P PI) and arq_sum_dcvspg_1 (S = A xor B xor C), each on both rails, the two rival sums arq_sum_dcvs_1 (static DCVS) and arq_sum_cmos_1 (static CMOS mirror sum), the static cells around them (arq_drbuf_1, arq_outinv_1, arq_buf_1, arq_split_1, arq_tiehi_1 and arq_tielo_1), and the tap and fill cells, characterised at typ (tt, 1.20 V, 25 C) and slow (ss, 1.08 V, 125 C) into lib/arquet_typ_1p20V_25C.lib and lib/arquet_slow_1p08V_125C.lib. Their pass trees come from `arquet synth`, the recursive Karnaugh-map minimisation of the paper, which also runs on its own as `arquet synth 'EXPR' --control a,b`. The reference manual is doc/reference.rst and the design review table is doc/design_review.rst.
 
 ## Commands
 
@@ -10,7 +10,7 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does | wall time on 8 cores |
 |---|---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8 and the kit baseline demo/cla8_kit, checks cla8 in Icarus and for density, measures both blocks and signs the library off | about 5 minutes |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline and signs the library off | about 5 minutes |
 | `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off | about 8 minutes |
 
 The times come from the steps that .ci/run printed on a fresh clone of the change that added the library page, which took 469 s in all: set-up 4 s, cell build 16 s, extraction 2 s, characterisation with the kit cells of the library page 98 s, both block flows at once 65 s, pytest 181 s, the Icarus check 5 s, block timing 39 s, fill and density 8 s, the buffer depth study 5 s and `signoff run` 38 s. On 2 cores each step takes two to three times as long.
@@ -28,13 +28,13 @@ Every measured figure lives in a generated page, each naming the run that made i
 | doc/datasheets/CELL.md, with CELL.svg and CELL_delay.svg | each cell's pins, timing, energy and leakage at both corners, its layout and its delay against load |
 | doc/results/library.rst | every cell beside the kit cells of like function, characterised by the same code in the same run, with the kit's own Liberty figures |
 | doc/results/drbuf_depth.rst | the buffer depth of the carry chain that the demonstrator uses |
-| doc/results/cla8.rst | the routed DCVSPG adder against the same adder from the kit's cells: area, delay and power |
+| doc/results/cla8.rst | the routed DCVSPG adder without the rival banks, demo/cla8_dcvspg, against the same adder from the kit's cells: area, delay and power |
 
-So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut and route, and the compact generator brings the merge to 17 sites and the carry stage under its 190 ps row at typ. In a routed 8-bit adder, though, the DCVSPG cells lose to the kit's cells: the block is several times slower, with nearly twice the cell area and more power, mostly because every pass pin hands the load behind it back to its driver, and the complement rails are made and paid for inside the block. The kit cells of like function are smaller and carry less wiring than the DCVSPG cells on the library page.
+So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut and route, and the compact generator brings the merge to 17 sites and the carry stage under its 190 ps row at typ. In a routed 8-bit adder, though, the DCVSPG cells lose to the kit's cells: the block is several times slower, with nearly twice the cell area and more power, mostly because every pass pin hands the load behind it back to its driver, and the complement rails are made and paid for inside the block. The kit cells of like function are smaller and carry less wiring than the DCVSPG cells on the library page. The two rival sums are clean in DRC and LVS as well and route in demo/cla8 beside the DCVSPG sums, and their datasheets and the library page give their figures, but the comparison of the paper's Table I between the three sums has not run.
 
 ## What the project cannot answer yet
 
-The question itself, whether DCVSPG beats static DCVS and static CMOS once parasitics are extracted, needs the two rival sums, arq_sum_dcvs_1 and arq_sum_cmos_1, and `arquet compare sum`, which are not built. The current-mode XOR2 and its bias cell, the critical charge study and the block comparison without rival banks are not built either. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation, which the pending list holds. Each of these stands as a row in signoff/pending.
+The question itself, whether DCVSPG beats static DCVS and static CMOS once parasitics are extracted, needs `arquet compare sum`, which times the three sums in like chains and is not built. The current-mode XOR2 and its bias cell and the critical charge study are not built either. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation, which the pending list holds. Each of these stands as a row in signoff/pending.
 
 ## Tools the project needs
 
