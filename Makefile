@@ -8,13 +8,16 @@ CLA8 := build/demo/cla8
 # kit cells extracted and characterised beside the library for its library page and driver waveform
 KIT_CELLS := sg13g2_and2_1 sg13g2_xor2_1 sg13g2_a21o_1 sg13g2_buf_1 sg13g2_inv_1
 
-timed = TIMEFORMAT="wall time of $(1): %R s"; time { $(2); }
+# parallel work of every step, ngspice sessions, drawing processes and the flows' threads
+JOBS ?= $(shell nproc)
 
-.PHONY: all test setup rules cells extract pex sim study netlist platform blocks cla8 icarus sta power results density views pytest signoff pending clean
+timed = TIMEFORMAT="wall time of $(1): %R s, CPU time %U s user and %S s system"; time { $(2); }
 
-all: icarus results density signoff pending
+.PHONY: all test setup rules cells extract pex sim study compare netlist platform blocks cla8 icarus sta power results density views pytest signoff pending clean
 
-test: pytest icarus results density signoff pending
+all: icarus results density compare signoff pending
+
+test: pytest icarus results density compare signoff pending
 
 setup:
 	@$(call timed,setup,$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]')
@@ -23,7 +26,7 @@ rules: setup
 	@$(call timed,rules,arquet rules check)
 
 cells: rules
-	@$(call timed,cells,arquet build --all)
+	@$(call timed,cells,arquet build --all --jobs $(JOBS))
 
 extract: cells
 	@$(call timed,extraction,$(SIGNOFF) extract signoff/arquet.toml && $(SIGNOFF) extract signoff/arquet.toml $(KIT_CELLS))
@@ -33,10 +36,13 @@ pex: extract
 	@$(call timed,pex,$(SIGNOFF) run signoff/arquet.toml --only pex)
 
 sim: extract
-	@$(call timed,characterisation,arquet sim --all)
+	@$(call timed,characterisation,arquet sim --all --jobs $(JOBS))
 
 study: extract
-	@$(call timed,study,arquet study drbuf-depth)
+	@$(call timed,study,arquet study drbuf-depth --jobs $(JOBS))
+
+compare: extract
+	@$(call timed,comparison,arquet compare sum --jobs $(JOBS))
 
 netlist: rules
 	@$(call timed,netlist,arquet demo cla8 --out build/demo/cla8.v \
@@ -50,7 +56,7 @@ platform: cells
 # own blocks read the committed Liberty, so they start once characterisation has checked it
 flow = rm -rf build/demo/$(1) && mkdir -p build/demo/$(1) && $(MAKE) --no-print-directory -C build/demo/$(1) \
 	-f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/demo/$(1)/config.mk ARQUET=$(CURDIR) \
-	WORK_HOME=$(CURDIR)/build/demo/$(1) NUM_CORES=$$(( ($$(nproc) + $(2) - 1) / $(2) )) > build/demo/$(1).log 2>&1 \
+	WORK_HOME=$(CURDIR)/build/demo/$(1) NUM_CORES=$$(( ($(JOBS) + $(2) - 1) / $(2) )) > build/demo/$(1).log 2>&1 \
 	|| { tail -40 build/demo/$(1).log; exit 1; }
 
 blocks: sim platform netlist
@@ -79,16 +85,18 @@ density: blocks
 	@$(call timed,fill and density,arquet demo density)
 
 views: rules
-	@$(call timed,views,arquet build --all --update && $(SIGNOFF) extract signoff/arquet.toml \
+	@$(call timed,views,arquet build --all --jobs $(JOBS) --update && $(SIGNOFF) extract signoff/arquet.toml \
 		&& $(SIGNOFF) extract signoff/arquet.toml $(KIT_CELLS) \
-		&& arquet sim --all --update && arquet study drbuf-depth --update && arquet demo cla8 \
+		&& arquet sim --all --jobs $(JOBS) --update && arquet study drbuf-depth --jobs $(JOBS) --update \
+		&& arquet compare sum --jobs $(JOBS) --update \
+		&& arquet demo cla8 \
 		&& arquet demo cla8 --block cla8_dcvspg)
 
-pytest: sim cla8 pex
+pytest: sim cla8 pex compare
 	@$(call timed,pytest,$(PYTHON) -m pytest -q)
 
 # a whole run empties build/signoff/arquet, so under make test it waits for pytest, which reads the pex report
-signoff: sim study blocks results $(if $(filter test,$(MAKECMDGOALS)),pytest)
+signoff: sim study compare blocks results $(if $(filter test,$(MAKECMDGOALS)),pytest)
 	@$(call timed,signoff,$(SIGNOFF) run signoff/arquet.toml)
 
 pending:

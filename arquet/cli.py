@@ -1,7 +1,9 @@
 import argparse
+import signal
 import sys
 
 import arquet
+from arquet import processes
 from arquet.cells import CELLS, cell_names
 
 
@@ -28,6 +30,7 @@ def failures():
     """The errors of the package and of its inputs, which end a command in one line."""
     import tomllib
 
+    from arquet.build import ViewError
     from arquet.demo.cla8 import DemoError
     from arquet.demo.density import DensityError
     from arquet.demo.icarus import DemoCheckError
@@ -51,7 +54,7 @@ def failures():
     return (DemoError, DensityError, DemoCheckError, TimingError, LayerMapError, LayoutError, GridError, PendingError,
             RuleError,
             ArcError, DeckError, CornerError, SimError, SynthError, TemplateError, SchematicError, DatasheetError,
-            AbstractError, LibertyError, FunctionError, tomllib.TOMLDecodeError, UnicodeDecodeError, OSError)
+            AbstractError, LibertyError, FunctionError, ViewError, tomllib.TOMLDecodeError, UnicodeDecodeError, OSError)
 
 
 def one_line(error):
@@ -64,11 +67,22 @@ def one_line(error):
 def main(argv=None):
     args = parser().parse_args(argv)
     if args.command != "synth" and arquet.project_root() is None:
+        misplaced = arquet.misplaced_marker()
+        if misplaced is not None:
+            print(f"arquet: {misplaced} is a folder, and the rule table that marks an arquet project must be a file",
+                  file=sys.stderr)
+            return 2
         print(f"arquet: no arquet project here: no folder at or above the current one holds {arquet.MARKER}",
               file=sys.stderr)
         return 2
     try:
         return run(args)
+    except (KeyboardInterrupt, processes.Interrupted):
+        # a second Ctrl-C while the tools are stopped would only print a traceback
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+        processes.stop_all()
+        print("arquet: interrupted", file=sys.stderr)
+        return 130
     except failures() as error:
         print(f"arquet: {one_line(error)}", file=sys.stderr)
         return 1
@@ -87,6 +101,7 @@ def parser():
     build.add_argument("kind", nargs="?", help="cell kind, such as pg or tap")
     build.add_argument("--style", help="circuit style, such as dcvspg")
     build.add_argument("--all", action="store_true", help="every cell of the library")
+    build.add_argument("--jobs", type=positive, help="cells drawn at once (default: the number of cores)")
     build.add_argument("--out", help="build folder (default: build)")
     build.add_argument("--update", action="store_true", help="also copy the views to their committed places")
 
@@ -109,6 +124,12 @@ def parser():
     study.add_argument("--out", help="build folder (default: build)")
     study.add_argument("--update", action="store_true", help="also copy the results to doc/results")
 
+    compare = commands.add_parser("compare", help="time the three sums and the kit's XOR2 in chains of like cells")
+    compare.add_argument("what", choices=["sum"])
+    compare.add_argument("--jobs", type=positive, help="ngspice runs at once (default: the number of cores)")
+    compare.add_argument("--out", help="build folder (default: build)")
+    compare.add_argument("--update", action="store_true", help="also copy the results page to doc/results")
+
     demo = commands.add_parser("demo", help="write the demonstrator's netlist or its ORFS platform")
     demo.add_argument("part", choices=["cla8", "platform", "icarus", "sta", "power", "results", "density"])
     demo.add_argument("--block", default="cla8", choices=["cla8", "cla8_dcvspg", "cla8_kit"],
@@ -127,6 +148,8 @@ def run(args):
         return run_demo(args)
     if args.command == "study":
         return run_study(args)
+    if args.command == "compare":
+        return run_compare(args)
     if args.command == "synth":
         return run_synth(args)
     if args.command == "sim":
@@ -150,7 +173,7 @@ def run(args):
     from arquet.build import build as run_build
     from arquet.layout.generator import LayoutError
     try:
-        layouts = run_build(names, args.out, args.update)
+        layouts = run_build(names, args.out, args.update, jobs=args.jobs)
     except LayoutError as error:
         print(f"arquet: {error}", file=sys.stderr)
         return 1
@@ -188,6 +211,7 @@ def run_demo(args):
     from pathlib import Path
 
     from arquet import ROOT
+    from arquet.build import write_text
     from arquet.demo import cla8, platform
     from arquet.sim.measure import SimError
 
@@ -219,6 +243,10 @@ def run_demo(args):
         from arquet.demo import icarus
         from arquet.demo.blocks import BLOCKS
         netlist = Path(args.netlist or BLOCKS[args.block].results / "6_final.v")
+        if args.netlist and not netlist.is_file():
+            state = "a folder, not a netlist" if netlist.is_dir() else "missing"
+            print(f"arquet: demo icarus --netlist {netlist}: the netlist given is {state}", file=sys.stderr)
+            return 1
         if not netlist.exists():
             print(f"arquet: {netlist} is missing; route the block first with make blocks", file=sys.stderr)
             return 1
@@ -241,8 +269,10 @@ def run_demo(args):
         print(f"arquet: {error}", file=sys.stderr)
         return 1
     path = Path(args.out or ROOT / "demo" / args.block / f"{args.block}.v")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(cla8.verilog(netlist, args.width))
+    if path.is_dir():
+        print(f"arquet: demo cla8 --out {path}: a folder, and the netlist needs a file name", file=sys.stderr)
+        return 1
+    write_text(path, cla8.verilog(netlist, args.width))
     counts = {}
     for cell, _, _ in netlist.instances:
         counts[cell] = counts.get(cell, 0) + 1
@@ -256,6 +286,7 @@ def run_measure(args):
     from pathlib import Path
 
     from arquet import ROOT
+    from arquet.build import write_text
     from arquet.demo import power, timing
     from arquet.demo.blocks import BLOCKS, cell_area
     from arquet.sim.grid import corners
@@ -291,8 +322,8 @@ def run_measure(args):
                 liberties = []
             result = power.block_power(netlist, block.module, models, liberties, block.results / "6_final.spef",
                                        block.sdc, typical, pdk_root, folder / "power")
-            (folder / "power.json").write_text(json.dumps(dict(result, vectors=power.VECTORS,
-                                                               period_ns=power.PERIOD_NS), indent=1) + "\n")
+            write_text(folder / "power.json", json.dumps(dict(result, vectors=power.VECTORS, period_ns=power.PERIOD_NS),
+                                                         indent=1) + "\n")
             print(f"{block.name} at typ: {result['total_w'] * 1e6:.2f} uW over {power.VECTORS} random vectors, "
                   f"one every {power.PERIOD_NS} ns")
             return 0
@@ -314,7 +345,7 @@ def run_measure(args):
                                   "largest_load_net": max(sorted(entry["loads"]), default="",
                                                           key=lambda net: entry["loads"][net])}
                            for name, entry in result["corners"].items()}}
-    (folder / "timing.json").write_text(json.dumps(summary, indent=1) + "\n")
+    write_text(folder / "timing.json", json.dumps(summary, indent=1) + "\n")
     for name, entry in summary["corners"].items():
         load = (f", largest pass-pin load {entry['largest_load_pf'] * 1000:.1f} fF on {entry['largest_load_net']}"
                 if entry["largest_load_net"] else "")
@@ -343,28 +374,58 @@ def run_study(args):
     from pathlib import Path
 
     from arquet import ROOT
-    from arquet.build import commit_views, write_view
+    from arquet.build import Views
     from arquet.sim.grid import CornerError, corners
     from arquet.sim.measure import SimError
     from arquet.studies import drbuf_depth
 
     out = Path(args.out or ROOT / "build")
-    try:
-        chosen_corners = list(corners().values())
-        results = drbuf_depth.run_study(chosen_corners, out, args.jobs)
-        chosen = drbuf_depth.choose(results)
-    except (SimError, CornerError) as error:
-        print(f"arquet: {error}", file=sys.stderr)
-        return 1
-    folder = out / "results"
-    written = [write_view(folder / "drbuf_depth.rst", drbuf_depth.report(results, chosen_corners, chosen)),
-               write_view(folder / "drbuf_depth.toml", drbuf_depth.choice_text(chosen))]
+    with Views(out) as views:
+        try:
+            chosen_corners = list(corners().values())
+            results = drbuf_depth.run_study(chosen_corners, out, args.jobs)
+            chosen = drbuf_depth.choose(results)
+        except (SimError, CornerError) as error:
+            print(f"arquet: {error}", file=sys.stderr)
+            return 1
+        folder = out / "results"
+        views.write(folder / "drbuf_depth.rst", drbuf_depth.report(results, chosen_corners, chosen))
+        views.write(folder / "drbuf_depth.toml", drbuf_depth.choice_text(chosen))
+        views.publish({"results": "doc/results"} if args.update else None)
     for (depth, corner), result in sorted(results.items()):
         state = "" if not result["unsettled"] else f", does not settle: {result['unsettled']}"
         print(f"depth {depth} at {corner}: rising {result['rise']:.1f} ps, falling {result['fall']:.1f} ps{state}")
     print(f"chosen depth: {chosen}")
-    if args.update:
-        commit_views(written, {"results": "doc/results"})
+    return 0
+
+
+def run_compare(args):
+    import json
+    from pathlib import Path
+
+    from arquet import ROOT
+    from arquet.build import Views
+    from arquet.sim.grid import CornerError, corners
+    from arquet.sim.measure import SimError
+    from arquet.studies import comparison
+
+    out = Path(args.out or ROOT / "build")
+    with Views(out) as views:
+        try:
+            chosen = list(corners().values())
+            table = comparison.run_comparison(chosen, out, args.jobs)
+        except (SimError, CornerError) as error:
+            print(f"arquet: {error}", file=sys.stderr)
+            return 1
+        views.write(out / "compare" / "comparison.json", json.dumps(table, indent=1) + "\n")
+        views.write(out / "results" / "comparison.rst", comparison.page(table, chosen))
+        views.publish({"results": "doc/results"} if args.update else None)
+    for corner in chosen:
+        print(f"{corner.name}: " + " | ".join(comparison.COLUMNS[1:]))
+        for row in comparison.table_rows(table[corner.name]):
+            print(f"{corner.name}: " + " | ".join(row[1:]))
+    for corner in chosen:
+        print(comparison.answer(corner.name, table[corner.name]))
     return 0
 
 

@@ -1,7 +1,6 @@
 import operator
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from decimal import Decimal
 from fractions import Fraction
 from pathlib import Path
 
-from arquet import ROOT
+from arquet import ROOT, processes
 from arquet.layout import gds
 
 DEFAULT_PATH = ROOT / "rules" / "sg13g2.toml"
@@ -27,6 +26,11 @@ PARTS = (
 PARTS_READ = " and ".join(name for name, _, _ in PARTS)
 
 PDFTOTEXT_SECONDS = 60
+
+# GDS, and LEF as OpenROAD reads it, hold a coordinate as a signed 32-bit count of 1 nm, so no
+# length of the table or the template may pass this many um
+LARGEST_UM = Decimal(2 ** 31 - 1) / 1000
+COORDINATES = "GDS and LEF hold as 32-bit counts of 1 nm"
 
 ROW = re.compile(
     r"^ {0,3}(?P<rule>[A-Za-z][A-Za-z0-9]*\.[A-Za-z0-9]+)(?P<gap> +)(?P<rest>\S.*?)\s*$"
@@ -212,7 +216,21 @@ def _evaluate(node, values):
 
 
 def _show(number):
-    return format(Decimal(number.numerator) / Decimal(number.denominator), "f")
+    return short(Decimal(number.numerator) / Decimal(number.denominator))
+
+
+def short(value):
+    """A number as a table would give it, or in six significant digits where that runs long."""
+    number = value if isinstance(value, Decimal) else Decimal(str(value))
+    text = format(number, "f")
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    if len(text) <= 16:
+        return text
+    mantissa, _, exponent = format(number, ".6g").partition("e")
+    if "." in mantissa:
+        mantissa = mantissa.rstrip("0").rstrip(".")
+    return f"{mantissa}e{exponent}" if exponent else mantissa
 
 
 # table reading
@@ -231,6 +249,9 @@ def _read_value(entry, label, faults):
         return None
     if value < 0:
         faults.append(f"{label}: value {value} is negative")
+        return None
+    if value > LARGEST_UM:
+        faults.append(f"{label}: value {short(value)} is outside 0 to {LARGEST_UM} um, the lengths that {COORDINATES}")
         return None
     return value
 
@@ -408,25 +429,23 @@ def _pdf_text(path):
     if path.stat().st_size == 0:
         return None, f"{path}: the layout rules document is empty"
     try:
-        result = subprocess.run(
-            ["pdftotext", "-layout", "-enc", "UTF-8", str(path), "-"],
-            capture_output=True,
-            timeout=PDFTOTEXT_SECONDS,
-        )
+        result = processes.run(["pdftotext", "-layout", "-enc", "UTF-8", str(path), "-"], timeout=PDFTOTEXT_SECONDS)
     except FileNotFoundError:
         return None, f"pdftotext: not found, so {path} cannot be read"
-    except subprocess.TimeoutExpired:
+    except processes.TimedOut:
         return None, f"{path}: pdftotext did not finish in {PDFTOTEXT_SECONDS} s"
     except OSError as error:
         return None, f"pdftotext: cannot be run ({error})"
     if result.returncode != 0:
-        messages = result.stderr.decode("utf-8", errors="replace").strip().splitlines()
+        messages = result.stderr.strip().splitlines()
         reason = messages[-1] if messages else "no message"
         return None, f"{path}: pdftotext cannot read it (exit {result.returncode}, {reason})"
-    try:
-        text = result.stdout.decode("utf-8")
-    except UnicodeDecodeError as error:
-        return None, f"{path}: pdftotext gave text that is not UTF-8 ({error})"
+
+    # the runner decodes with replacement, and pdftotext writes UTF-8 as asked, so a replacement
+    # character marks bytes that were not UTF-8
+    text = result.stdout
+    if "\ufffd" in text:
+        return None, f"{path}: pdftotext gave text that is not UTF-8"
     if not text.strip():
         return None, f"{path}: pdftotext gave no text"
     return text, None
@@ -591,6 +610,8 @@ def _check_against_kit(kit, document, document_text, layer_file):
 
 def _read_table(path):
     path = Path(path)
+    if path.is_dir():
+        return None, None, [f"{path}: a folder, not a rule table"]
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
@@ -659,6 +680,15 @@ class RuleTable:
         if name in self._design:
             raise RuleError(f"{name}: a design value binds no layers")
         raise RuleError(f"{name}: not a kit rule of {self.path}")
+
+
+def require_clean(path=None):
+    """Stops a command that draws from the table on the first fault that arquet rules check lists."""
+    path = DEFAULT_PATH if path is None else Path(path)
+    faults = check(path)
+    if faults:
+        more = f" (and {len(faults) - 1} more, which arquet rules check lists)" if len(faults) > 1 else ""
+        raise RuleError(f"{path} fails its check: {faults[0]}{more}")
 
 
 def main_check(path=None, document=None):

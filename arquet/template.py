@@ -1,9 +1,13 @@
+import math
 import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
+from pathlib import Path
 
 from arquet import ROOT
-from arquet.rules import RuleError
+from arquet.rules import COORDINATES, LARGEST_UM, RuleError, short
+
+SECTIONS = ("site", "rails", "tracks", "bias", "rows", "nwell", "psd", "tap")
 
 
 class TemplateError(Exception):
@@ -48,50 +52,85 @@ class Template:
 
     @classmethod
     def load(cls, rules, path=None):
-        path = path or ROOT / "template" / "arquet12t.toml"
+        path = Path(path or ROOT / "template" / "arquet12t.toml")
+        if path.is_dir():
+            raise TemplateError(f"{path}: a folder, not a template")
         try:
-            data = tomllib.loads(open(path).read())
+            data = tomllib.loads(path.read_text(encoding="utf-8"))
         except FileNotFoundError:
-            raise TemplateError(f"{path}: no such template")
+            raise TemplateError(f"{path}: no such template") from None
+        except UnicodeDecodeError as error:
+            raise TemplateError(f"{path}: not UTF-8 text ({error})") from None
         except tomllib.TOMLDecodeError as error:
-            raise TemplateError(f"{path}: not TOML: {error}")
+            raise TemplateError(f"{path}: not TOML: {error}") from None
+
+        for section in SECTIONS:
+            if section not in data:
+                raise TemplateError(f"{path}: no [{section}] table")
+            if not isinstance(data[section], dict):
+                raise TemplateError(f"{path}: {section} is not a table")
+            if not data[section].get("reason"):
+                raise TemplateError(f"{path}: [{section}] gives no reason")
+
+        def raw(section, key):
+            try:
+                return data[section][key]
+            except KeyError:
+                raise TemplateError(f"{path}: [{section}] has no '{key}'") from None
 
         def value(section, key):
-            try:
-                raw = data[section][key]
-            except KeyError:
-                raise TemplateError(f"{path}: [{section}] has no '{key}'")
-            if isinstance(raw, str):
+            found = raw(section, key)
+            if isinstance(found, str):
                 try:
-                    return rules[raw]
+                    return rules[found]
                 except RuleError as error:
-                    raise TemplateError(f"{path}: [{section}] {key} = {raw!r}: {error}")
-            if isinstance(raw, bool) or not isinstance(raw, (int, float)):
-                raise TemplateError(f"{path}: [{section}] {key} = {raw!r} is not a number or a rule table name")
-            return raw
+                    raise TemplateError(f"{path}: [{section}] {key} = {found!r}: {error}") from None
+            if isinstance(found, bool) or not isinstance(found, (int, float)):
+                raise TemplateError(f"{path}: [{section}] {key} = {found!r} is not a number or a rule table name")
+            if not math.isfinite(found):
+                raise TemplateError(f"{path}: [{section}] {key} = {found} is not a finite number")
+            return found
 
-        for section in ("site", "rails", "tracks", "bias", "rows", "nwell", "psd", "tap"):
-            if not data.get(section, {}).get("reason"):
-                raise TemplateError(f"{path}: [{section}] gives no reason")
+        def length(section, key):
+            found = value(section, key)
+            if not 0 < found <= LARGEST_UM:
+                raise TemplateError(f"{path}: [{section}] {key} = {short(found)} is outside 0 to {LARGEST_UM} um, "
+                                    f"the lengths that {COORDINATES}")
+            return found
+
+        def count(found, section, key):
+            if isinstance(found, bool) or not isinstance(found, (int, float)) or not float(found).is_integer():
+                raise TemplateError(f"{path}: [{section}] {key} = {found!r} is not a whole number")
+            return int(found)
+
+        def text(section, key):
+            found = raw(section, key)
+            if not isinstance(found, str) or not found.strip():
+                raise TemplateError(f"{path}: [{section}] {key} = {found!r} is not a name")
+            return found
+
+        signal = raw("tracks", "signal")
+        if not isinstance(signal, list) or len(signal) != 2:
+            raise TemplateError(f"{path}: [tracks] signal = {signal!r} is not a pair of track numbers")
 
         template = cls(
             name=data.get("name", "template"),
-            site_name=data["site"]["name"],
-            site_width=value("site", "width"),
-            tracks=int(value("site", "tracks")),
+            site_name=text("site", "name"),
+            site_width=length("site", "width"),
+            tracks=count(value("site", "tracks"), "site", "tracks"),
             track_pitch=rules["track_pitch"],
-            rail_width=value("rails", "width"),
-            signal_tracks=tuple(data["tracks"]["signal"]),
-            bias_layer=data["bias"]["layer"],
-            bias_track=int(value("bias", "track")),
-            nmos_bottom=value("rows", "nmos_bottom"),
-            pmos_top=value("rows", "pmos_top"),
-            max_finger_units=int(value("rows", "max_finger_units")),
-            nwell_bottom=value("nwell", "bottom"),
-            psd_bottom=value("psd", "bottom"),
-            psd_top=value("psd", "top"),
-            tap_distance=value("tap", "distance"),
-            tap_sites=int(value("tap", "sites")),
+            rail_width=length("rails", "width"),
+            signal_tracks=tuple(count(track, "tracks", "signal") for track in signal),
+            bias_layer=text("bias", "layer"),
+            bias_track=count(value("bias", "track"), "bias", "track"),
+            nmos_bottom=length("rows", "nmos_bottom"),
+            pmos_top=length("rows", "pmos_top"),
+            max_finger_units=count(value("rows", "max_finger_units"), "rows", "max_finger_units"),
+            nwell_bottom=length("nwell", "bottom"),
+            psd_bottom=length("psd", "bottom"),
+            psd_top=length("psd", "top"),
+            tap_distance=length("tap", "distance"),
+            tap_sites=count(value("tap", "sites"), "tap", "sites"),
             pin_width=rules["M1.a"],
         )
         problems = template.check(rules)
@@ -107,13 +146,32 @@ class Template:
         rail = _dec(self.rail_width)
         widest = r["unit_width"] * self.max_finger_units
         problems = []
+
+        # counts and their bounds
         if self.max_finger_units < 1:
             return [f"[rows] max_finger_units = {self.max_finger_units} leaves no finger"]
         if self.tracks < 1:
             return [f"[site] tracks = {self.tracks} leaves no track"]
+        if pitch * self.tracks > LARGEST_UM:
+            return [f"[site] tracks = {short(self.tracks)} makes cells {short(pitch * self.tracks)} um tall, past the "
+                    f"{LARGEST_UM} um that {COORDINATES}"]
+        if self.tap_sites < 1:
+            return [f"[tap] sites = {self.tap_sites} leaves no tap"]
+        if _dec(self.site_width) * self.tap_sites > LARGEST_UM:
+            wide = short(_dec(self.site_width) * self.tap_sites)
+            return [f"[tap] sites = {short(self.tap_sites)} makes the tap {wide} um wide, past the {LARGEST_UM} um "
+                    f"that {COORDINATES}"]
+        rows = _dec(self.pmos_top) - _dec(self.nmos_bottom)
+        if 2 * widest + r["NW.c"] + r["NW.d"] > rows:
+            return [f"[rows] max_finger_units = {short(self.max_finger_units)} gives fingers {short(widest)} um wide: "
+                    f"an nMOS and a pMOS finger with NW.c and NW.d between them need more than the {short(rows)} um "
+                    "from nmos_bottom to pmos_top"]
+        low, high = self.signal_tracks
+        if not 0 < low <= high < self.tracks:
+            return [f"[tracks] signal = [{short(low)}, {short(high)}] is not a range of tracks inside the "
+                    f"{self.tracks} of the cell"]
 
         # signal tracks against the rails
-        low, high = self.signal_tracks
         if pitch * low - rail / 2 - r["M1.a"] / 2 < r["M1.e"]:
             problems.append(f"signal track {low} is closer than M1.e to the VSS rail")
         if pitch * (self.tracks - high) - rail / 2 - r["M1.a"] / 2 < r["M1.e"]:

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 to R25 come from the third review, of layout quality, the driver waveform and the views, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time.
+Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 to R25 come from the third review, of layout quality, the driver waveform and the views, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time. R26 and R27 come from runs made after the third review of two parts that nobody had simulated since the first, the current-mode stack at schematic level and the critical charge study on the extracted sum. R28 to R31 come from the fourth review's runs on the landed work, and the probe rows P1 to P13 further down from the same review's trial of the commands as a new user.
 The last column names the test that covers a finding now, or else the key of the row that holds it in the pending list of the sign-off configuration.
 
 .. list-table::
@@ -61,7 +61,7 @@ The last column names the test that covers a finding now, or else the key of the
      - C of the DCVSPG sum drew 3.9 fF at a 0.5 fF load and 26.4 fF at 50 fF while A stayed at 1.8 fF, and the C sources delivered a third of the energy.
      - wrong result
      - Gate pins and pass-data pins get separate columns in the comparison, pass pins are measured unloaded for Liberty, and power counts the energy through pass pins.
-     - tests/test_sim_units.py test_pin_charge_runs_leave_the_outputs_unloaded for the Liberty capacitance, and command:compare for the comparison
+     - tests/test_sim_units.py test_pin_charge_runs_leave_the_outputs_unloaded for the Liberty capacitance, and for the comparison ``arquet compare sum``, whose page doc/results/comparison.rst gives gate input capacitance and pass input charge in columns of their own, and tests/test_comparison.py test_power_matches_the_supply_integral_of_a_separate_deck, which checks the supply power and the energy through the pass pins of arq_sum_dcvspg_1 against a second ngspice run
    * - R9
      - A replica of one load and the tail mis-biases the current-mode XOR2.
      - With the replica at 50 uA and 0.4 V the XOR2's tail node sat at 0.22 to 0.37 V and its swing at 0.17 to 0.27 V, below the 0.30 V row, so the tail fault could not be shown.
@@ -188,6 +188,42 @@ The last column names the test that covers a finding now, or else the key of the
      - wrong result
      - The check reads chapter 5 and section 7.2.2 only, and a name that appears twice there is an error.
      - tests/test_rules.py test_kit_value with Cnt.c at 0.05, which fails against section 5.14 although chapter 8 of the same text gives 0.05, and test_document_fault_named with a name held twice in one section and in both parts
+   * - R26
+     - The plan ruled out the plain three-level current-mode stack on the case of R10, which a resized stack does not share.
+     - With loads of 0.45 um, A devices of 1.2 um, B devices of 2.0 um and a tail of 1.5 um and a replica target of 0.45 V, a chain of like gates gave a swing of 0.42 V, a tail of 43 to 70 uA, 91 ps and 3.5 Gb/s at slow at schematic level, every row met, while the two-level form gave 0.20 V of swing.
+     - wrong plan choice
+     - The plain stack is the first choice, with the replica target at 0.45 V, the tail row a gate, and the fault halving the tail device.
+     - signoff/pending rows cell:arq_mcml_xor2_1, cell:arq_mcml_bias_1, study:mcml_stack and the spec rows mcml_*, since the current-mode cells are not built
+   * - R27
+     - The critical charge study's definitions left its verdicts to the reader.
+     - On the extracted sum at typ every node and state bisected and confirmed, but mirrored states, the 10% margin, the load, the stop time and the step were not defined, and the margin passed or failed depending on which states were taken as mirrored.
+     - wrong result
+     - Every term is defined before the runs, with mirrored states those that differ in A and the larger of a pair at most 1.1 times the smaller.
+     - signoff/pending rows command:inject and study:critical_charge, since the study is not built
+   * - R28
+     - The plan sized the static DCVS pMOS at two units, which the extracted DCVS sum cannot flip in time.
+     - With two-unit pMOS the extracted latch flipped 2.0 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ and 9.6 ns after at slow, against 0.45 and 0.80 ns with one unit.
+     - wrong result
+     - The pMOS are one unit, as F8 records, and the comparison is to show the DCVS sum also at the pMOS width of its own least delay.
+     - F8 for the sizing, and the signoff/pending row study:dcvs_pmos_width for the second width, which the comparison does not show yet
+   * - R29
+     - A build takes a rule table that the rule check refuses.
+     - M1.b = 0.17, 0 or 0.19, an added rule M1.zz or layers = ["Metall1"] made ``arquet rules check`` exit 1 and ``arquet build`` exit 0 with GDS and LEF drawn from the bad table.
+     - wrong result
+     - ``arquet build`` runs the same check first and stops with its one line.
+     - tests/test_commands.py test_build_refuses_a_table_that_the_rule_check_refuses
+   * - R30
+     - Nothing in the flow sees antennas.
+     - No LEF carries ANTENNAGATEAREA or ANTENNADIFFAREA, and ``signoff run`` notes that it runs no antenna rule on the cells or the blocks.
+     - blocks a view
+     - Antenna data from the drawn layout in every LEF, and check_antennas on the routed blocks.
+     - not covered yet: the antenna data belongs to the repairs that follow this one
+   * - R31
+     - The CI run grew past its budget.
+     - One CI run took 63 min 44 s of CPU and 24 min 22 s of wall time on 8 shared cores, with characterisation at 603 s and pytest at 286 s of wall time, and ``arquet sim`` ran two ngspice sessions a cell and corner where the architecture asks for one.
+     - weak budget
+     - One session a cell and corner, DCVS runs that end once settled, Boolean functions parsed once, layouts that pytest takes from the build, and a JOBS variable for small machines.
+     - the signoff/pending row miss:ci_budget with the figures of the run on 2 cores, and tests/test_sim_units.py test_each_cell_and_corner_runs_in_one_session
 
 Findings of the project's own runs
 ----------------------------------
@@ -252,3 +288,83 @@ The runs below found faults in the project's own work after the reviews. Each ch
      - wrong result
      - The DCVS pMOS are one unit, which flipped in 0.45 ns and 0.80 ns in the same runs, and the cell's runs settle for 4 ns.
      - the arcs check of ``signoff run``, which passes every item of arq_sum_dcvs_1 that it simulates at typ and slow, and tests/test_layout.py test_device_counts_and_sizes_of_the_rival_sums
+
+Findings of the fourth review's probe
+-------------------------------------
+
+The fourth review tried the commands as a new user would, on a fresh clone of the change that added the rival sums, with about 80 bad inputs. The rows below are those that did not end in one ``arquet:`` line or that left files behind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 27 15 26
+
+   * - id
+     - input
+     - what happened
+     - severity
+     - covered by
+   * - P1
+     - a template with ``tracks = 1000000000000``
+     - exit 0 with a LEF 420,000,000,000 um tall and a GDS whose coordinates overflow
+     - wrong result
+     - tests/test_commands.py test_build_refuses_a_template_taller_than_gds_can_hold and test_template_numbers_stop_where_gds_or_the_rows_stop
+   * - P2
+     - a garbled Liberty file with ``--out`` to a fresh folder
+     - exit 1 with GDS, CDL and LEF left in the folder without their Verilog
+     - wrong result
+     - tests/test_commands.py test_build_with_a_garbled_liberty_leaves_no_view_in_a_fresh_folder
+   * - P3
+     - SIGINT to ``arquet build --all --update`` after 25 s
+     - a KeyboardInterrupt traceback
+     - usability
+     - tests/test_interrupt.py test_interrupted_build_ends_its_workers_and_writes_no_view
+   * - P4
+     - SIGINT to ``arquet sim arq_merge_dcvspg_1`` after 10 s
+     - it ran on for 117 s through every queued ngspice run and then printed a traceback
+     - wrong result
+     - tests/test_interrupt.py test_interrupted_sim_stops_its_ngspice_and_writes_no_view
+   * - P5
+     - ``arquet sim arq_pg_dcvspg_1`` alone on a fresh clone
+     - exit 1 naming another cell's missing result.json, with no hint that ``--all`` makes it
+     - usability
+     - tests/test_commands.py test_sim_of_one_cell_on_a_fresh_clone_names_the_views_that_wait_for_the_rest
+   * - P6
+     - a rule value of 1e308
+     - one line holding a 309-digit number
+     - usability
+     - tests/test_commands.py test_rule_value_past_the_gds_grid_is_given_in_short_form and test_rule_value_bound_sits_at_the_last_coordinate_of_the_gds_grid
+   * - P7
+     - rules/sg13g2.toml replaced by a folder
+     - "no arquet project here"
+     - usability
+     - tests/test_commands.py test_rule_table_that_is_a_folder_is_named
+   * - P8
+     - ``--out`` under a file, ``demo platform --out`` naming a file, and ``demo icarus --netlist`` naming a missing file
+     - "[Errno 17] File exists", a Python path object, and "route the block first" for a file that was named
+     - usability
+     - tests/test_commands.py test_out_under_a_file_names_the_file_in_the_way, test_demo_platform_into_a_file_says_it_needs_a_folder and test_demo_icarus_names_the_netlist_it_was_given
+   * - P9
+     - a Liberty file holding one 0xE9 byte
+     - a message that names no file
+     - usability
+     - tests/test_commands.py test_liberty_that_is_not_utf8_is_named
+   * - P10
+     - a template without [rows]
+     - "[rows] gives no reason"
+     - usability
+     - tests/test_commands.py test_template_without_a_table_names_the_table_and_the_file
+   * - P11
+     - ``arquet build`` and the Makefile on a small machine
+     - no ``--jobs`` on the build, which drew one process a core, and no way to narrow ``make sim`` or the flows
+     - weak budget
+     - tests/test_commands.py test_build_jobs_out_of_range_fail_in_one_line and test_build_draws_alike_on_one_process_or_several, and the JOBS variable of the Makefile
+   * - P12
+     - ``arquet sim`` on any cell with more than one side state
+     - two ngspice sessions a cell and corner, screening and table, where the architecture asks for one
+     - weak budget
+     - tests/test_sim_units.py test_each_cell_and_corner_runs_in_one_session and test_merge_grid_runs_only_in_the_states_its_session_picked
+   * - P13
+     - ``arquet sim arq_sum_dcvs_1``
+     - every transient ran for its full 4 ns of settling whether or not the outputs had settled
+     - weak budget
+     - tests/test_sim_units.py test_dcvs_runs_end_at_their_breakpoint_once_settled

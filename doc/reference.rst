@@ -313,7 +313,7 @@ Each cell also has the supply pins VDD and VSS. The pass trees come from the dua
 
 Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes.
 
-The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn by the same generator in the same template. arq_sum_dcvs_1 is the static DCVS sum of the paper's Table I. One nMOS tree of depth 3 pulls S or S_N to VSS, its A level onto the nodes where B xor C is 1 and 0, its B level onto the nodes where C is 1 and 0, and its C level to VSS. Each tree device is three units wide, so each path conducts like one unit device, and the cross-coupled pMOS that hold the other output high are one unit each. The architecture gives them two units, but with two the extracted latch flipped 2.0 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ and 9.6 ns after at slow, because the tree could not pull its side far enough below VDD against a pMOS held fully on. With one unit it flips in 0.45 ns and 0.80 ns in the same runs, which were ngspice runs of the screening deck of ``arquet sim`` on the two extracted layouts. The latch still flips only once the tree has won that fight, so ``arquet sim`` lets each of its runs settle for 4 ns instead of 0.4 ns. Its datasheet gives its delays, which are several times those of arq_sum_dcvspg_1.
+The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn by the same generator in the same template. arq_sum_dcvs_1 is the static DCVS sum of the paper's Table I. One nMOS tree of depth 3 pulls S or S_N to VSS, its A level onto the nodes where B xor C is 1 and 0, its B level onto the nodes where C is 1 and 0, and its C level to VSS. Each tree device is three units wide, so each path conducts like one unit device, and the cross-coupled pMOS that hold the other output high are one unit each. The architecture gives them two units, but with two the extracted latch flipped 2.0 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ and 9.6 ns after at slow, because the tree could not pull its side far enough below VDD against a pMOS held fully on. With one unit it flips in 0.45 ns and 0.80 ns in the same runs, which were ngspice runs of the screening deck of ``arquet sim`` on the two extracted layouts. The latch still flips only once the tree has won that fight, so ``arquet sim`` lets each of its runs settle for up to 4 ns instead of 0.4 ns and ends it once both outputs have reached their rails. Its datasheet gives its delays, which are several times those of arq_sum_dcvspg_1.
 
 arq_sum_cmos_1 is the eight-and-eight sum stage of a static mirror adder with its output inverter. It takes the complement of its own carry out, CO_N, as the paper's circuit does, and its stage pulls low when (A + B + C) CO_N + A B C is true. Each nMOS path, A, B or C in series with CO_N at two units each and A, B and C in series at three units each, conducts like one unit device, each pMOS is twice its nMOS, and the inverter is of one and two units. The stage's pull-up mirrors the pull-down, so the cell is placed gate over gate.
 
@@ -325,6 +325,40 @@ Buffer depth
 ------------
 
 ``arquet study drbuf-depth`` times chains of 8 arq_merge_dcvspg_1 on the carry path, with an arq_drbuf_1 after every 1, 2, 3 or 4 merges, at typ and slow on the extracted netlists, and picks the depth that the demonstrator uses. doc/results/drbuf_depth.rst gives the bench, every chain's delays with the run that made them, and the choice. The run writes the depth to doc/results/drbuf_depth.toml as well, and the demonstrator's generator reads it from there through ``arquet.studies.drbuf_depth.chosen_depth``. A chain whose carry does not come within 2% of its rail is never chosen. tests/test_drbuf_depth.py checks the choice with unequal figures in both orders, the settling band just past its limit, and the delay of one merge between two buffers against a hand-written deck.
+
+Comparison
+----------
+
+``arquet compare sum`` answers the project's question on the terms of Table I of Lai and Hwang's DCVSPG paper. arquet/studies/comparison.py sets each of arq_sum_cmos_1, arq_sum_dcvs_1 and arq_sum_dcvspg_1, and the kit's sg13g2_xor2_1 on a row of its own, in a chain of three like cells at typ and slow, every cell from the netlist of ``signoff extract``. Each cell's outputs drive the A pins of the next, because A reaches only gates in all three sums, so that each cell is loaded by the input of a like cell as in the paper. Every other input of every cell comes from arq_drbuf_1 for a dual-rail pair or arq_buf_1 for a single pin, driven by the sign-off's driver waveform at 0.05 ns. CO_N of each static CMOS sum comes from a mirror carry stage on the same A, B and C, written into the bench as the complement of the majority, with each nMOS path of one unit conductance and each pMOS twice its nMOS, so that the sum sees its carry arrive as in an adder. The middle cell has a supply of its own and a zero-volt source in series with every pin, and the deck writes their currents and the pins' voltages with ngspice's wrdata.
+
+The middle cell's inputs step through every single-input transition once, in a closed walk from the all-zero state, 24 steps for a sum and 8 for the XOR2, one every 2 ns, which is 500 MHz. The first cell's A follows the middle cell's A, and the other inputs of the first and last cells stay at 0. Each step must leave every output within 2% of VDD of its new level by the end of its period, or the run fails. The figures are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - figure
+     - how it is taken
+   * - gate input capacitance
+     - the largest charge over VDD through a pin that reaches only gates, in any step where that pin switches
+   * - pass input charge
+     - the largest charge through a pin that passes data, in any step
+   * - load capacitance
+     - the largest charge over VDD that a switching output hands to the next cell
+   * - P / N
+     - the pMOS and nMOS count of the schematic
+   * - area
+     - LEF width times the template's height, or the kit's LEF size for the XOR2, and its ratio to arq_sum_cmos_1
+   * - delay
+     - the worst over all steps, pins that switch and outputs that switch, from the pin's 50% crossing to the output's last 50% crossing in the period
+   * - power
+     - the middle cell's supply energy, plus the energy delivered into its pass-data pins, less the energy that its outputs pass on to the next cell, over the whole walk, divided by its length
+   * - power-delay product
+     - delay times power, over that of arq_sum_cmos_1
+
+The run writes build/compare/comparison.json and build/results/comparison.rst, and ``--update`` copies the page to doc/results/comparison.rst, which the rebuilt check compares. The page holds both corners, the transition that gives each worst delay, a paragraph that names the sum that wins on each figure and by how much over the next best, and the paper's own figures at 0.5 um as context, which are never pass marks.
+
+tests/test_comparison.py sets the run against the characterisation and a second simulation. The worst delay of arq_sum_dcvs_1 at each corner must lie within 10% of its Liberty arc at the same input slew and load, the gate input capacitance of each sum within 15% of its Liberty pin capacitance, and the supply power and pass-pin energy of arq_sum_dcvspg_1 at typ within 1% of an integral that ngspice takes in a separate deck. The DCVSPG sum's own delay in the chain is not held to its Liberty arc, because its output is charged from the drivers of its pass pins, which the characterisation holds with ideal sources, as finding S1 of the design review table describes for blocks.
 
 Pass-gate synthesis
 -------------------
@@ -508,7 +542,7 @@ Characterisation
 Sessions
 ~~~~~~~~
 
-Each cell and corner takes two ngspice sessions, and each session loads the models once and runs all of its transients and operating points in turn from one control block. The screening session runs every side state that could time a group at five points of the table, the four corners and the centre, and it also measures pin charge and leakage. The table session then sweeps the full 7 by 7 grid in the states that the screening picked. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because a 10 ps bound once moved a delay by more than the 1% that the step test in tests/test_sim_checks.py allows, as row R5 of the design review table records. The sessions, their decks and their logs stay under build/sim/CELL/CORNER/, beside result.json, which holds the measured tables and the SHA-256 of the netlist they came from.
+Each cell and corner takes one ngspice session, which loads the models once and runs all of its transients and operating points in turn from one control block. The session first runs every side state that could time a group at five points of the table, the four corners and the centre, and measures pin charge and leakage. Its control script then sums each candidate's delays over the five points, keeps the first of the greatest sums as the slowest side state of the group and edge, prints the pick, and sweeps the full 7 by 7 grid only in the states picked. The characteriser checks each pick against the printed delays, allowing for their rounding, and refuses a session whose grid runs do not match its picks. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores the process may use. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because a 10 ps bound once moved a delay by more than the 1% that the step test in tests/test_sim_checks.py allows, as row R5 of the design review table records. The session, its deck and its log stay under build/sim/CELL/CORNER/session/, beside result.json, which holds the measured tables, the SHA-256 of the netlist they came from and the session's CPU time.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
@@ -522,7 +556,7 @@ Stimulus and measurements
 
 Every input edge follows the driver waveform of the sign-off configuration, the list under [models] waveform in signoff/arquet.toml, which the characteriser reads from there. The list is the rising output of an extracted sg13g2_buf_1 at typ driving one like input, itself driven by a like buffer so that its edge is a real one. Its time is in units of its 20% to 80% time, its early dip below the start is clipped to 0, and its tail is cut where it reaches 99.5% and closed at 1, so that it rises strictly. ``python3 -m arquet.sim.waveform`` derives it by simulation and prints it, and ``--write`` puts it into the configuration. A rising pin follows the list scaled so that its 20% to 80% time is the Liberty input transition, and a falling pin follows its mirror, VDD times 1 less the share of swing, as signoff does, so a pair is driven by one rising and one mirrored edge.
 
-Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given 4 ns in place of the 0.4 ns, for the reason given under Cells. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
+Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given up to 4 ns in place of the 0.4 ns, for the reason given under Cells, but each of its runs ends at a breakpoint once the default length has passed and both outputs lie within 0.5% of VDD of their rails. A window source opens the breakpoint, because ngspice drops a breakpoint on the time itself when that time lies before the end of the previous run. ngspice reports the pause either as requested or as too many iterations, and the reader accepts those lines only in turn after the line of the breakpoint that was met. The run's energy is then taken up to the breakpoint, with the leakage subtracted over the same time. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
 
 .. list-table::
    :header-rows: 1
@@ -588,7 +622,7 @@ Library page
 Run size
 ~~~~~~~~
 
-``arquet sim`` prints each session's count of transients and operating points and its run time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and the three sums screen every group with more than one allowed state. arq_sum_dcvs_1 takes the longest, because of its longer runs. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
+``arquet sim`` prints each session's count of transients and operating points, its CPU time and its wall time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and the three sums screen every group with more than one allowed state. arq_sum_dcvs_1 takes the longest, because of its longer runs. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
 
 Commands
 --------
@@ -622,7 +656,7 @@ Commands
    * - ``arquet sim --all``
      - the same for every cell of the library and the kit cells of the library page, and then the library page
    * - ``--jobs N``
-     - with any sim, runs at most N ngspice sessions at once
+     - with any build, runs at most N drawing processes at once, and with any sim, study or comparison, at most N ngspice sessions, by default one for each core the process may run on
    * - ``--update``
      - with any build, also copies the CDL, LEF and Verilog models to cells/, lef/ and verilog/, and with any sim, the Liberty files, Verilog models, datasheets and their pictures and the library page to lib/, verilog/, doc/datasheets/ and doc/results/
    * - ``--out DIR``
@@ -633,6 +667,8 @@ Commands
      - with synth, compares the tree given with the expression instead and lists the inputs where they differ
    * - ``arquet study drbuf-depth [--jobs N] [--update]``
      - runs the buffer depth study and writes build/results/drbuf_depth.rst and .toml, with --update also to doc/results/
+   * - ``arquet compare sum [--jobs N] [--out DIR] [--update]``
+     - runs the comparison of the three sums and the kit's XOR2 at typ and slow, prints the table and writes build/results/comparison.rst, with --update also to doc/results/
    * - ``arquet demo cla8 [--block cla8|cla8_dcvspg] [--out FILE]``
      - writes the netlist of the demonstrator, demo/cla8/cla8.v, or of the comparison block, demo/cla8_dcvspg/cla8_dcvspg.v, unless another file is given
    * - ``arquet demo platform``
@@ -649,8 +685,12 @@ Commands
      - frames, seals and fills the routed demo/cla8 and runs the kit's density deck on the die
    * - ``make blocks``, ``make icarus``, ``make results``, ``make density``
      - builds, characterises and routes demo/cla8, demo/cla8_dcvspg and demo/cla8_kit at once in build/demo, and then checks both own blocks in Icarus, measures demo/cla8_dcvspg and the baseline, or checks the density of demo/cla8
+   * - ``make compare``
+     - extracts every cell and the kit cells and runs ``arquet compare sum``
+   * - ``make JOBS=N ...``
+     - runs every parallel step of the target with at most N drawing processes or ngspice sessions, and each block flow with its share of N threads
    * - ``make views``
-     - builds every cell, extracts it and the kit cells, characterises them, and updates every committed view
+     - builds every cell, extracts it and the kit cells, characterises them, runs the buffer depth study and the comparison, and updates every committed view
    * - ``make pex``
      - runs the pex check of ``signoff run`` alone, whose wiring figures the tests compare with the library page
    * - ``python -m pytest``
@@ -658,14 +698,14 @@ Commands
    * - ``signoff run signoff/arquet.toml``
      - signs the library off, from the project's root
 
-Every command works on the project tree in which it is run, the nearest folder at or above the current one that holds rules/sg13g2.toml, and never on the folder that the package was installed from, so two clones never write each other's views. ``python3 -m arquet`` runs the same commands, and a plain install carries every subpackage. Only ``arquet synth`` runs outside a project. A bad input, such as a malformed rule table, template, expression, netlist or option, or a routed block that is not there yet, ends the command in one line that starts with ``arquet:`` and names the input, with a nonzero exit and no traceback. Views are built under build/ first and copied to their committed places only at the end of a command that succeeds, so no committed view is changed by a command that fails.
+Every command works on the project tree in which it is run, the nearest folder at or above the current one that holds rules/sg13g2.toml, and never on the folder that the package was installed from, so two clones never write each other's views. ``python3 -m arquet`` runs the same commands, and a plain install carries every subpackage. Only ``arquet synth`` runs outside a project. A bad input, such as a malformed rule table, template, expression, netlist or option, or a routed block that is not there yet, ends the command in one line that starts with ``arquet:`` and names the input, with a nonzero exit and no traceback. A command holds the views it makes in a folder of its own until the whole command has succeeded, and only then writes each one to its place under build/, or under ``--out``, and with ``--update`` to its committed place, every file through a temporary file and a rename. A command that fails therefore leaves no view of its own behind, in a fresh folder or an old one, and no reader ever finds half a file. ``arquet build`` first runs the same check of the rule table as ``arquet rules check`` and stops with that check's first fault. It also bounds every length of the rule table and the template at 2147483.647 um, the largest coordinate that GDS and LEF hold as a 32-bit count of nanometres, and every count of the template so that the cell stays inside that range. ``arquet sim`` of some cells alone characterises them and writes their results, and then names each view that waits for the other cells and that ``arquet sim --all`` would write. Ctrl-C ends any command within a few seconds with the line ``arquet: interrupted`` and exit 130. Every ngspice, OpenROAD, OpenSTA, Yosys, Icarus and KLayout run of a command starts in a process group of its own, which the interrupt ends by its id, queued runs never start, and the drawing processes of a build are terminated, so nothing runs on and no view is written.
 
 ``arquet synth`` exits as the table under Pass-gate synthesis gives. ``arquet build`` exits with 2 for a cell kind or style that is not in the library and with 1 when a cell does not fit the template or its inputs are bad. ``arquet sim`` exits with 2 when it is given no cell, no corner or a number of jobs below one, and with 1 for an unknown cell or corner, a missing or unreadable extracted netlist and any failed run. Every GDS carries the timestamp of SOURCE_DATE_EPOCH, or of the start of 1970 where it is unset, so that two builds of a cell give the same bytes. ``arquet build --all`` also writes the library LEF lef/arquet.lef, which holds the site ahead of every macro for a tool that reads one file, while the LEF of each cell stays for the sign-off.
 
 Sign-off
 --------
 
-signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the driver waveform under [models], the routed block demo/cla8 under [routed], the carry bench, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets and their pictures, library page, study results and both demonstrator netlists with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and routes demo/cla8 before ``signoff run``, so the rebuilt and routed checks judge fresh views.
+signoff/arquet.toml configures ``signoff run`` for kind cells. It includes the locked limits file signoff/arquet.limits.toml, which sets the kit ihp-sg13g2, the two corners in the table under Characterisation and the limits of the current-mode XOR2. The project's own file lists the cells, the paths of their layout, schematic, LEF and Verilog, arq_tap_1 as the tap, VDD and VSS as ports that the level above joins, the legal inputs of each cell with a dual-rail input as the exclusive OR of every input pair, such as (A ^ A_N) & (B ^ B_N), the committed Liberty file of each corner, the driver waveform under [models], the routed block demo/cla8 under [routed], the carry bench, and the rebuilt pairs that compare the committed CDL, LEF, Verilog, Liberty files, datasheets and their pictures, library page, study results, comparison page and both demonstrator netlists with the ones just built. The Makefile builds, extracts and characterises every cell, runs the buffer depth study and the comparison and routes the blocks before ``signoff run``, so the rebuilt and routed checks judge fresh views.
 
 The last line that ``signoff run`` prints is its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, SIGNOFF PARTIAL means that ``--only`` or ``--early`` left checks out, and SIGNOFF FAIL and SIGNOFF ERROR end with a non-zero exit.
 

@@ -1,10 +1,13 @@
+import copy
 import shutil
 import subprocess
 
 import pytest
 
+from arquet import ROOT
 from arquet.circuit import Cell, Device, Port
 
+LAYOUTS = ROOT / "build" / "layout"
 SUPPLY_PORTS = [Port("VDD", "inout", "power"), Port("VSS", "inout", "ground")]
 
 
@@ -29,3 +32,27 @@ def tool(name):
 def run(arguments, cwd):
     result = subprocess.run(arguments, cwd=cwd, capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout + result.stderr
+
+
+drawn = {}
+
+
+def cell_layouts(names, folder=LAYOUTS):
+    """The layouts of the cells named: those that arquet build saved in the folder where they are
+    current, and the rest drawn afresh in parallel, each of those once a session."""
+    # import the drawing code here, so that a fault in it cannot stop the simulation tests from loading
+    from arquet.build import draw_all
+    from arquet.layout import cache
+
+    sources = cache.digest()
+    found = {}
+    for name in names:
+        if (folder, name) in drawn:
+            found[name] = copy.deepcopy(drawn[folder, name])
+        else:
+            found[name] = cache.load(name, folder, sources)
+    missing = [name for name, layout in found.items() if layout is None]
+    for name, layout in zip(missing, draw_all(missing)):
+        drawn[folder, name] = layout
+        found[name] = copy.deepcopy(layout)
+    return found

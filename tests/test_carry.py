@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -72,11 +73,9 @@ def summary(corner, values):
 
 # the bench in signoff
 
-@pytest.fixture(scope="module")
-def bench(tmp_path_factory):
+def bench_run(folder):
     for cell in CELLS:
         required(EXTRACTED / f"{cell}.spice")
-    folder = tmp_path_factory.mktemp("carry")
     result = subprocess.run([tool("signoff"), "sim", str(CONFIGURATION), "carry", "-j", "2", "--out", str(folder)],
                             cwd=ROOT, capture_output=True, text=True, timeout=600,
                             env=dict(os.environ, PDK_ROOT=PDK_ROOT))
@@ -88,13 +87,31 @@ def bench(tmp_path_factory):
     return bench_figures(output)
 
 
-def test_stage_delay_matches_the_buffer_depth_study(bench, tmp_path):
+def study_run(folder):
     # the study's chain takes its side inputs from ties here, as the bench does, because the ties'
     # weak outputs droop under coupling from the carry and slow the chain by about 5% against the
     # ideal sources of the study itself
     ties = tuple(required(EXTRACTED / f"{cell}.spice") for cell in ("arq_tiehi_1", "arq_tielo_1"))
-    study = run_chain(Chain(2, corners()["typ"]), required(EXTRACTED / f"{MERGE}.spice"),
-                      required(EXTRACTED / f"{BUFFER}.spice"), tmp_path, PDK_ROOT, ties)
+    return run_chain(Chain(2, corners()["typ"]), required(EXTRACTED / f"{MERGE}.spice"),
+                     required(EXTRACTED / f"{BUFFER}.spice"), folder, PDK_ROOT, ties)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    # run the study's chain beside the bench, whose two corners leave a core free on most machines
+    started = (bench_run, study_run)
+    with ThreadPoolExecutor(len(started)) as pool:
+        finished = {run.__name__: pool.submit(run, tmp_path_factory.mktemp(run.__name__)) for run in started}
+    return finished
+
+
+@pytest.fixture(scope="module")
+def bench(runs):
+    return runs["bench_run"].result()
+
+
+def test_stage_delay_matches_the_buffer_depth_study(bench, runs):
+    study = runs["study_run"].result()
     assert study["unsettled"] is None, study
     stage, reference = bench["typ"]["stage_ps"], slower_stage_ps(study)
     assert agrees(stage, reference), (stage, reference, study)

@@ -2,6 +2,7 @@ import os
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -43,6 +44,35 @@ def written(folder, lines):
 
 # whole runs
 
+def generated_run(netlist, folder):
+    return check(netlist, MODELS, folder)
+
+
+def routed_run(netlist, folder):
+    routed = edited(netlist, folder / "cla8_routed.v", ".X(CO));\n",
+                    ".X(co_routed));\n  arq_buf_1 rebuffer_1 (.A(co_routed), .X(CO));\n")
+    edited(routed, routed, "  wire co_single;\n", "  wire co_single;\n  wire co_routed;\n")
+    edited(routed, routed, "endmodule\n", "  arq_tap_1 TAP_TAPCELL_ROW_0_0 ();\n  arq_fill_1 FILLER_0_0 ();\n"
+                                          "  arq_fill_8 FILLER_0_1 ();\nendmodule\n")
+    return check(routed, MODELS, folder / "run")
+
+
+def without_banks_run(netlist, folder):
+    path = folder / "cla8_dcvspg.v"
+    path.write_text(verilog(build(banks=False)))
+    return check(path, MODELS, folder / "run", banks=False)
+
+
+@pytest.fixture(scope="module")
+def whole_runs(netlist, tmp_path_factory):
+    # run the three together, as each keeps one core busy for several seconds; all end before the first
+    # test, so that no test that changes PATH can reach a run still going
+    runs = (generated_run, routed_run, without_banks_run)
+    with ThreadPoolExecutor(len(runs)) as pool:
+        finished = {run.__name__: pool.submit(run, netlist, tmp_path_factory.mktemp(run.__name__)) for run in runs}
+    return finished
+
+
 def test_vector_file_holds_every_vector_once(vector_lines):
     assert vector_lines[0] == f"vectors {TOTAL}\n"
     assert len(vector_lines) == TOTAL + 1
@@ -50,23 +80,16 @@ def test_vector_file_holds_every_vector_once(vector_lines):
     assert vector_lines[1 + (255 << 9 | 1 << 1)] == "ff 01 0 100\n"
 
 
-def test_generated_netlist_passes(netlist, tmp_path):
-    assert check(netlist, MODELS, tmp_path) == TOTAL
+def test_generated_netlist_passes(whole_runs):
+    assert whole_runs["generated_run"].result() == TOTAL
 
 
-def test_routed_netlist_with_taps_fills_and_buffers_passes(netlist, tmp_path):
-    routed = edited(netlist, tmp_path / "cla8_routed.v", ".X(CO));\n",
-                    ".X(co_routed));\n  arq_buf_1 rebuffer_1 (.A(co_routed), .X(CO));\n")
-    edited(routed, routed, "  wire co_single;\n", "  wire co_single;\n  wire co_routed;\n")
-    edited(routed, routed, "endmodule\n", "  arq_tap_1 TAP_TAPCELL_ROW_0_0 ();\n  arq_fill_1 FILLER_0_0 ();\n"
-                                          "  arq_fill_8 FILLER_0_1 ();\nendmodule\n")
-    assert check(routed, MODELS, tmp_path / "run") == TOTAL
+def test_routed_netlist_with_taps_fills_and_buffers_passes(whole_runs):
+    assert whole_runs["routed_run"].result() == TOTAL
 
 
-def test_block_without_banks_passes(tmp_path):
-    path = tmp_path / "cla8_dcvspg.v"
-    path.write_text(verilog(build(banks=False)))
-    assert check(path, MODELS, tmp_path / "run", banks=False) == TOTAL
+def test_block_without_banks_passes(whole_runs):
+    assert whole_runs["without_banks_run"].result() == TOTAL
 
 
 def test_block_checked_as_the_other_kind_fails(netlist, tmp_path):

@@ -1,5 +1,6 @@
 import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -30,23 +31,46 @@ def below_minimum(violations):
 
 # whole runs
 
-def test_filled_die_passes(routed, tmp_path):
-    core_area, die_area, violations = check_block(routed, tmp_path)
+def filled_run(routed, folder):
+    return check_block(routed, folder)
+
+
+def unfilled_run(routed, folder):
+    sealed, _, _ = build_die(routed, folder, fill=False)
+    return check_density(sealed, folder, DIE)
+
+
+def narrow_margin_run(routed, folder):
+    filled, _, _ = build_die(routed, folder, MARGIN - 1)
+    return check_density(filled, folder, DIE)
+
+
+@pytest.fixture(scope="module")
+def whole_runs(routed, tmp_path_factory):
+    # run the three together, as each keeps one core busy with KLayout for several seconds, and each in a
+    # folder of its own, which gives it a temporary folder of its own for the kit's PCell library; all
+    # end before the first test, so that no test that changes PATH can reach a run still going
+    runs = (filled_run, unfilled_run, narrow_margin_run)
+    with ThreadPoolExecutor(len(runs)) as pool:
+        finished = {run.__name__: pool.submit(run, routed, tmp_path_factory.mktemp(run.__name__)) for run in runs}
+    return finished
+
+
+def test_filled_die_passes(whole_runs):
+    core_area, die_area, violations = whole_runs["filled_run"].result()
     assert violations == [], ", ".join(map(str, violations))
     assert core_area == pytest.approx(74.4 * 70.56)
     assert die_area == pytest.approx((84 + 2 * MARGIN) * (80.64 + 2 * MARGIN))
 
 
-def test_die_without_fill_fails_every_minimum(routed, tmp_path):
-    sealed, _, _ = build_die(routed, tmp_path, fill=False)
-    violations = check_density(sealed, tmp_path, DIE)
+def test_die_without_fill_fails_every_minimum(whole_runs):
+    violations = whole_runs["unfilled_run"].result()
     assert {violation.rule for violation in violations} == MINIMA
     assert below_minimum(violations)
 
 
-def test_margin_below_the_chosen_one_fails(routed, tmp_path):
-    filled, _, _ = build_die(routed, tmp_path, MARGIN - 1)
-    violations = check_density(filled, tmp_path, DIE)
+def test_margin_below_the_chosen_one_fails(whole_runs):
+    violations = whole_runs["narrow_margin_run"].result()
     assert violations
     assert below_minimum(violations), ", ".join(map(str, violations))
 

@@ -1,15 +1,20 @@
+import dataclasses
 import itertools
 import os
+import pickle
+import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import klayout.db as db
 import pytest
 
-from arquet import ROOT
-from arquet.build import draw, draw_all
+from arquet import ROOT, build
+from arquet.build import draw
 from arquet.cells import CELLS, REGISTRY, cell_names, row_cells
+from arquet.layout import cache
 from arquet.layout.channel import Rules
 from arquet.layout.geometry import Rect
 from arquet.layout.tap import _contacts
@@ -17,6 +22,7 @@ from arquet.layout.shapes import CellLayout, GridError
 from arquet.rules import RuleTable
 from arquet.synth import resolve
 from arquet.template import Template
+from common import cell_layouts
 
 
 @pytest.fixture(scope="module")
@@ -41,7 +47,7 @@ ROW_CELLS = row_cells()
 
 @pytest.fixture(scope="module")
 def layouts():
-    return dict(zip(ROW_CELLS, draw_all(ROW_CELLS)))
+    return cell_layouts(ROW_CELLS)
 
 
 @pytest.fixture(scope="module", params=ROW_CELLS)
@@ -189,16 +195,145 @@ def test_layout_does_not_follow_the_hash_seed(layouts):
               "from arquet.template import Template; r = RuleTable.load(); "
               "layout = draw(CELLS['arq_sum_dcvspg_1'](), r, Template.load(r)); "
               "print(sorted((s.layer, s.x0, s.y0, s.x1, s.y1, s.net, s.purpose) for s in layout.shapes))")
-    outputs = []
-    for seed in ("1", "2"):
-        result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300,
-                                env=dict(os.environ, PYTHONHASHSEED=seed), cwd=ROOT)
+
+    def drawn_with(seed):
+        return subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300,
+                              env=dict(os.environ, PYTHONHASHSEED=seed), cwd=ROOT)
+
+    with ThreadPoolExecutor(2) as pool:
+        results = list(pool.map(drawn_with, ("1", "2")))
+    for result in results:
         assert result.returncode == 0, result.stderr
-        outputs.append(result.stdout)
+    outputs = [result.stdout for result in results]
     assert outputs[0] == outputs[1]
     assert outputs[0].strip() == str(sorted((s.layer, s.x0, s.y0, s.x1, s.y1, s.net, s.purpose)
                                             for s in layouts["arq_sum_dcvspg_1"].shapes))
 
+
+# layouts saved by arquet build
+
+SAVED = "arq_tiehi_1"
+
+
+@pytest.fixture(scope="module")
+def fresh(rules, template):
+    return draw(CELLS[SAVED](), rules, template)
+
+
+@pytest.fixture
+def drawings(monkeypatch):
+    """The names of the cells that the fixtures draw afresh."""
+    names = []
+    real = build.draw_all
+
+    def recorded(wanted, jobs=None):
+        names.extend(wanted)
+        return real(wanted, jobs)
+
+    monkeypatch.setattr(build, "draw_all", recorded)
+    return names
+
+
+def test_saved_layout_equals_a_fresh_drawing(fresh, layouts, rules, template, tmp_path):
+    cache.save(draw(CELLS[SAVED](), rules, template), tmp_path)
+    saved = cache.load(SAVED, tmp_path)
+    assert saved.shapes == fresh.shapes
+    assert saved == fresh
+    assert layouts[SAVED] == fresh
+
+
+def test_current_saved_layout_is_taken_without_drawing(fresh, tmp_path, drawings):
+    cache.save(fresh, tmp_path)
+    assert cell_layouts([SAVED], tmp_path) == {SAVED: fresh}
+    assert drawings == []
+
+
+def stale(folder, layout):
+    present = cache.digest()
+    cache.save(layout, folder, present[:-1] + ("1" if present[-1] == "0" else "0"))
+    return folder
+
+
+def missing(folder, layout):
+    return folder / "never_built"
+
+
+def truncated(folder, layout):
+    path = cache.save(layout, folder)
+    path.write_bytes(path.read_bytes()[:-1])
+    return folder
+
+
+def not_a_pickle(folder, layout):
+    cache.path_of(layout.name, folder).write_text("not a layout\n")
+    return folder
+
+
+def not_a_layout(folder, layout):
+    with cache.path_of(layout.name, folder).open("wb") as file:
+        pickle.dump(cache.digest(), file)
+        pickle.dump(dataclasses.asdict(layout), file)
+    return folder
+
+
+def another_cell(folder, layout):
+    path = cache.save(dataclasses.replace(layout, name="arq_tielo_1"), folder)
+    path.rename(cache.path_of(layout.name, folder))
+    return folder
+
+
+@pytest.mark.parametrize("spoil", [stale, missing, truncated, not_a_pickle, not_a_layout, another_cell],
+                         ids=lambda spoil: spoil.__name__)
+def test_unusable_saved_layout_is_drawn_afresh(fresh, tmp_path, drawings, spoil):
+    folder = spoil(tmp_path, fresh)
+    assert cache.load(SAVED, folder) is None
+    assert cell_layouts([SAVED], folder) == {SAVED: fresh}
+    assert drawings == [SAVED]
+
+
+def test_failed_save_leaves_the_saved_layout_whole(fresh, tmp_path):
+    cache.save(fresh, tmp_path)
+    broken = dataclasses.replace(fresh, pins={"Y": lambda: None})
+    with pytest.raises((pickle.PicklingError, AttributeError)):
+        cache.save(broken, tmp_path)
+    assert [path.name for path in tmp_path.iterdir()] == [f"{SAVED}.pickle"]
+    assert cache.load(SAVED, tmp_path) == fresh
+
+
+@pytest.mark.parametrize("source", ["rules/sg13g2.toml", "template/arquet12t.toml"])
+def test_digest_follows_the_rule_table_and_template(tmp_path, monkeypatch, source):
+    present = cache.digest()
+    for folder in ("rules", "template"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    monkeypatch.setattr(cache, "ROOT", tmp_path)
+    assert cache.digest() == present
+    path = tmp_path / source
+    path.write_text(path.read_text() + "\n")
+    assert cache.digest() != present
+    path.unlink()
+    assert cache.digest() != present
+
+
+@pytest.mark.parametrize("source, counts", [
+    ("layout/generator.py", True), ("cells/merge.py", True), ("synth.py", True), ("build.py", True),
+    ("template.py", True), ("sim/deck.py", False), ("views/lef.py", False),
+])
+def test_digest_follows_the_drawing_code_only(tmp_path, monkeypatch, source, counts):
+    present = cache.digest()
+    shutil.copytree(cache.PACKAGE, tmp_path / "arquet", ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(cache, "PACKAGE", tmp_path / "arquet")
+    assert cache.digest() == present
+    path = tmp_path / "arquet" / source
+    path.write_text(path.read_text() + "\n")
+    assert (cache.digest() != present) is counts
+
+
+def test_build_saves_a_current_layout_of_each_cell(fresh, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "arquet.cli", "build", "tie", "--out", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert cache.load(SAVED, tmp_path / "layout") == fresh
+    assert cache.load("arq_tielo_1", tmp_path / "layout") is not None
 
 def test_nothing_drawn_past_the_side_edges(row_cell):
     _, layout = row_cell

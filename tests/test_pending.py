@@ -7,7 +7,7 @@ from arquet.pending import PendingError, listed, rows
 def test_committed_list_reads():
     found = rows()
     assert found and all(reason for reason in found.values())
-    assert listed("study:comparison")
+    assert listed("study:critical_charge")
     assert not listed("miss:nokit")
 
 

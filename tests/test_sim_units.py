@@ -13,7 +13,7 @@ from arquet import ROOT
 from arquet.cells import CELLS
 from arquet.sim import command
 from arquet.sim.arcs import Event, Variable, arcs, charged_by_input, side_states, switching, variables, when_text
-from arquet.sim.characterise import check_settled, internal_energy, largest, leakage_nw, run_session, slowest
+from arquet.sim.characterise import PICK_TOLERANCE, check_settled, checked_pick, internal_energy, largest, leakage_nw, run_session
 from arquet.sim.deck import DeckError, DeckWriter, Transient, number, subckt_ports
 from arquet.sim.grid import MAX_STEP_PS, Corner, CornerError, corners
 from arquet.sim.library import area_from_lef, liberty_text, load_result, specify
@@ -52,13 +52,14 @@ def state(**values):
 
 
 def deck_names(text):
-    return re.findall(r"^(?:meas tran|let) (\w+) ", text, re.MULTILINE)
+    return [name for name in re.findall(r"^(?:meas tran|let) (\w+) ", text, re.MULTILINE)
+            if not name.startswith(("total_", "best_"))]
 
 
 
 # measure parser
 
-@pytest.mark.parametrize("session", ["typ/screen", "typ/table", "slow/screen", "slow/table"])
+@pytest.mark.parametrize("session", ["typ/session", "slow/session"])
 def test_parser_reads_a_real_log(session):
     folder = RESULTS / session
     names = deck_names(built(folder / "deck.sp").read_text())
@@ -100,6 +101,46 @@ def test_parser_fails_on_a_missing_garbled_or_unknown_line(replacement, named):
     assert str(error.value).startswith("short log: ")
 
 
+STOPPED_RUN = ("1 : condition met: stop  when v(window) > 0.5 when v(s) > 1.0746 when v(s_n) < 0.0054\n"
+               "doAnalyses: {message}\n\ntran simulation interrupted")
+
+
+@pytest.mark.parametrize("message", ["pause requested", "Too many iterations without convergence"])
+def test_parser_passes_the_lines_of_a_run_ended_by_its_breakpoint(message):
+    log = SHORT_LOG.read_text().replace(M3, f"{STOPPED_RUN.format(message=message)}\n{M3}")
+    assert parse(log, SHORT_LOG_NAMES, "short log")["m3"] == 4.350659e-11
+
+
+@pytest.mark.parametrize("lines", [
+    "tran simulation interrupted",
+    "doAnalyses: pause requested\ntran simulation interrupted",
+    "doAnalyses: Too many iterations without convergence",
+    STOPPED_RUN.format(message="pause requested").rsplit("\n", 1)[0],
+    STOPPED_RUN.split("\n")[0],
+    STOPPED_RUN.format(message="Timestep too small"),
+])
+def test_parser_fails_on_the_lines_of_a_stop_out_of_turn(lines):
+    log = SHORT_LOG.read_text().replace(M3, f"{lines}\n{M3}")
+    with pytest.raises(SimError):
+        parse(log, SHORT_LOG_NAMES, "short log")
+
+
+def test_parser_fails_on_a_log_that_ends_inside_a_stop():
+    log = SHORT_LOG.read_text().rstrip("\n") + "\n" + STOPPED_RUN.split("\n")[0] + "\n"
+    with pytest.raises(SimError, match="ends inside the lines of a run ended by its breakpoint"):
+        parse(log, SHORT_LOG_NAMES, "short log")
+
+
+def test_parser_leaves_out_an_optional_measure_but_not_an_expected_one():
+    log = SHORT_LOG.read_text()
+    names = [name for name in SHORT_LOG_NAMES if name != "m3"]
+    assert parse(log, names, optional=["m3"])["m3"] == 4.350659e-11
+    assert "m3" not in parse(log.replace(M3, ""), names, optional=["m3"])
+    first = next(line for line in log.splitlines() if line.startswith("m1 "))
+    with pytest.raises(SimError, match="1 measures missing: m1"):
+        parse(log.replace(first, ""), names, optional=["m3"])
+
+
 @pytest.mark.parametrize("problem, named", [
     ("Error: measure  delay_a_g_rise_0  trig(TARG) : out of interval",
      "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
@@ -120,55 +161,69 @@ def test_parser_names_the_arc_of_a_failed_run(problem, named):
 RISE_AT_B0, RISE_AT_B1 = event("A", True, B=0), event("A", True, B=1)
 
 
+def picked_deck(candidates, delays, picked):
+    """A deck of one pick between two side states, and the values of a log in which ngspice picked
+    the candidate at the index given."""
+    writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
+    kept = {}
+    values = {}
+    for candidate in candidates:
+        kept[candidate] = []
+        for delay in delays[candidate]:
+            writer.transient(Transient(candidate, 0.05, 2), keep=True)
+            name = writer.deck_name(len(writer.runs) - 1, "delay", "A", "P")
+            kept[candidate].append(name)
+            values[name] = delay
+    writer.pick(0, [(f"need_{index}", kept[c]) for index, c in enumerate(candidates)], "A to P",
+                pin="A", output="P", rises=True)
+    values["pick_0"] = picked
+    return writer.write("one pick"), values, kept
+
+
 @pytest.mark.parametrize("candidates", [(RISE_AT_B0, RISE_AT_B1), (RISE_AT_B1, RISE_AT_B0)])
-def test_slowest_picks_the_greater_total_in_either_order(candidates):
+def test_pick_of_the_greater_total_is_taken_in_either_order(candidates):
     delays = {RISE_AT_B0: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12],
-              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 65.001e-12]}
-    assert slowest(candidates, delays) == RISE_AT_B1
+              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 66e-12]}
+    deck, values, kept = picked_deck(candidates, delays, candidates.index(RISE_AT_B1))
+    assert checked_pick(deck, values, 0, list(candidates), kept, "one pick") == RISE_AT_B1
 
 
 @pytest.mark.parametrize("candidates", [(RISE_AT_B0, RISE_AT_B1), (RISE_AT_B1, RISE_AT_B0)])
-def test_slowest_keeps_the_first_of_equal_totals(candidates):
-    delays = {RISE_AT_B0: [1, 2, 3, 4, 5], RISE_AT_B1: [5, 4, 3, 2, 1]}
-    assert slowest(candidates, delays) == candidates[0]
+def test_pick_of_the_smaller_total_fails_in_either_order(candidates):
+    delays = {RISE_AT_B0: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12],
+              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 66e-12]}
+    deck, values, kept = picked_deck(candidates, delays, candidates.index(RISE_AT_B0))
+    with pytest.raises(SimError, match="sums to more over the screening points"):
+        checked_pick(deck, values, 0, list(candidates), kept, "one pick")
 
 
-@pytest.mark.parametrize("candidates", [(RISE_AT_B0, RISE_AT_B1), (RISE_AT_B1, RISE_AT_B0)])
-def test_slowest_ranks_by_total_not_by_one_point(candidates):
-    delays = {RISE_AT_B0: [90, 10, 10, 10, 10], RISE_AT_B1: [30, 30, 30, 30, 31]}
-    assert slowest(candidates, delays) == RISE_AT_B1
+def test_pick_within_the_rounding_of_printed_delays_is_taken():
+    total = 325e-12
+    delays = {RISE_AT_B0: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12],
+              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12 + 0.9 * PICK_TOLERANCE * total]}
+    candidates = [RISE_AT_B0, RISE_AT_B1]
+    deck, values, kept = picked_deck(candidates, delays, 0)
+    assert checked_pick(deck, values, 0, candidates, kept, "one pick") == RISE_AT_B0
+    delays[RISE_AT_B1][-1] = 65e-12 + 1.1 * PICK_TOLERANCE * total
+    deck, values, kept = picked_deck(candidates, delays, 0)
+    with pytest.raises(SimError):
+        checked_pick(deck, values, 0, candidates, kept, "one pick")
 
 
-def test_largest_in_either_order():
-    assert largest(0.0031, 0.0032) == 0.0032
-    assert largest(0.0032, 0.0031) == 0.0032
+@pytest.mark.parametrize("picked", [2, -1, 0.5])
+def test_pick_outside_the_candidates_fails(picked):
+    delays = {RISE_AT_B0: [1e-11] * 5, RISE_AT_B1: [1e-11] * 5}
+    deck, values, kept = picked_deck([RISE_AT_B0, RISE_AT_B1], delays, picked)
+    with pytest.raises(SimError, match="ngspice picked side state"):
+        checked_pick(deck, values, 0, [RISE_AT_B0, RISE_AT_B1], kept, "one pick")
 
 
-# arcs
-
-def test_pairs_switch_together():
-    pg = pg_cell()
-    assert variables(pg) == [Variable("A", ("A", "A_N")), Variable("B", ("B", "B_N"))]
-    assert list(side_states(pg, variables(pg)[0])) == [(("B", 0),), (("B", 1),)]
-
-
-def test_pg_timing_groups():
-    found = [(arc.pin, arc.output, arc.sense, arc.when) for arc in arcs(pg_cell())]
-    assert len(found) == 22
-    assert [arc for arc in found if arc[1] == "G"] == [
-        ("A", "G", "positive_unate", ""), ("A_N", "G", "negative_unate", ""), ("B", "G", "positive_unate", "")]
-    assert [arc for arc in found if arc[1] == "G_N"] == [
-        ("A", "G_N", "negative_unate", ""), ("A_N", "G_N", "positive_unate", ""),
-        ("B_N", "G_N", "positive_unate", "")]
-    assert [arc for arc in found if arc[:2] == ("A", "P")] == [
-        ("A", "P", "negative_unate", "B"), ("A", "P", "positive_unate", "!B")]
-    assert [arc for arc in found if arc[:2] == ("B_N", "P_N")] == [
-        ("B_N", "P_N", "negative_unate", "A"), ("B_N", "P_N", "positive_unate", "!A")]
-
-
-def test_drbuf_arcs_follow_the_driving_pin():
-    found = [(arc.pin, arc.output, arc.sense, arc.when) for arc in arcs(drbuf_cell())]
-    assert found == [("A_N", "Q", "negative_unate", ""), ("A", "Q_N", "negative_unate", "")]
+def test_pick_keeps_the_first_of_equal_totals_in_the_session(tmp_path):
+    """The control script compares with a strict greater-than, so equal sums keep the first."""
+    deck, _, _ = picked_deck([RISE_AT_B0, RISE_AT_B1], {RISE_AT_B0: [1e-11] * 5, RISE_AT_B1: [1e-11] * 5}, 0)
+    lines = deck.text.splitlines()
+    assert "let pick_0 = 0" in lines and "if total_0_1 > best_0" in lines
+    assert lines.index("if $pick_0 = 1") > lines.index('set pick_0 = "$&pick_0"')
 
 
 @pytest.mark.parametrize("states, expected", [
@@ -316,8 +371,52 @@ def test_deck_edge_and_step():
     assert MAX_STEP_PS == 5
 
 
+@pytest.mark.parametrize("name", ["arq_pg_dcvspg_1", "arq_merge_dcvspg_1", "arq_sum_dcvs_1"])
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_each_cell_and_corner_runs_in_one_session(name, corner):
+    folder = BUILD / "sim" / name / corner
+    result = json.loads(built(folder / "result.json").read_text())
+    deck = built(folder / "session" / "deck.sp").read_text()
+    assert deck.count(".control") == 1 and deck.count(".endc") == 1
+    log = built(folder / "session" / "deck.log").read_text()
+    assert log.count("Circuit: ") == 1
+    assert result["counts"]["transients"] == len(set(re.findall(r"^supply_(\d+)\s*=", log, re.MULTILINE)))
+    assert result["cpu_s"] > 0
+
+
+def test_merge_grid_runs_only_in_the_states_its_session_picked():
+    log = built(BUILD / "sim" / "arq_merge_dcvspg_1" / "typ" / "session" / "deck.log").read_text()
+    deck = built(BUILD / "sim" / "arq_merge_dcvspg_1" / "typ" / "session" / "deck.sp").read_text()
+    picks = re.findall(r"^pick_\d+ = (\S+)$", log, re.MULTILINE)
+    guarded = re.findall(r"^if \$need_\d+ = 1$", deck, re.MULTILINE)
+    assert picks and guarded
+    ran = {int(run) for run in re.findall(r"^supply_(\d+)\s*=", log, re.MULTILINE)}
+    written = {int(run) for run in re.findall(r"^meas tran supply_(\d+) ", deck, re.MULTILINE)}
+    assert ran < written
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_dcvs_runs_end_at_their_breakpoint_once_settled(corner):
+    folder = BUILD / "sim" / "arq_sum_dcvs_1" / corner / "session"
+    deck = built(folder / "deck.sp").read_text()
+    log = built(folder / "deck.log").read_text()
+    assert "vwindow window 0 pwl(0 0 1 0)" in deck
+    stops = re.findall(r"^stop when v\(window\) > 0\.5 when v\(s\) [<>] \S+ when v\(s_n\) [<>] \S+$", deck,
+                       re.MULTILINE)
+    ends = {int(run): float(value) for run, value in re.findall(r"^end_(\d+) = (\S+)$", log, re.MULTILINE)}
+    assert len(stops) == len(re.findall(r"^tran ", deck, re.MULTILINE)) and ends
+    full = {int(run): float(value) for run, value in re.findall(r"^\* run (\d+): .*\n(?:.*\n)*?tran 1p (\S+) ", deck,
+                                                                re.MULTILINE)}
+    opens = {int(run): float(value) for run, value in re.findall(r"^\* run (\d+): .*\n(?:.*\n)*?alter @vwindow\[pwl\] = "
+                                                                 r"\[ 0 0 (\S+) 0 ", deck, re.MULTILINE)}
+    for run, end in ends.items():
+        assert opens[run] <= end <= full[run] * (1 + 1e-9), run
+    assert sum(end < full[run] * 0.99 for run, end in ends.items()) > len(ends) / 2
+    assert log.count("condition met") >= sum(end < full[run] * 0.99 for run, end in ends.items())
+
+
 def test_pin_charge_runs_leave_the_outputs_unloaded():
-    deck = built(RESULTS / "typ" / "screen" / "deck.sp").read_text()
+    deck = built(RESULTS / "typ" / "session" / "deck.sp").read_text()
     runs = deck.split("destroy all")
     charged = [run for run in runs if re.search(r"integ i\(v(?!vdd)", run)]
     assert {pin for run in charged for pin in re.findall(r"integ i\(v(\w+)\)", run)} >= {"a", "a_n", "b", "b_n"}

@@ -9,16 +9,14 @@ import gdstk
 import pytest
 
 from arquet import ROOT
-from arquet.build import draw
 from arquet.cells import CELLS
 from arquet.layout import gds
 from arquet.layout.shapes import CellLayout, Label
-from arquet.rules import RuleTable
 from arquet.sim.arcs import arcs
 from arquet.sim.library import liberty_paths, read_liberty
 from arquet.sim.measure import SimError
-from arquet.template import Template
 from arquet.views import svg
+from common import cell_layouts
 
 MERGE = "arq_merge_dcvspg_1"
 SVG = "{http://www.w3.org/2000/svg}"
@@ -27,8 +25,7 @@ SITE_WIDTH = 0.48
 
 @pytest.fixture(scope="module")
 def merge(tmp_path_factory):
-    rules = RuleTable.load()
-    layout = draw(CELLS[MERGE](), rules, Template.load(rules))
+    layout = cell_layouts([MERGE])[MERGE]
     path = tmp_path_factory.mktemp("gds") / f"{MERGE}.gds"
     gds.write([layout], path)
     return layout, path

@@ -1,7 +1,6 @@
 import os
 import re
 import shutil
-import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -9,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from arquet import ROOT
+from arquet import ROOT, processes
 
 CONFIG = ROOT / "demo" / "cla8" / "config.mk"
 TOP = "cla8"
@@ -88,8 +87,8 @@ def environment(kit, folder):
 
 def run(command, folder, env, step):
     try:
-        result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+        result = processes.run(command, cwd=folder, env=env, timeout=TIMEOUT_S)
+    except processes.TimedOut:
         raise DensityError(f"{step} ran past {TIMEOUT_S} s in {folder}") from None
     output = result.stdout + result.stderr
     (folder / f"{step}.log").write_text(output)

@@ -1,10 +1,9 @@
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from arquet import ROOT
+from arquet import ROOT, processes
 
 WIDTH = 8
 TOTAL = 1 << (2 * WIDTH + 1)
@@ -187,8 +186,8 @@ def check(netlist_path, models, folder, vectors=None, banks=True):
     command = [iverilog, "-g2005", "-gno-specify", "-Wall", "-Wno-timescale", "-Ttyp", "-s", TOP,
                *(["-DBANKS"] if banks else []), "-o", str(image), str(BENCH), str(netlist_path), *map(str, models)]
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+        result = processes.run(command, cwd=folder, timeout=TIMEOUT_S)
+    except processes.TimedOut:
         raise DemoCheckError(f"{title}: iverilog ran past {TIMEOUT_S} s in {folder}") from None
     log = (result.stdout + result.stderr).strip()
     (folder / "iverilog.log").write_text(log + "\n" if log else "")
@@ -200,9 +199,8 @@ def check(netlist_path, models, folder, vectors=None, banks=True):
 
     # simulate
     try:
-        result = subprocess.run([vvp, "-N", str(image), f"+vectors={vectors}"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+        result = processes.run([vvp, "-N", str(image), f"+vectors={vectors}"], cwd=folder, timeout=TIMEOUT_S)
+    except processes.TimedOut:
         raise DemoCheckError(f"{title}: vvp ran past {TIMEOUT_S} s in {folder}") from None
     (folder / "vvp.log").write_text(result.stdout + result.stderr)
     return parse_output(result.stdout + result.stderr, result.returncode, title)

@@ -4,6 +4,7 @@ import shutil
 from pathlib import Path
 
 from arquet import ROOT
+from arquet.build import check_folder
 from arquet.cells import CELLS
 from arquet.demo.cla8 import DemoError
 
@@ -30,6 +31,11 @@ def assemble(folder, build=None, pdk_root=None, flow_home=None):
     kit = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     orfs = Path(flow_home or os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
     folder = Path(folder)
+    if folder.exists() and not folder.is_dir():
+        raise DemoError(f"demo platform --out {folder}: a file, and the platform needs a folder")
+    if folder.is_dir() and any(folder.iterdir()) and not (folder / PLATFORM_FILES[0]).is_file():
+        raise DemoError(f"{folder} holds files but no platform, so it is left alone; give a new folder or an "
+                        "earlier platform's")
 
     # every view of every cell, named when missing
     sources = [(required(ROOT / "demo" / "platform" / name, "platform file"), name) for name in PLATFORM_FILES]
@@ -39,7 +45,10 @@ def assemble(folder, build=None, pdk_root=None, flow_home=None):
     sources.append((required(ROOT / "lef" / "arq_site.lef", "site LEF"), "lef/arq_site.lef"))
     library = required(ROOT / "lib" / TYPICAL, "typ Liberty")
     sources.append((library, f"lib/{TYPICAL}"))
-    text = library.read_text()
+    try:
+        text = library.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise DemoError(f"{library} is not UTF-8 text: {error.reason} at byte {error.start}") from None
     for name in CELLS:
         sources.append((required(ROOT / "lef" / f"{name}.lef", f"LEF of {name}"), f"lef/{name}.lef"))
         sources.append((required(build / "gds" / f"{name}.gds", f"GDS of {name}"), f"gds/{name}.gds"))
@@ -52,14 +61,30 @@ def assemble(folder, build=None, pdk_root=None, flow_home=None):
     tracks = make_tracks(template(), required(orfs / "make_tracks.tcl", "ORFS ihp-sg13g2 make_tracks.tcl"))
     grid = power_grid(template())
 
-    if folder.exists():
-        shutil.rmtree(folder)
-    for source, name in sources:
-        target = folder / name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, target)
-    (folder / "make_tracks.tcl").write_text(tracks)
-    (folder / "pdn.tcl").write_text(grid)
+    # assemble beside the folder and swap it in whole, so that a failed or interrupted run leaves the
+    # earlier platform as it was
+    check_folder(folder.parent)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    staging = folder.with_name(f".{folder.name}.{os.getpid()}.part")
+    earlier = folder.with_name(f".{folder.name}.{os.getpid()}.old")
+    shutil.rmtree(staging, ignore_errors=True)
+    try:
+        staging.mkdir()
+        for source, name in sources:
+            target = staging / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
+        (staging / "make_tracks.tcl").write_text(tracks)
+        (staging / "pdn.tcl").write_text(grid)
+        if folder.exists():
+            os.rename(folder, earlier)
+        os.rename(staging, folder)
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        if earlier.exists() and not folder.exists():
+            os.rename(earlier, folder)
+        raise
+    shutil.rmtree(earlier, ignore_errors=True)
     return folder
 
 

@@ -1,9 +1,9 @@
 import random
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
+from arquet import processes
 from arquet.demo.timing import DRIVER, LOAD_PF, TIMEOUT_S, TimingError, kit_liberty
 
 VECTORS = 1000
@@ -52,9 +52,8 @@ def run(command, folder, what):
     if program is None:
         raise TimingError(f"{command[0]} is not on PATH")
     try:
-        result = subprocess.run([program, *command[1:]], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+        result = processes.run([program, *command[1:]], cwd=folder, timeout=TIMEOUT_S)
+    except processes.TimedOut:
         raise TimingError(f"{what} ran past {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     (Path(folder) / f"{command[0]}.log").write_text(log)

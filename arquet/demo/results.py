@@ -1,6 +1,8 @@
 import json
 from pathlib import Path
 
+from arquet.build import write_text
+
 NAMES = {"cla8_dcvspg": "demo/cla8_dcvspg, DCVSPG cells", "cla8_kit": "demo/cla8_kit, kit cells"}
 
 
@@ -8,7 +10,10 @@ def read(folder, block, kind):
     path = Path(folder) / block / f"{kind}.json"
     if not path.is_file():
         raise ValueError(f"{path} is missing: run arquet demo {'sta' if kind == 'timing' else kind} --block {block}")
-    return json.loads(path.read_text())
+    try:
+        return json.loads(path.read_text(encoding="utf-8"))
+    except ValueError as error:
+        raise ValueError(f"{path} is not a result of arquet demo: {error}") from None
 
 
 def write_results(measured, out):
@@ -79,8 +84,4 @@ def write_results(measured, out):
         ["total (uW)"] + [f"{power['total_w'] * 1e6:.2f}" for _, _, power in rows],
     ]
     lines += table(header, body)
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    path = out / "cla8.rst"
-    path.write_text("\n".join(lines))
-    return path
+    return write_text(Path(out) / "cla8.rst", "\n".join(lines))

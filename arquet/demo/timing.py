@@ -1,11 +1,10 @@
 import random
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from arquet import ROOT
+from arquet import ROOT, processes
 from arquet.cells import CELLS
 from arquet.circuit import SUPPLIES
 
@@ -204,9 +203,9 @@ def run_sta(script, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "timing.tcl").write_text(script)
     try:
-        result = subprocess.run([program, "-no_init", "-no_splash", "-exit", "timing.tcl"], cwd=folder,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
+        result = processes.run([program, "-no_init", "-no_splash", "-exit", "timing.tcl"], cwd=folder,
+                               timeout=TIMEOUT_S)
+    except processes.TimedOut:
         raise TimingError(f"sta ran past {TIMEOUT_S} s") from None
     log = result.stdout + result.stderr
     (folder / "timing.log").write_text(log)

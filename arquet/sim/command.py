@@ -1,11 +1,10 @@
-import os
 import sys
+import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from arquet import ROOT
-from arquet.build import commit_views, write_view
+from arquet import ROOT, processes
+from arquet.build import Views, check_folder
 from arquet.cells import CELLS
 from arquet.cells.kit import KIT_CELLS, kit_cells, kit_corner_liberty, kit_size, liberty_figures
 from arquet.sim.characterise import Job, run_jobs
@@ -25,24 +24,26 @@ def characterisable(cell):
     return bool(cell.outputs)
 
 
-def timed(job):
-    started = time.monotonic()
-    [(_, result)] = run_jobs([job], 1)
-    return result, time.monotonic() - started
-
-
 def run_timed(work, workers, echo):
-    """Runs the jobs in parallel and prints each one's run time as it is collected."""
-    seconds = []
-    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [(job, pool.submit(timed, job)) for job in work]
-        for job, future in futures:
-            result, elapsed = future.result()
-            counts = result["counts"]
-            seconds.append((job, elapsed))
+    """Runs the jobs in parallel and prints each one's run time as it ends."""
+    printing = threading.Lock()
+
+    def timed(job):
+        started = time.monotonic()
+        [(_, result)] = run_jobs([job], 1)
+        elapsed = time.monotonic() - started
+        counts = result["counts"]
+        with printing:
             echo(f"{job.cell.name} at {job.corner.name}: {counts['transients']} transients, "
-                 f"{counts['operating points']} operating points, {elapsed:.1f} s")
-    return seconds
+                 f"{counts['operating points']} operating points, {result['cpu_s']:.1f} s of CPU, "
+                 f"{elapsed:.1f} s")
+        return job, elapsed
+
+    return processes.parallel(timed, work, workers)
+
+
+def lacking(names, what):
+    return f"{', '.join(names)} {'lacks' if len(names) == 1 else 'lack'} {what}"
 
 
 def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
@@ -62,6 +63,9 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
                            f"the kit's {', '.join(KIT_CELLS)} beside them")
     typical = next(c for c in corners.values() if c.process == "tt")
     slow = next(c for c in corners.values() if c.process == "ss")
+
+    # a build folder that cannot be made stops the command before any run
+    check_folder(out)
 
     # kit cells, described from the kit's files and checked against its Liberty before any run
     libraries = {name: kit_corner_liberty(corner) for name, corner in corners.items()}
@@ -84,7 +88,7 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
         for corner in chosen:
             work.append(Job(cell, corner, netlist, out / "sim" / name / corner.name))
     started = time.monotonic()
-    seconds = run_timed(work, jobs or os.cpu_count() or 1, echo)
+    seconds = run_timed(work, jobs or processes.cores(), echo)
     if work:
         echo(f"characterisation wall time: {time.monotonic() - started:.1f} s")
     kit_seconds = [elapsed for job, elapsed in seconds if job.cell.name in kit]
@@ -100,73 +104,85 @@ def sim(names, corner_names, out=None, jobs=None, update=False, echo=print):
             skew.save(result, folder / "skew.json")
             echo(result.message)
 
-    # views from every cell's current results
-    areas = {name: area_from_lef(out / "lef" / f"{name}.lef") for name in cells}
-    results = {}
-    for corner in corners.values():
-        for name, cell in cells.items():
-            if characterisable(cell):
-                netlist = out / "extracted" / f"{name}.spice"
-                try:
-                    results[(name, corner.name)] = load_result(cell, corner, out / "sim" / name / corner.name,
-                                                               netlist)
-                except SimError:
-                    if corner in chosen:
-                        raise
-    written = []
-    for corner in chosen:
-        by_cell = {name: results[(name, corner.name)] for name in cells if (name, corner.name) in results}
-        text = liberty_text(list(cells.values()), corner, by_cell, areas)
-        written.append(write_view(out / "lib" / f"{library_name(corner)}.lib", text))
+    with Views(out) as views:
+        # current results of every cell, which the views need whole; a cell that lacks one leaves its
+        # views unwritten and the command still succeeds, since what was asked for was characterised
+        areas = {name: area_from_lef(out / "lef" / f"{name}.lef") for name in cells
+                 if (out / "lef" / f"{name}.lef").exists()}
+        unbuilt = [name for name in cells if name not in areas]
+        results = {}
+        for corner in corners.values():
+            for name, cell in cells.items():
+                if characterisable(cell):
+                    try:
+                        results[(name, corner.name)] = load_result(cell, corner, out / "sim" / name / corner.name,
+                                                                   out / "extracted" / f"{name}.spice")
+                    except SimError:
+                        pass
+        every_cell = "arquet sim --all characterises every cell"
+        if unbuilt:
+            echo(f"Liberty, Verilog, datasheets and library page not written: {lacking(unbuilt, 'a LEF')} in "
+                 f"{out / 'lef'}, which arquet build --all writes")
+            return []
 
-    missing = [name for name, cell in cells.items() if characterisable(cell)
-               and ((name, typical.name) not in results or (name, slow.name) not in results)]
-    if missing:
-        echo(f"Verilog and datasheets not written: {', '.join(missing)} lacks current results at "
-             f"{typical.name} and {slow.name}")
-    else:
-        typical_library = out / "lib" / f"{library_name(typical)}.lib"
-        for name, cell in cells.items():
-            lines = []
-            if characterisable(cell):
-                lines = specify(cell, results[(name, typical.name)], results[(name, slow.name)])
-            written.append(write_view(out / "v" / f"{name}.v", verilog.write(cell, specify=lines)))
-            by_corner = {c.name: results[(name, c.name)] for c in (typical, slow) if (name, c.name) in results}
-            drawings = datasheet.drawings(cell, out / "gds" / f"{name}.gds", typical_library)
-            for picture, text in drawings.items():
-                written.append(write_view(out / "datasheets" / picture, text))
-            skews = {}
+        # Liberty of each corner
+        written = []
+        for corner in chosen:
+            missing = [name for name, cell in cells.items()
+                       if characterisable(cell) and (name, corner.name) not in results]
+            if missing:
+                echo(f"{library_name(corner)}.lib not written: "
+                     f"{lacking(missing, f'current results at {corner.name}')}; {every_cell} at every corner")
+                continue
+            by_cell = {name: results[(name, corner.name)] for name in cells if (name, corner.name) in results}
+            text = liberty_text(list(cells.values()), corner, by_cell, areas)
+            written.append(views.write(out / "lib" / f"{library_name(corner)}.lib", text))
+
+        # Verilog and datasheets
+        missing = [name for name, cell in cells.items() if characterisable(cell)
+                   and ((name, typical.name) not in results or (name, slow.name) not in results)]
+        if missing:
+            echo(f"Verilog and datasheets not written: "
+                 f"{lacking(missing, f'current results at {typical.name} and {slow.name}')}; {every_cell} at both")
+        else:
+            typical_library = views.where(out / "lib" / f"{library_name(typical)}.lib")
+            for name, cell in cells.items():
+                lines = []
+                if characterisable(cell):
+                    lines = specify(cell, results[(name, typical.name)], results[(name, slow.name)])
+                written.append(views.write(out / "v" / f"{name}.v", verilog.write(cell, specify=lines)))
+                by_corner = {c.name: results[(name, c.name)] for c in (typical, slow) if (name, c.name) in results}
+                drawings = datasheet.drawings(cell, out / "gds" / f"{name}.gds", typical_library)
+                for picture, text in drawings.items():
+                    written.append(views.write(out / "datasheets" / picture, text))
+                skews = {}
+                for corner in (typical, slow):
+                    found = out / "sim" / name / corner.name / "skew.json"
+                    if name == skew.CELL and found.exists():
+                        skews[corner.name] = skew.load(found)
+                text = datasheet.write(cell, areas[name], by_corner, [typical, slow], skews)
+                written.append(views.write(out / "datasheets" / f"{name}.md", text))
+
+        # library page, once every cell and kit cell has results at both corners
+        page = out / "results" / library_page.PAGE
+        kit_results = {}
+        for name, cell in kit.items():
             for corner in (typical, slow):
-                found = out / "sim" / name / corner.name / "skew.json"
-                if name == skew.CELL and found.exists():
-                    skews[corner.name] = skew.load(found)
-            text = datasheet.write(cell, areas[name], by_corner, [typical, slow], skews)
-            written.append(write_view(out / "datasheets" / f"{name}.md", text))
-
-    # library page, once every cell and kit cell has results at both corners
-    page = out / "results" / library_page.PAGE
-    kit_results = {}
-    for name, cell in kit.items():
-        for corner in (typical, slow):
-            try:
-                kit_results[(name, corner.name)] = load_result(cell, corner, out / "sim" / name / corner.name,
-                                                               out / "extracted" / f"{name}.spice")
-            except SimError:
-                if name in names and corner in chosen:
-                    raise
-    lacking = [name for name in library_page.page_cells() + library_page.page_kit_cells()
-               if any((name, corner.name) not in (kit_results if name in kit else results)
-                      for corner in (typical, slow))]
-    if lacking:
-        page.unlink(missing_ok=True)
-        echo(f"library page not written: {', '.join(lacking)} lacks current results at {typical.name} and "
-             f"{slow.name}")
-    else:
-        text = library_text(cells, kit, results, kit_results, libraries, areas, out, (typical, slow))
-        written.append(write_view(page, text))
-
-    if update:
-        commit_views(written, COMMITTED)
+                try:
+                    kit_results[(name, corner.name)] = load_result(cell, corner, out / "sim" / name / corner.name,
+                                                                   out / "extracted" / f"{name}.spice")
+                except SimError:
+                    pass
+        absent = [name for name in library_page.page_cells() + library_page.page_kit_cells()
+                  if any((name, corner.name) not in (kit_results if name in kit else results)
+                         for corner in (typical, slow))]
+        if absent:
+            views.remove(page)
+            echo(f"library page not written: {lacking(absent, f'current results at {typical.name} and {slow.name}')}")
+        else:
+            text = library_text(cells, kit, results, kit_results, libraries, areas, out, (typical, slow))
+            written.append(views.write(page, text))
+        views.publish(COMMITTED if update else None)
     return written
 
 

@@ -13,6 +13,12 @@ EDGE_START_NS = 0.02
 SETTLE_NS = 0.4
 SETTLE_NS_PER_FF = 0.06
 
+# a run that may end early stops at a breakpoint once it is past its default length and every output lies
+# within this share of the supply of its rail; a window source, not the time, opens the breakpoint,
+# because ngspice 45 drops a stop on the time that lies before the end of the previous run
+SETTLED_BAND = 0.005
+WINDOW = "window"
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi")
 
 
@@ -26,6 +32,7 @@ class Transient:
     slew_ns: float
     load_ff: float
     settle_ns: float | None = None
+    until_settled: bool = False
 
     @property
     def edge_ns(self):
@@ -35,6 +42,11 @@ class Transient:
     def stop_ns(self):
         settle = SETTLE_NS if self.settle_ns is None else self.settle_ns
         return EDGE_START_NS + self.edge_ns + settle + SETTLE_NS_PER_FF * self.load_ff
+
+    @property
+    def earliest_stop_ns(self):
+        """The end of a run of the default length, where a run that may end early ends if settled."""
+        return EDGE_START_NS + self.edge_ns + SETTLE_NS + SETTLE_NS_PER_FF * self.load_ff
 
     def label(self):
         return f"{self.event.label()}, {number(self.slew_ns)} ns, {number(self.load_ff)} fF"
@@ -78,12 +90,15 @@ class Deck:
         measure = next((m for m in self.measures if m.name == name), None)
         if measure is None:
             return f"no measure {name}"
+        if measure.kind == "pick":
+            edge = "rising" if measure.rises else "falling"
+            return f"slowest side state from {measure.pin} to {measure.output}, output {edge}"
         run = self.runs[measure.run]
         where = run.label() if isinstance(run, Transient) else state_label(run)
         subject = {"delay": f"delay from {measure.pin} to {measure.output}",
                    "slew": f"slew of {measure.output}", "final": f"final level of {measure.output}",
                    "supply": "charge from VDD", "charge": f"charge through {measure.pin}",
-                   "current": f"current of {measure.pin}"}[measure.kind]
+                   "current": f"current of {measure.pin}", "end": "end of the run"}[measure.kind]
         return f"{subject}, {where}"
 
 
@@ -136,6 +151,7 @@ class DeckWriter:
         self.taken = set()
         self.runs = []
         self.control = []
+        self.windowed = False
         self.vdd = corner.vdd
         try:
             text = Path(self.netlist).read_text()
@@ -157,6 +173,13 @@ class DeckWriter:
         self.control.append(statement.format(name=name))
         return name
 
+    def deck_name(self, run, kind, pin=None, output=None):
+        for measure in self.measures:
+            if measure.run == run and measure.kind == kind and pin in (None, measure.pin) \
+                    and output in (None, measure.output):
+                return measure.name
+        raise DeckError(f"run {run} has no {kind} measure for {pin or 'any pin'} and {output or 'any output'}")
+
     def begin(self, run, label):
         self.runs.append(run)
         self.control += ["", f"* run {len(self.runs) - 1}: {label}"]
@@ -166,7 +189,8 @@ class DeckWriter:
             level = self.vdd * values[pin]
             self.control.append(f"alter @v{net(pin)}[pwl] = {pwl([(0, level), (1, level)])}")
 
-    def transient(self, run, capacitance=False):
+    def transient(self, run, capacitance=False, keep=False):
+        """One run; keep leaves its delays in ngspice variables for a later pick in the same session."""
         cell, event = self.cell, run.event
         self.begin(run, run.label() + (", pin charge" if capacitance else ""))
         start = 0 if event.rising else 1
@@ -185,6 +209,11 @@ class DeckWriter:
         for output in cell.outputs:
             self.control.append(f"alter cload_{net(output)} = {number(run.load_ff * 1e-15)}")
         stop = run.stop_ns * 1e-9
+        if run.until_settled:
+            self.windowed = True
+            opens = run.earliest_stop_ns * 1e-9
+            self.control.append(f"alter @v{WINDOW}[pwl] = {pwl([(0, 0), (opens, 0), (opens + 1e-12, 1), (1, 1)])}")
+            self.control.append(self.stop_condition(run))
         self.control.append(f"tran 1p {number(stop)} 0 {self.max_step_ps}p")
 
         # timing
@@ -195,9 +224,11 @@ class DeckWriter:
             pin_edge = "rise" if after[pin] else "fall"
             out_edge = "rise" if value else "fall"
             switched[output] = value
-            self.measure("delay", f"meas tran {{name}} trig v({net(pin)}) val={half} {pin_edge}=1 "
-                         f"targ v({net(output)}) val={half} {out_edge}=last", f"{net(pin)}_{net(output)}_{out_edge}",
-                         pin=pin, output=output, rises=bool(value))
+            name = self.measure("delay", f"meas tran {{name}} trig v({net(pin)}) val={half} {pin_edge}=1 "
+                                f"targ v({net(output)}) val={half} {out_edge}=last",
+                                f"{net(pin)}_{net(output)}_{out_edge}", pin=pin, output=output, rises=bool(value))
+            if keep:
+                self.control.append(f'set keep_{name} = "$&{name}"')
         for output, value in switched.items():
             if value:
                 first, second, edge = low, high, "rise"
@@ -206,19 +237,76 @@ class DeckWriter:
             self.measure("slew", f"meas tran {{name}} trig v({net(output)}) val={first} {edge}=last "
                          f"targ v({net(output)}) val={second} {edge}=last", f"{net(output)}_{edge}",
                          output=output, rises=bool(value))
-        # ngspice cannot find a value at the very end of the run
-        for output in cell.outputs:
-            self.measure("final", f"meas tran {{name}} find v({net(output)}) at={number(stop - 1e-12)}",
-                         net(output), output=output)
+
+        # the end of a run that may stop early is read from its last time point
+        if run.until_settled:
+            for output in cell.outputs:
+                self.measure("final", f"let {{name}} = v({net(output)})[length(time) - 1]", net(output),
+                             output=output)
+                self.control.append(f"print {self.measures[-1].name}")
+            self.measure("end", "let {name} = time[length(time) - 1]")
+            self.control.append(f"print {self.measures[-1].name}")
+            span = ""
+        else:
+            # ngspice cannot find a value at the very end of the run
+            for output in cell.outputs:
+                self.measure("final", f"meas tran {{name}} find v({net(output)}) at={number(stop - 1e-12)}",
+                             net(output), output=output)
+            span = f" from=0 to={number(stop)}"
 
         # charge
-        self.measure("supply", f"meas tran {{name}} integ i(vvdd) from=0 to={number(stop)}")
+        self.measure("supply", f"meas tran {{name}} integ i(vvdd){span}")
         if capacitance:
             variable = arcs_module.variable_of(cell, event.variable)
             for pin in variable.pins:
-                self.measure("charge", f"meas tran {{name}} integ i(v{net(pin)}) from=0 to={number(stop)}",
+                self.measure("charge", f"meas tran {{name}} integ i(v{net(pin)}){span}",
                              net(pin), pin=pin, rises=bool(after[pin]))
+        if run.until_settled:
+            self.control.append("delete all")
         self.control.append("destroy all")
+
+    def stop_condition(self, run):
+        """A breakpoint that ends the run once its window has opened and every output lies at its
+        rail; a run that never meets it goes on to its full length."""
+        _, after = arcs_module.before_after(self.cell, run.event)
+        clauses = [f"when v({WINDOW}) > 0.5"]
+        for output in self.cell.outputs:
+            if after[output]:
+                clauses.append(f"when v({net(output)}) > {number(self.vdd * (1 - SETTLED_BAND))}")
+            else:
+                clauses.append(f"when v({net(output)}) < {number(self.vdd * SETTLED_BAND)}")
+        return "stop " + " ".join(clauses)
+
+    def pick(self, key, candidates, subject, **fields):
+        """The slowest of the candidate events, chosen inside the session: each candidate's kept delays
+        are summed, the first of the greatest sums wins, and each candidate's need flag is raised when
+        it wins. candidates holds (flag, kept measure names) pairs."""
+        totals = []
+        for index, (_, names) in enumerate(candidates):
+            total = f"total_{key}_{index}"
+            self.control.append(f"let {total} = " + " + ".join(f"$keep_{name}" for name in names))
+            totals.append(total)
+        name = f"pick_{key}"
+        if name in self.taken:
+            raise DeckError(f"{self.cell.name}: two picks named {name}")
+        self.taken.add(name)
+        self.measures.append(Measure(name, -1, "pick", **fields))
+        self.control += ["", f"* pick {key}: {subject}", f"let {name} = 0", f"let best_{key} = {totals[0]}"]
+        for index, total in enumerate(totals[1:], 1):
+            self.control += [f"if {total} > best_{key}", f"let {name} = {index}", f"let best_{key} = {total}", "end"]
+        self.control += [f"print {name}", f'set {name} = "$&{name}"']
+        for index, (flag, _) in enumerate(candidates):
+            self.control += [f"if ${name} = {index}", f"set {flag} = 1", "end"]
+        return name
+
+    def flag(self, flag):
+        self.control.append(f"set {flag} = 0")
+
+    def when(self, flag):
+        self.control.append(f"if ${flag} = 1")
+
+    def end(self):
+        self.control.append("end")
 
     def leakage(self, assignment):
         self.begin(assignment, "leakage in " + state_label(assignment))
@@ -237,6 +325,8 @@ class DeckWriter:
         lines += [f".temp {number(self.corner.temp)}", f'.include "{self.netlist}"']
         lines.append(f"xcell {' '.join(net(p) for p in self.ports)} {cell.name}")
         lines += [f"vvdd vdd 0 {number(self.vdd)}", "vvss vss 0 0"]
+        if self.windowed:
+            lines.append(f"v{WINDOW} {WINDOW} 0 pwl(0 0 1 0)")
         for pin in cell.inputs:
             lines.append(f"v{net(pin)} {net(pin)} 0 pwl(0 0 1 0)")
         for output in cell.outputs:

@@ -29,8 +29,8 @@ def library_name(corner):
 
 def area_from_lef(path):
     try:
-        match = SIZE.search(Path(path).read_text())
-    except OSError as error:
+        match = SIZE.search(Path(path).read_text(encoding="utf-8"))
+    except (OSError, UnicodeDecodeError) as error:
         raise SimError(f"cannot read {path}: {error}") from None
     if not match:
         raise SimError(f"{path} has no SIZE")

@@ -2,8 +2,9 @@ import math
 import os
 import re
 import shutil
-import subprocess
 from pathlib import Path
+
+from arquet import processes
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:targ|from|at)=\s*{NUMBER})*(?:\s+(?:trig|to)=\s*{NUMBER})*\s*$")
@@ -23,11 +24,21 @@ CHATTER = [re.compile(pattern) for pattern in (
     r"Note: True gmin stepping completed$",
     r"Note: Starting source stepping$",
     r"Note: Source stepping completed$",
+    r"Note: Simulation executed from \.control section$",
 )]
 
 # a failed gmin stepping is no failure where a later method of the operating point completes
 STEPPING_FAILED = re.compile(r"Warning: (?:Dynamic|True) gmin stepping failed$")
 STEPPING_DONE = re.compile(r"Note: (?:True gmin|Source) stepping completed$")
+
+# a breakpoint that ends a run prints these lines in turn, and only in turn are they no failure; ngspice
+# 45 reports the pause either as requested or, when it falls inside a time step's iterations, as too many
+# iterations, and in both cases the run holds every time point accepted up to the breakpoint
+STOPPED = [re.compile(pattern) for pattern in (
+    r"\d+\s*: condition met: stop\s+when .*$",
+    r"doAnalyses: (?:pause requested|Too many iterations without convergence)$",
+    r"tran simulation interrupted$",
+)]
 
 PROBLEMS = re.compile(r"error|fail|warning|too small|singular|abort|interrupted|not found|cannot|can't|unknown",
                       re.IGNORECASE)
@@ -41,8 +52,9 @@ class SimError(RuntimeError):
     pass
 
 
-def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S):
-    """The log of one ngspice batch run of the deck text in the folder, on one thread."""
+def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S, usage=None):
+    """The log of one ngspice batch run of the deck text in the folder, on one thread; the run's CPU
+    seconds are added to usage["cpu_s"] where a dictionary is given."""
     from arquet.sim.deck import spiceinit
 
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -54,10 +66,12 @@ def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S):
     if ngspice is None:
         raise SimError(f"{title}: ngspice is not on PATH")
     try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"), timeout=timeout)
-    except subprocess.TimeoutExpired:
+        result = processes.run([ngspice, "-b", "deck.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                               timeout=timeout)
+    except processes.TimedOut:
         raise SimError(f"{title}: ngspice ran past {timeout} s in {folder}") from None
+    if usage is not None:
+        usage["cpu_s"] = usage.get("cpu_s", 0.0) + result.cpu_s
     log = result.stdout + result.stderr
     (folder / "deck.log").write_text(log)
     if result.returncode != 0:
@@ -65,17 +79,25 @@ def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S):
     return log
 
 
-def parse(log, expected, where="", describe=None):
-    """Measured values by name, from the log of one ngspice session."""
+def parse(log, expected, where="", describe=None, optional=()):
+    """Measured values by name, from the log of one ngspice session; the optional names are those of
+    runs that the session itself may leave out."""
     prefix = f"{where}: " if where else ""
     values = {}
-    wanted = set(expected)
+    wanted = set(expected) | set(optional)
     problem = None
     stepping = None
+    stopped = 0
     for number, raw in enumerate(log.splitlines(), 1):
         line = raw.strip()
         if not line:
             continue
+        if STOPPED[stopped].match(line):
+            stopped = (stopped + 1) % len(STOPPED)
+            continue
+        if stopped and problem is None:
+            problem = f"ngspice reports at log line {number}: {line}, where a run ended by its breakpoint should end"
+            culprit = next((name for name in expected if name not in values), None)
         if STEPPING_FAILED.match(line):
             stepping = stepping or (number, line)
             continue
@@ -102,6 +124,9 @@ def parse(log, expected, where="", describe=None):
                 named = [word for word in re.findall(r"\w+", line) if word in wanted]
                 culprit = named[0] if named else next((name for name in expected if name not in values), None)
 
+    if stopped and problem is None:
+        problem = "the log ends inside the lines of a run ended by its breakpoint"
+        culprit = next((name for name in expected if name not in values), None)
     if stepping and problem is None:
         problem = f"ngspice reports at log line {stepping[0]}: {stepping[1]}, and no later method completes"
         culprit = next((name for name in expected if name not in values), None)

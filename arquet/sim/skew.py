@@ -134,8 +134,10 @@ def save(result, path):
     """Writes the figures of a measured skew, which the datasheet reads."""
     q, q_n = result.delays[(result.edge, "Q")], result.delays[(result.edge, "Q_N")]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"skew": result.skew, "edge": result.edge, "later": result.later,
-                                "q_ns": q * 1e9, "q_n_ns": q_n * 1e9, "passed": result.passed}, indent=1) + "\n")
+    written = path.with_name(f".{path.name}.part")
+    written.write_text(json.dumps({"skew": result.skew, "edge": result.edge, "later": result.later,
+                                   "q_ns": q * 1e9, "q_n_ns": q_n * 1e9, "passed": result.passed}, indent=1) + "\n")
+    written.replace(path)
 
 
 def load(path):

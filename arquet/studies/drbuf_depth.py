@@ -1,10 +1,9 @@
 import os
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from arquet import ROOT
+from arquet import ROOT, processes
 from arquet.sim.deck import number, subckt_ports
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW
 from arquet.sim.measure import SimError, parse, run_batch
@@ -178,10 +177,9 @@ def run_study(corners, build, jobs=None):
             raise SimError(f"{netlist} is missing; run signoff extract signoff/arquet.toml first")
     chains = [Chain(depth, corner) for corner in corners for depth in DEPTHS]
     folder = Path(build) / "studies" / "drbuf_depth"
-    with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        found = pool.map(lambda chain: run_chain(chain, merge_netlist, buffer_netlist, folder / chain.name),
-                         chains)
-        return {(chain.depth, chain.corner.name): result for chain, result in zip(chains, found)}
+    found = processes.parallel(lambda chain: run_chain(chain, merge_netlist, buffer_netlist, folder / chain.name),
+                               chains, jobs or processes.cores())
+    return {(chain.depth, chain.corner.name): result for chain, result in zip(chains, found)}
 
 
 def buffers(depth, levels=LEVELS):

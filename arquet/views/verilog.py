@@ -1,3 +1,4 @@
+import functools
 import re
 
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
@@ -106,6 +107,12 @@ def parse(text):
     """Parse a Liberty function string into a tree of pin, const, not, and, or, xor nodes."""
     if not isinstance(text, str):
         raise FunctionError(f"function {text!r} is not a string")
+    return _parsed(text)
+
+
+# the characteriser evaluates each function tens of thousands of times a session
+@functools.lru_cache(maxsize=4096)
+def _parsed(text):
     return _Parser(text).parse()
 
 

@@ -10,10 +10,12 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does | wall time on 8 cores |
 |---|---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline and signs the library off | about 5 minutes |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline, compares the three sums in chains of like cells and signs the library off | about 5 minutes |
 | `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off | about 8 minutes |
 
 The times come from the steps that .ci/run printed on a fresh clone of the change that added the library page, which took 469 s in all: set-up 4 s, cell build 16 s, extraction 2 s, characterisation with the kit cells of the library page 98 s, both block flows at once 65 s, pytest 181 s, the Icarus check 5 s, block timing 39 s, fill and density 8 s, the buffer depth study 5 s and `signoff run` 38 s. On 2 cores each step takes two to three times as long.
+
+Every step runs as many drawing processes, ngspice sessions or flow threads at once as there are cores that the process may use, so `taskset -c 0,1 make test` keeps the whole run on two cores. `make test JOBS=2` gives the same limit on a shared machine without pinning, and `--jobs N` does it for a single `arquet build`, `sim`, `study` or `compare`. Ctrl-C stops any `arquet` command within a few seconds, with exit 130, its ngspice and OpenROAD processes ended and no view half written.
 
 Every `arquet` command, also as `python3 -m arquet`, works on the project tree it is run in, the nearest folder at or above the current one that holds rules/sg13g2.toml.
 
@@ -28,13 +30,14 @@ Every measured figure lives in a generated page, each naming the run that made i
 | doc/datasheets/CELL.md, with CELL.svg and CELL_delay.svg | each cell's pins, timing, energy and leakage at both corners, its layout and its delay against load |
 | doc/results/library.rst | every cell beside the kit cells of like function, characterised by the same code in the same run, with the kit's own Liberty figures |
 | doc/results/drbuf_depth.rst | the buffer depth of the carry chain that the demonstrator uses |
+| doc/results/comparison.rst | the three sums and the kit's XOR2 in chains of like cells, in the columns of the paper's Table I, with the answer to the project's question |
 | doc/results/cla8.rst | the routed DCVSPG adder without the rival banks, demo/cla8_dcvspg, against the same adder from the kit's cells: area, delay and power |
 
-So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut and route, and the compact generator brings the merge to 17 sites and the carry stage under its 190 ps row at typ. In a routed 8-bit adder, though, the DCVSPG cells lose to the kit's cells: the block is several times slower, with nearly twice the cell area and more power, mostly because every pass pin hands the load behind it back to its driver, and the complement rails are made and paid for inside the block. The kit cells of like function are smaller and carry less wiring than the DCVSPG cells on the library page. The two rival sums are clean in DRC and LVS as well and route in demo/cla8 beside the DCVSPG sums, and their datasheets and the library page give their figures, but the comparison of the paper's Table I between the three sums has not run.
+So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut and route, and the compact generator brings the merge to 17 sites and the carry stage under its 190 ps row at typ. In a routed 8-bit adder, though, the DCVSPG cells lose to the kit's cells: the block is several times slower, with nearly twice the cell area and more power, mostly because every pass pin hands the load behind it back to its driver, and the complement rails are made and paid for inside the block. The kit cells of like function are smaller and carry less wiring than the DCVSPG cells on the library page. The two rival sums are clean in DRC and LVS as well and route in demo/cla8 beside the DCVSPG sums. In chains of like cells, as in the paper's Table I, the static DCVSPG sum beats both static rivals on delay, power, power-delay product and area at both corners, so the paper's answer holds for the sum cell itself after extraction. The block-level comparison above shows how much of that advantage a routed adder loses.
 
 ## What the project cannot answer yet
 
-The question itself, whether DCVSPG beats static DCVS and static CMOS once parasitics are extracted, needs `arquet compare sum`, which times the three sums in like chains and is not built. The current-mode XOR2 and its bias cell and the critical charge study are not built either. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation, which the pending list holds. Each of these stands as a row in signoff/pending.
+The current-mode XOR2 and its bias cell and the critical charge study are not built. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation, which the pending list holds. Each of these stands as a row in signoff/pending.
 
 ## Tools the project needs
 
