@@ -13,11 +13,11 @@ JOBS ?= $(shell nproc)
 
 timed = TIMEFORMAT="wall time of $(1): %R s, CPU time %U s user and %S s system"; time { $(2); }
 
-.PHONY: all test setup rules cells extract pex sim study compare netlist platform blocks cla8 icarus sta power results density views pytest signoff pending clean
+.PHONY: all test setup rules cells extract pex sim study compare netlist platform blocks cla8 antenna icarus sta power results density views pytest signoff pending clean
 
-all: icarus results density compare signoff pending
+all: icarus results density antenna compare signoff pending
 
-test: pytest icarus results density compare signoff pending
+test: pytest icarus results density antenna compare signoff pending
 
 setup:
 	@$(call timed,setup,$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]')
@@ -65,6 +65,11 @@ blocks: sim platform netlist
 		wait $$job || failed=1; done; test $$failed -eq 0)
 
 cla8: blocks
+
+# the routed blocks under the antenna rules of the kit's technology LEF, all three checked before any fails
+antenna: blocks
+	@$(call timed,antenna check,failed=0; for block in cla8 cla8_dcvspg cla8_kit; do \
+		arquet demo antenna --block $$block || failed=1; done; test $$failed -eq 0)
 
 icarus: cla8
 	@$(call timed,icarus,arquet demo icarus && arquet demo icarus --block cla8_dcvspg)

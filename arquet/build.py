@@ -14,9 +14,9 @@ from arquet.layout.generator import RowGenerator
 from arquet.layout.tap import draw_tap
 from arquet.rules import RuleTable, require_clean
 from arquet.template import Template
-from arquet.sim.library import StaleLiberty, liberty_paths, specify_from_liberty
 from arquet.sim.measure import SimError
 from arquet.views import cdl, lef, verilog
+from arquet.views.specify import StaleLiberty, liberty_paths, specify_from_liberty
 
 COMMITTED = {"cdl": "cells", "lef": "lef", "v": "verilog"}
 LIBRARY_LEF = "arquet.lef"

@@ -50,7 +50,7 @@ def failures():
     from arquet.views.datasheet import DatasheetError
     from arquet.views.lef import AbstractError
     from arquet.views.liberty import LibertyError
-    from arquet.views.verilog import FunctionError
+    from arquet.functions import FunctionError
     return (DemoError, DensityError, DemoCheckError, TimingError, LayerMapError, LayoutError, GridError, PendingError,
             RuleError,
             ArcError, DeckError, CornerError, SimError, SynthError, TemplateError, SchematicError, DatasheetError,
@@ -131,7 +131,8 @@ def parser():
     compare.add_argument("--update", action="store_true", help="also copy the results page to doc/results")
 
     demo = commands.add_parser("demo", help="write the demonstrator's netlist or its ORFS platform")
-    demo.add_argument("part", choices=["cla8", "platform", "icarus", "sta", "power", "results", "density"])
+    demo.add_argument("part", choices=["cla8", "platform", "icarus", "sta", "power", "results", "density",
+                                       "antenna"])
     demo.add_argument("--block", default="cla8", choices=["cla8", "cla8_dcvspg", "cla8_kit"],
                       help="block whose netlist is written, checked or measured (default: cla8, the block with "
                            "the rival sum banks)")
@@ -153,7 +154,7 @@ def run(args):
     if args.command == "synth":
         return run_synth(args)
     if args.command == "sim":
-        from arquet.sim.command import main as run_sim
+        from arquet.characterisation import main as run_sim
         return run_sim(args)
     if args.command == "rules":
         from arquet.rules import main_check
@@ -217,6 +218,9 @@ def run_demo(args):
 
     if args.part in ("sta", "power", "results"):
         return run_measure(args)
+    if args.part == "antenna":
+        from arquet.demo.antenna import main as check_antennas
+        return check_antennas(args.block)
     if args.part == "density":
         if args.block != "cla8":
             print("arquet: the density check runs on cla8, the block that signoff checks", file=sys.stderr)

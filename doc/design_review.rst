@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 to R25 come from the third review, of layout quality, the driver waveform and the views, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time. R26 and R27 come from runs made after the third review of two parts that nobody had simulated since the first, the current-mode stack at schematic level and the critical charge study on the extracted sum. R28 to R31 come from the fourth review's runs on the landed work, and the probe rows P1 to P13 further down from the same review's trial of the commands as a new user.
+Findings R1 to R15 come from the design review of the architecture, where each one was shown by a failing case taken from the plan, a small OpenROAD probe or an ngspice run at schematic level. S1 to S4 are the four cases of a second reading of the plan, which were found by reading alone and not simulated, because every part they concern is not built yet. R16 to R20 come from the review of the demonstrator and its block-level measurement that took in S1 to S4, where the reviewer worked cases by reading, with an ngspice run on the extracted PG cell and an OpenSTA run on a two-inverter netlist. R21 to R25 come from the third review, of layout quality, the driver waveform and the views, where the reviewer worked cases by calculation from the rule table and with ngspice runs on the extracted netlists of the cells of that time. R26 and R27 come from runs made after the third review of two parts that nobody had simulated since the first, the current-mode stack at schematic level and the critical charge study on the extracted sum. R28 to R31 come from the fourth review's runs on the landed work, the probe rows P1 to P13 further down from the same review's trial of the commands as a new user, and the rows V1 to V4 from its reading of the views beside the kit's.
 The last column names the test that covers a finding now, or else the key of the row that holds it in the pending list of the sign-off configuration.
 
 .. list-table::
@@ -217,7 +217,7 @@ The last column names the test that covers a finding now, or else the key of the
      - No LEF carries ANTENNAGATEAREA or ANTENNADIFFAREA, and ``signoff run`` notes that it runs no antenna rule on the cells or the blocks.
      - blocks a view
      - Antenna data from the drawn layout in every LEF, and check_antennas on the routed blocks.
-     - not covered yet: the antenna data belongs to the repairs that follow this one
+     - V1 below
    * - R31
      - The CI run grew past its budget.
      - One CI run took 63 min 44 s of CPU and 24 min 22 s of wall time on 8 shared cores, with characterisation at 603 s and pytest at 286 s of wall time, and ``arquet sim`` ran two ngspice sessions a cell and corner where the architecture asks for one.
@@ -368,3 +368,39 @@ The fourth review tried the commands as a new user would, on a fresh clone of th
      - every transient ran for its full 4 ns of settling whether or not the outputs had settled
      - weak budget
      - tests/test_sim_units.py test_dcvs_runs_end_at_their_breakpoint_once_settled
+
+Findings of the fourth review's reading of the views
+----------------------------------------------------
+
+The same review read the views as a library designer would, beside the kit's sg13g2_stdcell views, on a fresh build of the change that added the rival sums.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 27 15 26
+
+   * - id
+     - finding
+     - evidence
+     - severity
+     - covered by
+   * - V1
+     - No LEF carries antenna data, so nothing in the flow sees antennas.
+     - The kit's LEF has 285 ANTENNAGATEAREA and ANTENNADIFFAREA lines and arquet's none, and ``signoff run`` notes that the routed check does not judge the blocks' antennas.
+     - blocks a view
+     - tests/test_antenna.py test_gate_only_input_matches_the_cdl, test_output_matches_the_cdl, test_pass_pin_matches_the_cdl and test_wire_just_past_the_ratio_violates, and ``arquet demo antenna`` on the three routed blocks under ``make test``
+   * - V2
+     - The cells' own Metal2 covers most of their vertical tracks, and many pins have one on-grid access point or none.
+     - Counted by arquet/layout/pins.py from the LEF, the PG cell covers 8 of its 11 tracks and G has no access point, and X of arq_buf_1 lies at x 1.38 to 1.58 um between tracks, while the kit's cells cover none of theirs.
+     - blocks release
+     - tests/test_pin_access.py test_openroad_finds_the_same_on_grid_points and test_every_pin_under_two_points_stands_on_the_pending_list_with_its_count, the library page, and the miss:pin_access rows of the pending list
+   * - V3
+     - The tie cells leak less at slow than at typ, and their Liberty gives an empty condition.
+     - tiehi gave 1.0 pW at slow against 3.1 pW at typ and tielo 1.1 against 5.3 pW, while every other cell leaks 4 to 5 times more at slow, and both held ``when : ""``.
+     - wrong result, as suspected, and a view fault
+     - tests/test_tie_leakage.py, which finds the figures real, the oxide tunnelling of the output device measured terminal by terminal in a hand-written deck, and tests/test_views.py test_leakage_of_a_cell_without_inputs_has_no_empty_condition
+   * - V4
+     - sim and views import each other, and three modules of sim import one another in a circle.
+     - arquet/sim/arcs.py took function_tree from arquet/views/verilog.py, arquet/sim/library.py the Liberty writer, and the views took from sim, while deck, measure and waveform imported each other.
+     - maintenance
+     - tests/test_layering.py, with arquet/functions.py and arquet/liberty.py below both
+

@@ -54,11 +54,11 @@ Every view of a cell comes from two sources, the rule table and the circuit desc
    * - characterisation
      - extracted netlist
      - build/lib/arquet_CORNER.lib, committed in lib/
-     - arquet/sim, ``arquet sim``
+     - arquet/sim and arquet/views/liberty.py, ``arquet sim``
    * - model
      - functions, devices and both Liberty files
      - build/v/CELL.v with its specify block, committed as verilog/CELL.v
-     - arquet/views/verilog.py, ``arquet sim``
+     - arquet/views/verilog.py and arquet/views/specify.py, ``arquet sim``
    * - datasheet
      - Liberty results and layout
      - build/datasheets/CELL.md with CELL.svg and CELL_delay.svg, committed in doc/datasheets/
@@ -67,6 +67,8 @@ Every view of a cell comes from two sources, the rule table and the circuit desc
      - all of the above
      - verdict and build/signoff/arquet/report.json
      - ``signoff run``
+
+Two modules sit below both the simulation and the views. arquet/functions.py parses, evaluates and writes the Boolean functions in their Liberty and Verilog forms, and arquet/liberty.py reads Liberty files, the library's own and the kit's. The simulation code in arquet/sim imports nothing from arquet/views and its modules import one another without a cycle, which tests/test_layering.py checks. The command ``arquet sim`` in arquet/characterisation.py runs the characterisation and then writes the views from its results.
 
 The schematic uses the sg13_lv_nmos and sg13_lv_pmos models with each device's width given as its number of units times the unit width. The Verilog model computes each output from its function and gives X when the true and complement rails of any pair that drives the output are equal, so that a miswired complement rail shows up in simulation. The Liberty writer gives each cell its function, pins, supply pins and area, and marks a cell without signal pins dont_use and dont_touch. Characterisation adds the tables, pin capacitances and leakage.
 
@@ -204,10 +206,12 @@ Pin access
 
 Every signal pin must reach a Via1 landing on a Metal2 track, and the router takes all pins of a cell at once. Each pin's route therefore ends at a landing of its own, a Via1 with its pads on one of the signal tracks where it crosses a Metal2 track. The landing also claims its Metal2 track, so that no Metal2 of another net lies over that track and no two pins share one, and its Metal2 pad keeps Mn.b from the Metal2 of every other net. The routed block reaches the pin on that track, along it in Metal2 or down to the landing's pad from Metal3.
 
+arquet/layout/pins.py counts, for each signal pin of a LEF macro, the places where a Via1 with either of the kit's pad shapes could land on the pin at a crossing of a Metal1 track and a Metal2 track of the template while keeping M1.b, V1.b and Mn.b from every other net, and for each cell the Metal2 tracks that its own Metal2 comes within half of Mn.a plus Mn.b of. It reads the kit's cells from the kit's LEF in the same way, on the template's grid, which their pins were not drawn for. The library page gives both counts for every cell. The generator still gives each pin only the one landing described above, so each pin with fewer than two access points, and each pin whose Metal2 holds no track, stands as a row in the pending list with its count. On arq_sum_dcvspg_1, OpenROAD's pin_access finds the same on-grid points on every pin but S_N, where it refuses one point because the via's pad would leave a notch against the pin's own Metal1, a spacing within one net that the count does not check.
+
 Drawing
 ~~~~~~~
 
-The drawing takes the fixed shapes and every piece of every route, and of a pin's landing only the Metal1, since the block's router draws its own via. Where two shapes of one net leave a gap or notch narrower than the spacing of Metal1, Metal2 or GatPoly, the gap is filled, and where two of its corners face each other across a diagonal closer than the spacing, a patch as wide as a wire joins them. A fill that would come within spacing of another net drops the placement. A piece of Metal1 smaller than M1.d is lengthened along its own wire on a side where no other net comes within spacing, and a placement whose piece has no such room is dropped for the next. The shapes of each net on each layer are then merged and cut into the fewest rectangles. Every Metal1 and Metal2 shape of a signal net is drawn as pin as well, because the LEF would otherwise make the net's own wiring an obstruction of no net, which the router keeps its via on the pin clear of. The LEF also lists the cell's Via1 shapes as obstructions, so that the router's vias keep V1.b from them. The label of each pin sits at its landing. The cell width is a whole number of sites, nothing is drawn past its side edges, and the rails, NWell, pSD and the prBoundary are drawn across it. arquet/layout/shapes.py refuses a shape off the 5 nm grid or with no area.
+The drawing takes the fixed shapes and every piece of every route, and of a pin's landing only the Metal1, since the block's router draws its own via. Where two shapes of one net leave a gap or notch narrower than the spacing of Metal1, Metal2 or GatPoly, the gap is filled, and where two of its corners face each other across a diagonal closer than the spacing, a patch as wide as a wire joins them. A fill that would come within spacing of another net drops the placement. A piece of Metal1 smaller than M1.d is lengthened along its own wire on a side where no other net comes within spacing, and a placement whose piece has no such room is dropped for the next. The shapes of each net on each layer are then merged and cut into the fewest rectangles. Every Metal1 and Metal2 shape of a signal net is drawn as pin as well, because the LEF would otherwise make the net's own wiring an obstruction of no net, which the router keeps its via on the pin clear of. The LEF also lists the cell's Via1 shapes as obstructions, so that the router's vias keep V1.b from them. Each pin of the LEF carries the antenna areas that arquet/layout/antenna.py takes from the drawn shapes, in the kit's form: ANTENNAGATEAREA for a pin whose net reaches GatPoly over Activ, the area of those gates, and ANTENNADIFFAREA for a pin whose net contacts an island of Activ outside the gates, the area of those islands, so a pass-data input carries only diffusion and an output that drives a load in its own cell carries both. The area is checked against the devices, a pin that reaches a gate or a diffusion in one but not in the other fails, and tests/test_antenna.py compares one pin of each kind with the widths and lengths of the schematic. ``arquet demo antenna`` runs OpenROAD's check_antennas on each routed block under the kit's technology LEF and fails on a violating net that the pending list does not hold. The library has no diode cell, so the platform sets SKIP_ANTENNA_REPAIR_POST_DRT, which keeps detailed routing from running again without a repair, and the check still runs. The label of each pin sits at its landing. The cell width is a whole number of sites, nothing is drawn past its side edges, and the rails, NWell, pSD and the prBoundary are drawn across it. arquet/layout/shapes.py refuses a shape off the 5 nm grid or with no area.
 
 Tap cell
 ~~~~~~~~
@@ -317,7 +321,7 @@ The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn 
 
 arq_sum_cmos_1 is the eight-and-eight sum stage of a static mirror adder with its output inverter. It takes the complement of its own carry out, CO_N, as the paper's circuit does, and its stage pulls low when (A + B + C) CO_N + A B C is true. Each nMOS path, A, B or C in series with CO_N at two units each and A, B and C in series at three units each, conducts like one unit device, each pMOS is twice its nMOS, and the inverter is of one and two units. The stage's pull-up mirrors the pull-down, so the cell is placed gate over gate.
 
-The static cells use an nMOS of one unit and a pMOS of two in every inverter, but for arq_split_1. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, with 5 fF on each rail and a 0.05 ns input transition, and the specification bounds it at 10% at typ on both edges of A. Q comes from two inverters, a first of one nMOS unit and three pMOS units and a second of two and three. Q_N comes from A through a transmission gate of one unit each, whose nMOS gate sits at VDD and whose pMOS gate at VSS so that it always conducts, and then an inverter of two and four units. The transmission gate stands in for the first inverter of Q, so both rails end in inverters of nearly one strength and the match holds over a range of loads, where a dummy gate on a single inverter would match the rails at one load only. A therefore reaches a source and drain as well as gates, and its datasheet lists it as a pin that passes data. arquet/sim/skew.py measures the skew on the extracted netlist at each corner during ``arquet sim``, and the datasheet doc/datasheets/arq_split_1.md gives both. tests/test_split_skew.py holds the typ figure to the limit. The tie cells drive Y through a device whose gate is an inner net, so that no gate that a block wires to a constant sits on a rail. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
+The static cells use an nMOS of one unit and a pMOS of two in every inverter, but for arq_split_1. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, with 5 fF on each rail and a 0.05 ns input transition, and the specification bounds it at 10% at typ on both edges of A. Q comes from two inverters, a first of one nMOS unit and three pMOS units and a second of two and three. Q_N comes from A through a transmission gate of one unit each, whose nMOS gate sits at VDD and whose pMOS gate at VSS so that it always conducts, and then an inverter of two and four units. The transmission gate stands in for the first inverter of Q, so both rails end in inverters of nearly one strength and the match holds over a range of loads, where a dummy gate on a single inverter would match the rails at one load only. A therefore reaches a source and drain as well as gates, and its datasheet lists it as a pin that passes data. arquet/sim/skew.py measures the skew on the extracted netlist at each corner during ``arquet sim``, and the datasheet doc/datasheets/arq_split_1.md gives both. tests/test_split_skew.py holds the typ figure to the limit. The tie cells drive Y through a device whose gate is an inner net, so that no gate that a block wires to a constant sits on a rail. Nothing in a tie cell conducts from VDD to VSS, so its leakage is the tunnelling current through the gate oxide of its output device, which barely grows with temperature. The ss models give that oxide 4% more thickness, and with the lower supply the tie cells leak about a third as much at slow as at typ, while every other cell's channel leakage rises several times at 125 C. tests/test_tie_leakage.py holds this against a hand-written deck that measures the current at every device terminal at both corners and against the same deck at tighter tolerances, which leave the figures unchanged. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
 
 The LEF class of the logic cells is CORE, that of arq_tap_1 is CORE WELLTAP, that of the fill cells is CORE SPACER and those of the tie cells are CORE TIEHIGH and CORE TIELOW. All use SITE arq_site.
 
@@ -556,7 +560,7 @@ Stimulus and measurements
 
 Every input edge follows the driver waveform of the sign-off configuration, the list under [models] waveform in signoff/arquet.toml, which the characteriser reads from there. The list is the rising output of an extracted sg13g2_buf_1 at typ driving one like input, itself driven by a like buffer so that its edge is a real one. Its time is in units of its 20% to 80% time, its early dip below the start is clipped to 0, and its tail is cut where it reaches 99.5% and closed at 1, so that it rises strictly. ``python3 -m arquet.sim.waveform`` derives it by simulation and prints it, and ``--write`` puts it into the configuration. A rising pin follows the list scaled so that its 20% to 80% time is the Liberty input transition, and a falling pin follows its mirror, VDD times 1 less the share of swing, as signoff does, so a pair is driven by one rising and one mirrored edge.
 
-Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given up to 4 ns in place of the 0.4 ns, for the reason given under Cells, but each of its runs ends at a breakpoint once the default length has passed and both outputs lie within 0.5% of VDD of their rails. A window source opens the breakpoint, because ngspice drops a breakpoint on the time itself when that time lies before the end of the previous run. ngspice reports the pause either as requested or as too many iterations, and the reader accepts those lines only in turn after the line of the breakpoint that was met. The run's energy is then taken up to the breakpoint, with the leakage subtracted over the same time. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
+Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given up to 4 ns in place of the 0.4 ns, for the reason given under Cells, but each of its runs ends at a breakpoint once the default length has passed and both outputs lie within 0.5% of VDD of their rails. A window source opens the breakpoint, because ngspice drops a breakpoint on the time itself when that time lies before the end of the previous run. ngspice then prints either that a pause was requested or that there were too many iterations, and the reader accepts those lines only in turn after the line of the breakpoint that was met. The run's energy is then taken up to the breakpoint, with the leakage subtracted over the same time. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
 
 .. list-table::
    :header-rows: 1
@@ -681,10 +685,12 @@ Commands
      - the block's power at typ over the fixed random sequence
    * - ``arquet demo results [--out DIR]``
      - writes cla8.rst from the timing and power runs of demo/cla8_dcvspg and demo/cla8_kit, in build/results unless another folder is given
+   * - ``arquet demo antenna [--block cla8|cla8_dcvspg|cla8_kit]``
+     - runs OpenROAD's check_antennas on the routed block and prints its violating nets and pins
    * - ``arquet demo density``
      - frames, seals and fills the routed demo/cla8 and runs the kit's density deck on the die
-   * - ``make blocks``, ``make icarus``, ``make results``, ``make density``
-     - builds, characterises and routes demo/cla8, demo/cla8_dcvspg and demo/cla8_kit at once in build/demo, and then checks both own blocks in Icarus, measures demo/cla8_dcvspg and the baseline, or checks the density of demo/cla8
+   * - ``make blocks``, ``make icarus``, ``make results``, ``make density``, ``make antenna``
+     - builds, characterises and routes demo/cla8, demo/cla8_dcvspg and demo/cla8_kit at once in build/demo, and then checks both own blocks in Icarus, measures demo/cla8_dcvspg and the baseline, checks the density of demo/cla8, or checks the antennas of all three
    * - ``make compare``
      - extracts every cell and the kit cells and runs ``arquet compare sum``
    * - ``make JOBS=N ...``

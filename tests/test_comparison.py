@@ -8,7 +8,7 @@ from arquet.cells import CELLS
 from arquet.cells.kit import condition, holds, interpolated, one_table
 from arquet.circuit import Cell, Port
 from arquet.sim.grid import corners
-from arquet.sim.library import liberty_number, read_liberty
+from arquet.liberty import liberty_number, read_liberty
 from arquet.sim.measure import parse, run_batch
 from arquet.studies import comparison
 from arquet.studies.comparison import (CompareError, Family, PERIOD_NS, analyse, answer, crossings, integral, page,

@@ -12,7 +12,7 @@ from arquet.sim.arcs import arcs
 from arquet.sim.characterise import group_events
 from arquet.sim.grid import LOADS_FF, SLEWS_NS, corners
 from arquet.sim.library import load_result
-from arquet.sim import command
+from arquet import characterisation as command
 from arquet.sim.measure import SimError
 from arquet.views import library
 from common import drbuf_cell

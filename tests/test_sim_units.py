@@ -11,12 +11,14 @@ import pytest
 
 from arquet import ROOT
 from arquet.cells import CELLS
-from arquet.sim import command
+from arquet import characterisation as command
 from arquet.sim.arcs import Event, Variable, arcs, charged_by_input, side_states, switching, variables, when_text
 from arquet.sim.characterise import PICK_TOLERANCE, check_settled, checked_pick, internal_energy, largest, leakage_nw, run_session
 from arquet.sim.deck import DeckError, DeckWriter, Transient, number, subckt_ports
 from arquet.sim.grid import MAX_STEP_PS, Corner, CornerError, corners
-from arquet.sim.library import area_from_lef, liberty_text, load_result, specify
+from arquet.sim.library import area_from_lef, load_result
+from arquet.views.liberty import liberty_text
+from arquet.views.specify import specify
 from arquet.sim.measure import SimError, parse
 from arquet.sim.waveform import driver
 from arquet.views.liberty import LibertyError

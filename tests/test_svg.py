@@ -13,7 +13,8 @@ from arquet.cells import CELLS
 from arquet.layout import gds
 from arquet.layout.shapes import CellLayout, Label
 from arquet.sim.arcs import arcs
-from arquet.sim.library import liberty_paths, read_liberty
+from arquet.liberty import read_liberty
+from arquet.views.specify import liberty_paths
 from arquet.sim.measure import SimError
 from arquet.views import svg
 from common import cell_layouts

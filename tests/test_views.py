@@ -6,16 +6,17 @@ from pathlib import Path
 
 import pytest
 
-from arquet import ROOT
+from arquet import ROOT, functions
 from arquet.build import draw
 from arquet.cells import CELLS
 from arquet.circuit import Cell, Device, Port
 from arquet.layout import gds
 from arquet.layout.shapes import CellLayout
 from arquet.rules import RuleTable
-from arquet.sim.arcs import arcs, evaluate
+from arquet.functions import evaluate
+from arquet.sim.arcs import arcs
 from arquet.sim.grid import corners as spec_corners
-from arquet.sim.library import liberty_paths, specify_from_liberty
+from arquet.views.specify import liberty_paths, specify_from_liberty
 from arquet.sim.measure import SimError
 from arquet.template import Template
 from arquet.views import cdl, datasheet, lef, liberty, verilog
@@ -226,13 +227,13 @@ def test_verilog_deterministic():
     ("(A)", "A"),
 ])
 def test_function_precedence_follows_liberty(text, liberty_form):
-    assert verilog.render(verilog.parse(text), verilog.LIBERTY) == liberty_form
+    assert functions.render(functions.parse(text), functions.LIBERTY) == liberty_form
 
 
 @pytest.mark.parametrize("text", ["", "A &", "(A", "A)", "A $ B", "10", "A && B", None])
 def test_function_garbled_fails(text):
-    with pytest.raises(verilog.FunctionError):
-        verilog.parse(text)
+    with pytest.raises(functions.FunctionError):
+        functions.parse(text)
 
 
 @pytest.mark.parametrize("change", [
@@ -243,7 +244,7 @@ def test_function_garbled_fails(text):
     {"pairs": [("A", "C_N")]},
 ])
 def test_verilog_rejects_garbled_cell(change):
-    with pytest.raises(verilog.FunctionError):
+    with pytest.raises(functions.FunctionError):
         verilog.write(pg_cell(**change))
 
 
@@ -251,11 +252,11 @@ def test_verilog_rejects_garbled_cell(change):
 
 def condition_value(text, values):
     constants = {"1'b0": "0", "1'b1": "1"}
-    return evaluate(verilog.parse(constants.get(text, text).replace("~", "!")), values)
+    return evaluate(functions.parse(constants.get(text, text).replace("~", "!")), values)
 
 
 def same_logic(tree, condition):
-    names = sorted(verilog.pins(tree))
+    names = sorted(functions.pins(tree))
     for bits in itertools.product((0, 1), repeat=len(names)):
         values = dict(zip(names, bits))
         if evaluate(tree, values) != condition_value(condition, values):
@@ -278,8 +279,8 @@ def same_logic(tree, condition):
     ("A | !0", "1'b1"),
 ])
 def test_condition_is_a_sum_of_products(text, condition):
-    tree = verilog.parse(text)
-    assert verilog.render_condition(tree) == condition
+    tree = functions.parse(text)
+    assert functions.render_condition(tree) == condition
     assert same_logic(tree, condition)
 
 
@@ -287,9 +288,9 @@ def test_condition_is_a_sum_of_products(text, condition):
 def test_conditions_of_every_arc_have_no_brackets(name):
     for arc in arcs(CELLS[name]()):
         if arc.when:
-            condition = verilog.render_condition(verilog.parse(arc.when))
+            condition = functions.render_condition(functions.parse(arc.when))
             assert "(" not in condition and ")" not in condition, (arc, condition)
-            assert same_logic(verilog.parse(arc.when), condition), (arc, condition)
+            assert same_logic(functions.parse(arc.when), condition), (arc, condition)
 
 
 # committed models
@@ -555,7 +556,7 @@ def test_liberty_rejects_garbled_cells():
         liberty.write("arquet_typ", [no_ground], TYP, areas)
     wrong_function = drbuf_cell()
     wrong_function.functions["Q"] = "!A_N &"
-    with pytest.raises(verilog.FunctionError):
+    with pytest.raises(functions.FunctionError):
         liberty.write("arquet_typ", [wrong_function], TYP, areas)
 
 
@@ -842,3 +843,13 @@ def test_datasheet_pictures_fail_on_a_missing_gds(tmp_path):
 def test_datasheet_with_a_delay_plot_needs_the_typical_corner():
     with pytest.raises(datasheet.DatasheetError, match="no typical corner"):
         datasheet.write(CELLS["arq_drbuf_1"](), 7.2576, {}, datasheet_corners()[1:])
+
+
+@pytest.mark.parametrize("name", ["arquet_typ_1p20V_25C.lib", "arquet_slow_1p08V_125C.lib"])
+def test_leakage_of_a_cell_without_inputs_has_no_empty_condition(name):
+    text = (ROOT / "lib" / name).read_text()
+    for cell in ("arq_tiehi_1", "arq_tielo_1"):
+        start = text.index(f"cell ({cell})")
+        group = text[start:text.index("pg_pin", start)]
+        assert "leakage_power ()" in group and "when" not in group, group
+    assert 'when : ""' not in text

@@ -4,12 +4,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from arquet.circuit import Cell, Device, Port
-from arquet.sim.arcs import arcs, evaluate, pin_values
+from arquet.functions import FunctionError, evaluate, parse, pins
+from arquet.liberty import check_units, liberty_list, liberty_number, read_liberty
+from arquet.sim.arcs import arcs, pin_values
 from arquet.sim.grid import NOMINAL_LOAD_FF, NOMINAL_SLEW_NS
-from arquet.sim.library import check_units, liberty_list, liberty_number, read_liberty
 from arquet.sim.measure import SimError
 from arquet.views.cdl import MODELS
-from arquet.views.verilog import FunctionError, parse, pins
 
 # the kit cells of like function that the library page sets beside arquet's
 KIT_CELLS = ("sg13g2_and2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_buf_1", "sg13g2_inv_1")

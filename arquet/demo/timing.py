@@ -303,8 +303,8 @@ class Logic:
     """The block's cells in an order where each follows its drivers, with their functions."""
 
     def __init__(self, block, ports, library=None):
-        from arquet.sim.arcs import evaluate
-        from arquet.views.verilog import function_tree
+        from arquet.functions import evaluate
+        from arquet.functions import function_tree
 
         self.evaluate = evaluate
         known, order = set(ports), []

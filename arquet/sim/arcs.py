@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from arquet.circuit import SUPPLIES
 from arquet.synth import minimal_cover, product_literals
-from arquet.views.verilog import function_tree
+from arquet.functions import evaluate, function_tree
 
 
 class ArcError(ValueError):
@@ -61,22 +61,6 @@ def variables(cell):
         if pin not in paired:
             found.append(Variable(pin, (pin,)))
     return found
-
-
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "pin":
-        return values[tree[1]]
-    if kind == "const":
-        return tree[1]
-    if kind == "not":
-        return 1 - evaluate(tree[1], values)
-    terms = [evaluate(term, values) for term in tree[1]]
-    if kind == "and":
-        return int(all(terms))
-    if kind == "or":
-        return int(any(terms))
-    return sum(terms) % 2
 
 
 def side_states(cell, variable):

@@ -176,17 +176,17 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
     events = list(dict.fromkeys(event for group in groups for rises in (True, False)
                                 for event in group_events(cell, group, rises)))
     flags = {event: f"need_{index}" for index, event in enumerate(events)}
+    alone = {candidates[0] for group in groups for rises in (True, False)
+             for candidates in [group_events(cell, group, rises)] if len(candidates) == 1}
     for event in screened:
-        writer.flag(flags[event])
+        writer.flag(flags[event], event in alone)
     kept = {}
-    picks = {}
     for key, ((group, rises), candidates) in enumerate(contested.items()):
         names = {event: [writer.deck_name(run, "delay", group.pin, group.output) for run in screened[event]]
                  for event in candidates}
         kept[(group, rises)] = names
-        picks[(group, rises)] = writer.pick(key, [(flags[event], names[event]) for event in candidates],
-                                            f"{group.pin} to {group.output}", pin=group.pin, output=group.output,
-                                            rises=rises)
+        writer.pick(key, [(flags[event], names[event]) for event in candidates], f"{group.pin} to {group.output}",
+                    pin=group.pin, output=group.output, rises=rises)
 
     # full grid in the picked states
     index = {}

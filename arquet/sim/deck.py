@@ -6,6 +6,7 @@ from pathlib import Path
 from arquet.sim import arcs as arcs_module
 from arquet.sim import waveform as waveform_module
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, SLEW_HIGH, SLEW_LOW
+from arquet.sim.spice import DeckError, net, number, pwl, subckt_ports
 
 # edges follow the driver waveform, scaled so that 20% to 80% is the Liberty transition; the
 # settling time counts from where the edge closes at the rail, well after its slow tail
@@ -18,13 +19,6 @@ SETTLE_NS_PER_FF = 0.06
 # because ngspice 45 drops a stop on the time that lies before the end of the previous run
 SETTLED_BAND = 0.005
 WINDOW = "window"
-
-OSDI = ("psp103.osdi", "psp103_nqs.osdi")
-
-
-class DeckError(ValueError):
-    pass
-
 
 @dataclass(frozen=True)
 class Transient:
@@ -102,41 +96,8 @@ class Deck:
         return f"{subject}, {where}"
 
 
-def subckt_ports(netlist_text, cell_name):
-    lines = netlist_text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell_name:
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return ports
-    raise DeckError(f"no .subckt {cell_name} in the extracted netlist")
-
-
-def net(name):
-    return name.lower()
-
-
 def state_label(assignment):
     return "state " + " ".join(f"{variable}={value}" for variable, value in assignment)
-
-
-def number(value):
-    return f"{value:.6g}"
-
-
-def pwl(points):
-    return "[ " + " ".join(f"{number(t)} {number(v)}" for t, v in points) + " ]"
-
-
-def spiceinit(pdk_root):
-    folder = f"{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set norefvalue"]
-    lines += [f"osdi {folder}/{name}" for name in OSDI]
-    return "\n".join(lines) + "\n"
 
 
 class DeckWriter:
@@ -299,8 +260,8 @@ class DeckWriter:
             self.control += [f"if ${name} = {index}", f"set {flag} = 1", "end"]
         return name
 
-    def flag(self, flag):
-        self.control.append(f"set {flag} = 0")
+    def flag(self, flag, raised=False):
+        self.control.append(f"set {flag} = {int(raised)}")
 
     def when(self, flag):
         self.control.append(f"if ${flag} = 1")

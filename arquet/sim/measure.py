@@ -5,6 +5,8 @@ import shutil
 from pathlib import Path
 
 from arquet import processes
+from arquet.errors import SimError
+from arquet.sim.spice import spiceinit
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:targ|from|at)=\s*{NUMBER})*(?:\s+(?:trig|to)=\s*{NUMBER})*\s*$")
@@ -32,8 +34,9 @@ STEPPING_FAILED = re.compile(r"Warning: (?:Dynamic|True) gmin stepping failed$")
 STEPPING_DONE = re.compile(r"Note: (?:True gmin|Source) stepping completed$")
 
 # a breakpoint that ends a run prints these lines in turn, and only in turn are they no failure; ngspice
-# 45 reports the pause either as requested or, when it falls inside a time step's iterations, as too many
-# iterations, and in both cases the run holds every time point accepted up to the breakpoint
+# 45 prints either that a pause was requested or, when the pause falls inside a time step's iterations,
+# that there were too many iterations, and in both cases the run holds every time point accepted up to
+# the breakpoint
 STOPPED = [re.compile(pattern) for pattern in (
     r"\d+\s*: condition met: stop\s+when .*$",
     r"doAnalyses: (?:pause requested|Too many iterations without convergence)$",
@@ -48,15 +51,9 @@ PROBLEMS = re.compile(r"error|fail|warning|too small|singular|abort|interrupted|
 TIMEOUT_S = 1800
 
 
-class SimError(RuntimeError):
-    pass
-
-
 def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S, usage=None):
     """The log of one ngspice batch run of the deck text in the folder, on one thread; the run's CPU
     seconds are added to usage["cpu_s"] where a dictionary is given."""
-    from arquet.sim.deck import spiceinit
-
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

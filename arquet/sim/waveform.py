@@ -10,6 +10,7 @@ from pathlib import Path
 from arquet import ROOT
 from arquet.sim.grid import SLEW_HIGH, SLEW_LOW, CornerError, corners
 from arquet.sim.measure import SimError, parse, run_batch
+from arquet.sim.spice import number, subckt_ports
 
 CONFIGURATION = ROOT / "signoff" / "arquet.toml"
 BUFFER = "sg13g2_buf_1"
@@ -245,8 +246,6 @@ def derive(times, shares, tolerance=TOLERANCE, decimals=DECIMALS):
 
 def bench_text(netlist, corner, pdk_root, source_slew_ns=SOURCE_SLEW_NS):
     """The ngspice deck of the measured buffer between two like buffers."""
-    from arquet.sim.deck import number, subckt_ports
-
     netlist = Path(netlist).resolve()
     try:
         text = netlist.read_text()

@@ -1,12 +1,16 @@
 import math
 import re
 
-from arquet.views.verilog import LIBERTY, check_functions, render
+from arquet.functions import LIBERTY, check_functions, render
+from arquet.sim.grid import LOADS_FF, SLEWS_NS
+from arquet.sim.library import library_name
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
 SUPPLIES = {"power": ("VDD", "primary_power"), "ground": ("VSS", "primary_ground")}
 UNITS = (("time_unit", '"1ns"'), ("voltage_unit", '"1V"'), ("current_unit", '"1mA"'),
          ("pulling_resistance_unit", '"1kohm"'), ("leakage_power_unit", '"1nW"'))
+DELAY_TEMPLATE = "delay_template_7x7"
+ENERGY_TEMPLATE = "energy_template_7x7"
 THRESHOLDS = (("input_threshold_pct", 50), ("output_threshold_pct", 50),
               ("slew_lower_threshold_pct", 20), ("slew_upper_threshold_pct", 80))
 
@@ -203,3 +207,77 @@ def render_library(top):
 
 def write(library_name, cells, corner, areas: dict) -> str:
     return render_library(library(library_name, cells, corner, areas))
+
+
+def corner_table(corner):
+    return {"name": corner.library_name, "process": corner.process, "voltage": corner.vdd,
+            "temperature": corner.temp}
+
+
+def templates(top):
+    slews = '"' + ", ".join(significant(value, "slew") for value in SLEWS_NS) + '"'
+    loads = '"' + ", ".join(significant(value / 1000, "load") for value in LOADS_FF) + '"'
+    delay = top.add(Group("lu_table_template", DELAY_TEMPLATE))
+    delay.set("variable_1", "input_net_transition")
+    delay.set("variable_2", "total_output_net_capacitance")
+    delay.call("index_1", slews)
+    delay.call("index_2", loads)
+    energy = top.add(Group("power_lut_template", ENERGY_TEMPLATE))
+    energy.set("variable_1", "input_transition_time")
+    energy.set("variable_2", "total_output_net_capacitance")
+    energy.call("index_1", slews)
+    energy.call("index_2", loads)
+
+
+def characterised(group, cell, result):
+    what = f"{cell.name} at {result['corner']}"
+    leakage = result["leakage_nw"]
+    position = 1
+    mean = sum(state["value"] for state in leakage) / len(leakage)
+    group.items.insert(position, ("simple", "cell_leakage_power", significant(mean, what)))
+    for state in leakage:
+        position += 1
+        entry = Group("leakage_power")
+        entry.set("value", significant(state["value"], what))
+        if state["when"]:
+            entry.set("when", f'"{state["when"]}"')
+        group.items.insert(position, ("group", entry))
+
+    for pin, edges in result["capacitance_pf"].items():
+        pin_group = group.find("pin", pin)
+        pin_group.set("capacitance", significant(max(edges.values()), what))
+        pin_group.set("rise_capacitance", significant(edges["rise"], what))
+        pin_group.set("fall_capacitance", significant(edges["fall"], what))
+
+    for output in cell.outputs:
+        pin_group = group.find("pin", output)
+        pin_group.set("max_capacitance", significant(LOADS_FF[-1] / 1000, what))
+        entries = [entry for entry in result["groups"] if entry["output"] == output]
+        for entry in entries:
+            timing = pin_group.add(Group("timing"))
+            timing.set("related_pin", f'"{entry["pin"]}"')
+            timing.set("timing_sense", entry["sense"])
+            timing.set("timing_type", "combinational")
+            if entry["when"]:
+                timing.set("when", f'"{entry["when"]}"')
+            for key, edge, item in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                    ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+                timing.add(Group(key, DELAY_TEMPLATE)).table("values", entry[edge][item], what)
+        for entry in entries:
+            power = pin_group.add(Group("internal_power"))
+            power.set("related_pin", f'"{entry["pin"]}"')
+            if entry["when"]:
+                power.set("when", f'"{entry["when"]}"')
+            for key, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+                power.add(Group(key, ENERGY_TEMPLATE)).table("values", entry[edge]["energy"], what)
+
+
+def liberty_text(cells, corner, results, areas):
+    top = header(library_name(corner), corner_table(corner))
+    top.set("default_max_transition", significant(SLEWS_NS[-1], "slew"))
+    templates(top)
+    for cell in cells:
+        group = top.add(cell_group(cell, areas[cell.name]))
+        if cell.name in results:
+            characterised(group, cell, results[cell.name])
+    return render_library(top)

@@ -2,15 +2,19 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from arquet.cells.kit import KitError, spice_number, statements
+from arquet.cells.kit import LIBRARY, KitError, kit_folder, spice_number, statements
+from arquet.layout.pins import PinError, measure_lef
+from arquet.rules import RuleError, RuleTable
 from arquet.sim.arcs import arcs, switching
 from arquet.sim.characterise import group_events
 from arquet.sim.grid import LOADS_FF, NOMINAL_LOAD_FF, NOMINAL_SLEW_NS, SLEWS_NS, at_nominal
 from arquet.sim.library import SIZE
 from arquet.sim.measure import SimError
+from arquet.template import Template, TemplateError
 
 PAGE = "library.rst"
 RUN = "arquet sim --all"
+ENOUGH_POINTS = 2
 EDGES = (("rise", "rising"), ("fall", "falling"))
 
 
@@ -50,8 +54,9 @@ GROUPS = (
 
 @dataclass
 class Entry:
-    """One cell of the page: its size from the LEF, its wiring from the extracted netlist, and its
-    figures at each corner from the characterisation and, for a kit cell, from the kit's Liberty."""
+    """One cell of the page: its size and pin access from the LEF, its wiring from the extracted
+    netlist, and its figures at each corner from the characterisation and, for a kit cell, from the
+    kit's Liberty."""
     cell: object
     width_um: float
     area_um2: float
@@ -59,6 +64,7 @@ class Entry:
     figures: dict
     liberty: dict = field(default_factory=dict)
     kit: bool = False
+    access: object = None
 
 
 def page_cells(groups=GROUPS):
@@ -99,6 +105,20 @@ def wiring_ff(netlist, name):
     if not ended:
         raise SimError(f"{path} holds no complete subcircuit {name}")
     return total * 1e15
+
+
+def pin_access(path, name):
+    """Access points of the cell's signal pins and its covered Metal2 tracks, from its LEF on the
+    template's track grid."""
+    try:
+        rules = RuleTable.load()
+        return measure_lef(path, name, rules, Template.load(rules))
+    except (PinError, RuleError, TemplateError) as error:
+        raise SimError(f"pin access of {name}: {error}") from None
+
+
+def kit_lef(pdk_root=None):
+    return kit_folder(pdk_root) / "lef" / f"{LIBRARY}.lef"
 
 
 def lef_width(path):
@@ -247,6 +267,8 @@ def cell_lines(entry, corners, kit_columns):
         lambda corner: shown("{:.2f}", at_corner(entry.liberty, corner)["area_um2"], f"{cell.name} Liberty area")))
     lines.append(["wiring capacitance (fF)"] + columns(
         lambda corner: shown("{:.2f}", entry.wiring_ff, f"{cell.name} wiring"), lambda corner: ""))
+    if entry.access is not None:
+        lines += access_lines(entry, columns)
     for label, text, pick in figure_rows(cell):
         def value(source, corner, label=label, text=text, pick=pick):
             what = f"{cell.name} at {corner.name}, {label}"
@@ -259,6 +281,27 @@ def cell_lines(entry, corners, kit_columns):
     return [[cell.name if index == 0 else ""] + line for index, line in enumerate(lines)]
 
 
+def access_lines(entry, columns):
+    access = entry.access
+    name = entry.cell.name
+    if access.cell != name:
+        raise SimError(f"{name} holds the pin access of {access.cell}")
+    if sorted(access.points) != sorted(entry.cell.signal_ports):
+        raise SimError(f"{name}: the pin access counts {', '.join(access.points) or 'no pin'}, "
+                       f"not the signal pins {', '.join(entry.cell.signal_ports)}")
+    try:
+        least = str(access.least())
+    except PinError as error:
+        raise SimError(str(error)) from None
+    few = ", ".join(access.few(ENOUGH_POINTS)) or "none"
+    if not 0 <= access.covered <= access.tracks:
+        raise SimError(f"{name}: {access.covered} of {access.tracks} Metal2 tracks covered")
+    covered = f"{access.covered} of {access.tracks}"
+    return [["fewest access points of a pin"] + columns(lambda corner: least, lambda corner: ""),
+            [f"pins with fewer than {ENOUGH_POINTS} access points"] + columns(lambda corner: few, lambda corner: ""),
+            ["Metal2 tracks covered"] + columns(lambda corner: covered, lambda corner: "")]
+
+
 def corner_words(corner):
     return f"{corner.name} ({corner.process}, {corner.vdd:.2f} V, {corner.temp:g} C)"
 
@@ -269,6 +312,9 @@ def write(entries, corners, kit_libraries, groups=GROUPS, run=RUN):
     missing = [name for group in groups for name in group.cells + group.kit if name not in entries]
     if missing:
         raise SimError(f"the library page has no figures of {', '.join(dict.fromkeys(missing))}")
+    measured = {name for name, entry in entries.items() if entry.access is not None}
+    if measured and measured != set(entries):
+        raise SimError(f"the library page has no pin access of {', '.join(sorted(set(entries) - measured))}")
     words = [corner_words(corner) for corner in corners]
     libraries = [f"{kit_libraries[corner.name]} at {corner.name}" for corner in corners]
     title = "The library beside the kit's cells"
@@ -307,10 +353,22 @@ def write(entries, corners, kit_libraries, groups=GROUPS, run=RUN):
         "Their tables have no entry at the nominal point, so each figure is interpolated between the four "
         "entries around it, as a timing tool reads it, over the same arcs as the characterisation. Where the "
         "kit gives a pin conditional arcs and also a default arc without a condition, the default arc is left "
-        "out. Width, area and wiring capacitance do not change with the corner and stand in both corner "
-        "columns.",
+        "out. Width, area, wiring capacitance and pin access do not change with the corner and stand in both "
+        "corner columns.",
         "",
     ]
+    if measured:
+        lines += [
+            "An access point of a signal pin is a Via1 with its Metal1 and Metal2 pads, centred where a Metal2 "
+            "track through a site centre crosses a Metal1 track, on the pin's Metal1, and keeping M1.b, V1.b and "
+            "Mn.b from the Metal1, Via1 and Metal2 of every other net of the cell, and V1.b from the pin's own "
+            "Via1 unless it is one of them. The count comes from the LEF's "
+            "pin and obstruction shapes, for the kit's cells from the kit's LEF, on the template's tracks. The "
+            "kit's cells were drawn for other tracks, so their counts tell how they would fare on this grid. "
+            "Each pin with fewer than two points is named. A Metal2 track is covered where Metal2 of the cell "
+            "lies closer to its centre than half of Mn.a plus Mn.b, so that no wire fits on the track beside it.",
+            "",
+        ]
     for group in groups:
         members = [entries[name] for name in group.cells + group.kit]
         kit_columns = bool(group.kit)

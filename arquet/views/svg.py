@@ -8,9 +8,9 @@ import gdstk
 
 from arquet.layout.gds import layer_file
 from arquet.sim.arcs import arcs
-from arquet.sim.library import (DELAY_TABLES, delay_table, liberty_delays, liberty_list, liberty_number,
-                                read_liberty)
+from arquet.liberty import liberty_list, liberty_number, read_liberty
 from arquet.sim.measure import SimError
+from arquet.views.specify import DELAY_TABLES, delay_table, liberty_delays
 
 SCALE = 100
 MARGIN = 24

@@ -36,6 +36,12 @@ export MAX_ROUTING_LAYER = Metal5
 export SET_RC_TCL = $(PLATFORM_DIR)/setRC.tcl
 export RCX_RULES = $(PLATFORM_DIR)/rcx_patterns.rules
 
+# The library has no CORE ANTENNACELL, so repair_antennas finds no diode and changes nothing, yet after
+# detailed routing ORFS would run detailed_route again, up to four times, while check_antennas counts a
+# violation. Skip that repair; check_antennas still writes drt_antennas.log, and arquet demo antenna
+# checks the routed block.
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+
 # views of the result
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/sg13g2.lyt
 export PWR_NETS_VOLTAGES = VDD 1.2

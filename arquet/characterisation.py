@@ -10,11 +10,13 @@ from arquet.cells.kit import KIT_CELLS, kit_cells, kit_corner_liberty, kit_size,
 from arquet.sim.characterise import Job, run_jobs
 from arquet.sim.deck import DeckError
 from arquet.sim.grid import CornerError, corners as spec_corners
-from arquet.sim.library import area_from_lef, liberty_text, library_name, load_result, specify
+from arquet.sim.library import area_from_lef, library_name, load_result
 from arquet.sim import skew
 from arquet.sim.measure import SimError
 from arquet.views import datasheet, verilog
 from arquet.views import library as library_page
+from arquet.views.liberty import liberty_text
+from arquet.views.specify import specify
 
 COMMITTED = {"lib": "lib", "v": "verilog", "datasheets": "doc/datasheets", "results": "doc/results"}
 EXTRACT = "signoff extract signoff/arquet.toml"
@@ -197,14 +199,16 @@ def library_text(cells, kit, results, kit_results, libraries, areas, out, corner
         entries[name] = library_page.Entry(
             cell, library_page.lef_width(out / "lef" / f"{name}.lef"), areas[name],
             library_page.wiring_ff(out / "extracted" / f"{name}.spice", name),
-            {c.name: library_page.nominal_figures(cell, results[(name, c.name)]) for c in corners})
+            {c.name: library_page.nominal_figures(cell, results[(name, c.name)]) for c in corners},
+            access=library_page.pin_access(out / "lef" / f"{name}.lef", name))
     for name in library_page.page_kit_cells():
         cell = kit[name]
         width, height = kit_size(name)
         entries[name] = library_page.Entry(
             cell, width, round(width * height, 6), library_page.wiring_ff(out / "extracted" / f"{name}.spice", name),
             {c.name: library_page.nominal_figures(cell, kit_results[(name, c.name)]) for c in corners},
-            {c.name: liberty_figures(cell, libraries[c.name]) for c in corners}, kit=True)
+            {c.name: liberty_figures(cell, libraries[c.name]) for c in corners}, kit=True,
+            access=library_page.pin_access(library_page.kit_lef(), name))
     names = {c.name: libraries[c.name].names[0] for c in corners}
     return library_page.write(entries, corners, names)
 

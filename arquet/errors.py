@@ -1,0 +1,2 @@
+class SimError(RuntimeError):
+    pass

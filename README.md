@@ -8,12 +8,12 @@ The cells so far are the DCVSPG logic cells of the adder, arq_pg_dcvspg_1 (G = A
 
 Both commands do all set-up on a fresh machine. They install the package and its Python dependencies with pip, so run them as a user who may install packages.
 
-| command | what it does | wall time on 8 cores |
+| command | what it does | wall time on 2 cores |
 |---|---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline, compares the three sums in chains of like cells and signs the library off | about 5 minutes |
-| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus and density checks and the sign-off | about 8 minutes |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline, compares the three sums in chains of like cells and signs the library off | about 37 minutes |
+| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus, density and antenna checks and the sign-off | about 44 minutes |
 
-The times come from the steps that .ci/run printed on a fresh clone of the change that added the library page, which took 469 s in all: set-up 4 s, cell build 16 s, extraction 2 s, characterisation with the kit cells of the library page 98 s, both block flows at once 65 s, pytest 181 s, the Icarus check 5 s, block timing 39 s, fill and density 8 s, the buffer depth study 5 s and `signoff run` 38 s. On 2 cores each step takes two to three times as long.
+The times come from the steps that .ci/run printed on a fresh clone of the change that brought one ngspice session a cell and corner, pinned to two cores with taskset while other work ran on the machine's other cores, which took 2627 s in all: apt 5 s, set-up 8 s, the rule check 2 s, cell build 149 s, extraction 7 s, characterisation with the kit cells of the library page 984 s, the three block flows at once 582 s, the comparison of the sums 89 s, pytest 418 s, the Icarus check 19 s, block timing 64 s, fill and density 12 s, the buffer depth study 25 s and `signoff run` 253 s. Characterisation, the flows and pytest each take longer than their lines of the CI budget, as signoff/pending records under miss:ci_budget. On 8 cores the same steps took 1289 s in a local run of the change that added antenna data, about half as long.
 
 Every step runs as many drawing processes, ngspice sessions or flow threads at once as there are cores that the process may use, so `taskset -c 0,1 make test` keeps the whole run on two cores. `make test JOBS=2` gives the same limit on a shared machine without pinning, and `--jobs N` does it for a single `arquet build`, `sim`, `study` or `compare`. Ctrl-C stops any `arquet` command within a few seconds, with exit 130, its ngspice and OpenROAD processes ended and no view half written.
 
@@ -37,7 +37,7 @@ So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut 
 
 ## What the project cannot answer yet
 
-The current-mode XOR2 and its bias cell and the critical charge study are not built. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation, which the pending list holds. Each of these stands as a row in signoff/pending.
+The current-mode XOR2 and its bias cell, the critical charge study and the DCVS sum at the pMOS width of its own least delay are not built. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation. The generator gives each pin one landing on the Metal2 track grid, so 21 pins have fewer than two on-grid access points and 10 pins have Metal2 between tracks, which the library page counts beside the kit's cells. Each of these stands as a row in signoff/pending.
 
 ## Tools the project needs
 
