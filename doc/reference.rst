@@ -560,7 +560,7 @@ Stimulus and measurements
 
 Every input edge follows the driver waveform of the sign-off configuration, the list under [models] waveform in signoff/arquet.toml, which the characteriser reads from there. The list is the rising output of an extracted sg13g2_buf_1 at typ driving one like input, itself driven by a like buffer so that its edge is a real one. Its time is in units of its 20% to 80% time, its early dip below the start is clipped to 0, and its tail is cut where it reaches 99.5% and closed at 1, so that it rises strictly. ``python3 -m arquet.sim.waveform`` derives it by simulation and prints it, and ``--write`` puts it into the configuration. A rising pin follows the list scaled so that its 20% to 80% time is the Liberty input transition, and a falling pin follows its mirror, VDD times 1 less the share of swing, as signoff does, so a pair is driven by one rising and one mirrored edge.
 
-Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given up to 4 ns in place of the 0.4 ns, for the reason given under Cells, but each of its runs ends at a breakpoint once the default length has passed and both outputs lie within 0.5% of VDD of their rails. A window source opens the breakpoint, because ngspice drops a breakpoint on the time itself when that time lies before the end of the previous run. ngspice then prints either that a pause was requested or that there were too many iterations, and the reader accepts those lines only in turn after the line of the breakpoint that was met. The run's energy is then taken up to the breakpoint, with the leakage subtracted over the same time. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
+Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given up to 4 ns in place of the 0.4 ns, for the reason given under Cells, but each of its runs ends at a breakpoint once the default length has passed and both outputs lie within 0.5% of VDD of their rails. A window source opens the breakpoint, because ngspice drops a breakpoint on the time itself when that time lies before the end of the previous run. ngspice then names the pause either by ``pause requested`` or by ``Too many iterations without convergence``, and the reader accepts those lines only in turn after the line of the breakpoint that was met. The run's energy is then taken up to the breakpoint, with the leakage subtracted over the same time. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
 
 .. list-table::
    :header-rows: 1

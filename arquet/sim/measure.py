@@ -34,9 +34,8 @@ STEPPING_FAILED = re.compile(r"Warning: (?:Dynamic|True) gmin stepping failed$")
 STEPPING_DONE = re.compile(r"Note: (?:True gmin|Source) stepping completed$")
 
 # a breakpoint that ends a run prints these lines in turn, and only in turn are they no failure; ngspice
-# 45 prints either that a pause was requested or, when the pause falls inside a time step's iterations,
-# that there were too many iterations, and in both cases the run holds every time point accepted up to
-# the breakpoint
+# 45 names the pause by either of the two messages below, the second when the pause falls inside a time
+# step's iterations, and in both cases the run holds every time point accepted up to the breakpoint
 STOPPED = [re.compile(pattern) for pattern in (
     r"\d+\s*: condition met: stop\s+when .*$",
     r"doAnalyses: (?:pause requested|Too many iterations without convergence)$",
