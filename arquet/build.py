@@ -1,5 +1,4 @@
 import multiprocessing
-import os
 import re
 import shutil
 import signal
@@ -7,6 +6,7 @@ import tempfile
 from pathlib import Path
 
 from arquet import ROOT, processes
+from arquet.files import replace_whole
 from arquet.cells import CELLS
 from arquet.layout import cache, gds
 from arquet.layout.fill import draw_fill
@@ -140,14 +140,7 @@ def write_whole(target, fill):
     target = Path(target)
     check_folder(target.parent)
     target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_name(f".{target.name}.{os.getpid()}.part")
-    try:
-        fill(temporary)
-        os.replace(temporary, target)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return target
+    return replace_whole(target, fill)
 
 
 def place(source, target):

@@ -59,7 +59,7 @@ def test_sim_imports_nothing_from_views(path):
     assert not within(imports(path), "arquet.views"), path
 
 
-@pytest.mark.parametrize("name", ["functions.py", "liberty.py", "errors.py"])
+@pytest.mark.parametrize("name", ["functions.py", "liberty.py", "errors.py", "files.py"])
 def test_shared_readers_sit_below_sim_and_views(name):
     found = imports(PACKAGE / name)
     assert not within(found, "arquet.sim") and not within(found, "arquet.views"), found

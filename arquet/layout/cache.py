@@ -1,11 +1,11 @@
 import hashlib
-import os
 import pickle
 from pathlib import Path
 
 import klayout
 
 from arquet import ROOT
+from arquet.files import replace_whole
 from arquet.layout.shapes import CellLayout
 
 PACKAGE = Path(__file__).resolve().parents[1]
@@ -41,16 +41,14 @@ def save(layout, folder, sources_digest=None):
     ones, through a temporary file, so that no reader finds half of it."""
     target = path_of(layout.name, folder)
     target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_name(f".{target.name}.{os.getpid()}.part")
-    try:
+    sources = sources_digest or digest()
+
+    def fill(temporary):
         with temporary.open("wb") as file:
-            pickle.dump(sources_digest or digest(), file, pickle.HIGHEST_PROTOCOL)
+            pickle.dump(sources, file, pickle.HIGHEST_PROTOCOL)
             pickle.dump(layout, file, pickle.HIGHEST_PROTOCOL)
-        os.replace(temporary, target)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-    return target
+
+    return replace_whole(target, fill)
 
 
 def load(name, folder, sources_digest=None):

@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from arquet import processes
+from arquet.files import replace_text
 from arquet.sim import arcs as arcs_module
 from arquet.sim.deck import DeckWriter, Transient
 from arquet.sim.grid import LOADS_FF, MAX_STEP_PS, NOMINAL_SLEW_NS, SCREEN_POINTS, SLEWS_NS
@@ -278,9 +279,7 @@ def run_jobs(jobs, workers, pdk_root=None):
     def work(job):
         result = characterise(job, pdk_root=pdk_root)
         job.folder.mkdir(parents=True, exist_ok=True)
-        written = job.folder / ".result.json.part"
-        written.write_text(json.dumps(result, indent=1) + "\n")
-        written.replace(job.folder / "result.json")
+        replace_text(job.folder / "result.json", json.dumps(result, indent=1) + "\n")
         return job, result
 
     return processes.parallel(work, jobs, workers)

@@ -4,6 +4,7 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
+from arquet.files import replace_text
 from arquet.sim.deck import DeckError, net, number, subckt_ports
 from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW
 from arquet.sim.measure import SimError, parse, run_batch
@@ -134,10 +135,8 @@ def save(result, path):
     """Writes the figures of a measured skew, which the datasheet reads."""
     q, q_n = result.delays[(result.edge, "Q")], result.delays[(result.edge, "Q_N")]
     path.parent.mkdir(parents=True, exist_ok=True)
-    written = path.with_name(f".{path.name}.part")
-    written.write_text(json.dumps({"skew": result.skew, "edge": result.edge, "later": result.later,
+    replace_text(path, json.dumps({"skew": result.skew, "edge": result.edge, "later": result.later,
                                    "q_ns": q * 1e9, "q_n_ns": q_n * 1e9, "passed": result.passed}, indent=1) + "\n")
-    written.replace(path)
 
 
 def load(path):
