@@ -263,7 +263,7 @@ The runs below found faults in the project's own work after the reviews. Each ch
      - A dummy of one inverter on Q_N gave 28.8% skew, and the dummy six inverters wide that met the 10% limit at 5 fF on the extracted cell gave 20.3% at schematic level and 10% to 48% at other loads.
      - wrong result
      - Q_N passes through an always-on transmission gate and an inverter, so that both rails end in inverters of nearly one strength.
-     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_typ and the rail skew at both corners on the datasheet of arq_split_1
+     - tests/test_split_skew.py test_extracted_split_skew_within_limit_at_the_ends_of_the_load_range and the rail skew at both corners on the datasheet of arq_split_1
    * - F5
      - The carry bench and the buffer depth study disagreed by the drive of their side inputs.
      - The bench holds each merge's side inputs with tie cells and gave 177.4 ps a stage at typ, against 168.6 ps from the study's chain with ideal sources, 5.2% apart, because the ties' weak outputs droop under coupling from the carry.
@@ -288,6 +288,12 @@ The runs below found faults in the project's own work after the reviews. Each ch
      - wrong result
      - The DCVS pMOS are one unit, which flipped in 0.45 ns and 0.80 ns in the same runs, and the cell's runs settle for 4 ns.
      - the arcs check of ``signoff run``, which passes every item of arq_sum_dcvs_1 that it simulates at typ and slow, and tests/test_layout.py test_device_counts_and_sizes_of_the_rival_sums
+   * - F9
+     - Behind a buffer's edge the input stage's rails were 11.9% and 12.8% apart at typ and slow.
+     - The bench's straight ramp gave 7.2% and 9.0%.
+     - wrong result
+     - The bench takes the driver edge and both rails end in equal inverters.
+     - tests/test_split_skew.py
 
 Findings of the fourth review's probe
 -------------------------------------

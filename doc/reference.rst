@@ -321,7 +321,7 @@ The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn 
 
 arq_sum_cmos_1 is the eight-and-eight sum stage of a static mirror adder with its output inverter. It takes the complement of its own carry out, CO_N, as the paper's circuit does, and its stage pulls low when (A + B + C) CO_N + A B C is true. Each nMOS path, A, B or C in series with CO_N at two units each and A, B and C in series at three units each, conducts like one unit device, each pMOS is twice its nMOS, and the inverter is of one and two units. The stage's pull-up mirrors the pull-down, so the cell is placed gate over gate.
 
-The static cells use an nMOS of one unit and a pMOS of two in every inverter, but for arq_split_1. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, with 5 fF on each rail and a 0.05 ns input transition, and the specification bounds it at 10% at typ on both edges of A. Q comes from two inverters, a first of one nMOS unit and three pMOS units and a second of two and three. Q_N comes from A through a transmission gate of one unit each, whose nMOS gate sits at VDD and whose pMOS gate at VSS so that it always conducts, and then an inverter of two and four units. The transmission gate stands in for the first inverter of Q, so both rails end in inverters of nearly one strength and the match holds over a range of loads, where a dummy gate on a single inverter would match the rails at one load only. A therefore reaches a source and drain as well as gates, and its datasheet lists it as a pin that passes data. arquet/sim/skew.py measures the skew on the extracted netlist at each corner during ``arquet sim``, and the datasheet doc/datasheets/arq_split_1.md gives both. tests/test_split_skew.py holds the typ figure to the limit. The tie cells drive Y through a device whose gate is an inner net, so that no gate that a block wires to a constant sits on a rail. Nothing in a tie cell conducts from VDD to VSS, so its leakage is the tunnelling current through the gate oxide of its output device, which barely grows with temperature. The ss models give that oxide 4% more thickness, and with the lower supply the tie cells leak about a third as much at slow as at typ, while every other cell's channel leakage rises several times at 125 C. tests/test_tie_leakage.py holds this against a hand-written deck that measures the current at every device terminal at both corners and against the same deck at tighter tolerances, which leave the figures unchanged. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
+The static cells use an nMOS of one unit and a pMOS of two in every inverter, but for arq_split_1. In arq_outinv_1 the dummy gate on A_N, an nMOS and a pMOS with source and drain on their own rail, loads A_N as the inverter loads A, so both rails of the pair that drives the output see the same capacitance. The rail skew of arq_split_1 is the difference between the delays from A to Q and from A to Q_N over the larger of the two, with 5 fF on each rail and A driven by the edge of the timing tables at a 0.05 ns input transition, and the specification bounds it at 10% at typ and slow on both edges of A. The bench does not drive A with a straight ramp, under which the path through the transmission gate described below looks faster than it is behind a real buffer. Q comes from two inverters, a first of one nMOS unit and two pMOS units and a second of two and three. Q_N comes from A through a transmission gate of one unit each, whose nMOS gate sits at VDD and whose pMOS gate at VSS so that it always conducts, and then an inverter of two and three units. The transmission gate stands in for the first inverter of Q and both rails end in inverters of the same size, so the skew stays within the limit from 0.5 fF to 20 fF on each rail at both corners, where a dummy gate on a single inverter would match the rails at one load only. A therefore reaches a source and drain as well as gates, and its datasheet lists it as a pin that passes data. arquet/sim/skew.py measures the skew on the extracted netlist at each corner during ``arquet sim``, and the datasheet doc/datasheets/arq_split_1.md gives both. tests/test_split_skew.py holds both corners to the limit at 5 fF and at the ends of that range of loads, and holds the limit at typ with A driven by two of the kit's sg13g2_buf_1 in a row and 5 fF on A. The tie cells drive Y through a device whose gate is an inner net, so that no gate that a block wires to a constant sits on a rail. Nothing in a tie cell conducts from VDD to VSS, so its leakage is the tunnelling current through the gate oxide of its output device, which barely grows with temperature. The ss models give that oxide 4% more thickness, and with the lower supply the tie cells leak about a third as much at slow as at typ, while every other cell's channel leakage rises several times at 125 C. tests/test_tie_leakage.py holds this against a hand-written deck that measures the current at every device terminal at both corners and against the same deck at tighter tolerances, which leave the figures unchanged. arq_tap_1 and the fill cells have no devices and are drawn by arquet/layout/tap.py and arquet/layout/fill.py.
 
 The LEF class of the logic cells is CORE, that of arq_tap_1 is CORE WELLTAP, that of the fill cells is CORE SPACER and those of the tie cells are CORE TIEHIGH and CORE TIELOW. All use SITE arq_site.
 

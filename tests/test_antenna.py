@@ -109,13 +109,13 @@ def test_pass_pin_that_drives_gates_gets_both(drawn, extents):
     passing = sorted(name for name, (drain, _, source, _, _) in devices.items() if "A" in (drain, source))
     assert gated == ["MNN1", "MPP1"] and passing == ["MNN3", "MPP3"]
 
-    # gates (0.30 + 0.90) x 0.13 = 0.156 um2; the transmission gate's two 0.30 um devices each end
+    # gates (0.30 + 0.60) x 0.13 = 0.117 um2; the transmission gate's two 0.30 um devices each end
     # a strip on A, 2 x 0.30 x 0.34 = 0.204 um2
     gate = sum(devices[name][3] * devices[name][4] for name in gated)
     diffusion = sum(devices[name][3] for name in passing) * extents["end"]
     pin = figures(drawn, "arq_split_1")["A"]
     assert (um2(pin.gate), um2(pin.diffusion)) == (pytest.approx(gate, abs=1e-6), pytest.approx(diffusion, abs=1e-6))
-    assert (gate, diffusion) == (pytest.approx(0.156), pytest.approx(0.204))
+    assert (gate, diffusion) == (pytest.approx(0.117), pytest.approx(0.204))
 
 
 # the committed LEF
@@ -182,7 +182,7 @@ def test_openroad_reads_the_antenna_areas(tmp_path):
     assert code == 0, output
     found = {line.split()[1]: tuple(float(value) for value in line.split()[2:])
              for line in output.splitlines() if line.startswith("pin ")}
-    assert found["A"] == (pytest.approx(0.156), pytest.approx(0.204))
+    assert found["A"] == (pytest.approx(0.117), pytest.approx(0.204))
     assert found["Q"] == (0.0, pytest.approx(0.51))
 
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from arquet import ROOT
-from arquet.sim.deck import DeckError
+from arquet.sim import waveform
+from arquet.sim.deck import DeckError, subckt_ports
 from arquet.sim.grid import MAX_STEP_PS, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW, corners
 from arquet.sim.measure import SimError
 from arquet.sim.skew import LIMIT, deck_text, load, measure_skew, parse_delays, save, worst_skew
@@ -13,6 +14,7 @@ from test_sim_checks import PDK_ROOT, hand_deck, ngspice, printed, required
 
 CASES = Path(__file__).parent / "cases" / "skew"
 NETLIST = ROOT / "build" / "extracted" / "arq_split_1.spice"
+BUFFER = ROOT / "build" / "extracted" / "sg13g2_buf_1.spice"
 
 
 def typ():
@@ -106,20 +108,27 @@ def test_bad_log_fails(case, named):
 
 # deck
 
-def test_deck_drives_the_nominal_slew_into_five_femtofarads():
+def test_deck_drives_the_driver_edge_into_five_femtofarads():
     text = deck_text(required(NETLIST), typ(), PDK_ROOT)
     assert "xcell a q q_n vdd vss arq_split_1" in text.splitlines()
     assert "cload_q q 0 5f" in text and "cload_q_n q_n 0 5f" in text
     assert re.search(rf"^tran 1p \S+ 0 {MAX_STEP_PS}p$", text, re.M)
     assert "mos_tt" in text and ".temp 25\n" in text and "vvdd vdd 0 1.2\n" in text
+    assert "cload_q_n q_n 0 0.5f" in deck_text(required(NETLIST), typ(), PDK_ROOT, 0.5)
 
-    # 20% to 80% time of each edge of A
+    # both edges of A take the driver waveform's shape, 0.05 ns from 20% to 80%
     source = re.search(r"^va a 0 pwl\((.*)\)$", text, re.M).group(1).split()
     times = [float(value.rstrip("n")) for value in source[0::2]]
     levels = [float(value) for value in source[1::2]]
-    assert levels == [0, 0, 1.2, 1.2, 0]
-    for start, end in ((1, 2), (3, 4)):
-        assert (SLEW_HIGH - SLEW_LOW) * (times[end] - times[start]) == pytest.approx(NOMINAL_SLEW_NS, rel=1e-4)
+    shape = waveform.driver().points
+    count = len(shape)
+    assert len(times) == 1 + 2 * count and times == sorted(times)
+    rising = list(zip(times[1:1 + count], [level / 1.2 for level in levels[1:1 + count]]))
+    falling = list(zip(times[1 + count:], [1 - level / 1.2 for level in levels[1 + count:]]))
+    for edge in (rising, falling):
+        assert [share for _, share in edge] == pytest.approx([share for _, share in shape], abs=1e-6)
+        span = waveform.crossing(edge, SLEW_HIGH) - waveform.crossing(edge, SLEW_LOW)
+        assert span == pytest.approx(NOMINAL_SLEW_NS, rel=1e-3)
 
 
 def test_netlist_without_q_n_fails():
@@ -137,18 +146,31 @@ def test_run_without_the_kit_fails(tmp_path):
         measure_skew(required(NETLIST), typ(), tmp_path / "run", tmp_path / "nokit")
 
 
-# extracted cell at typ
+# extracted cell at each corner
+
+def measured(corner, tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return measure_skew(required(NETLIST), corners()[corner], tmp_path_factory.mktemp(f"skew_{corner}"), PDK_ROOT)
+
 
 @pytest.fixture(scope="module")
 def typ_skew(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    return measure_skew(required(NETLIST), typ(), tmp_path_factory.mktemp("skew_typ"), PDK_ROOT)
+    return measured("typ", tmp_path_factory)
 
 
-def test_extracted_split_skew_within_limit_at_typ(typ_skew):
-    assert typ_skew.passed, typ_skew.message
-    assert typ_skew.skew <= LIMIT
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_extracted_split_skew_within_limit(corner, typ_skew, tmp_path_factory):
+    result = typ_skew if corner == "typ" else measured(corner, tmp_path_factory)
+    assert result.passed, result.message
+    assert result.skew <= LIMIT
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("load_ff", [0.5, 20])
+def test_extracted_split_skew_within_limit_at_the_ends_of_the_load_range(corner, load_ff, tmp_path):
+    result = measure_skew(required(NETLIST), corners()[corner], tmp_path, PDK_ROOT, load_ff)
+    assert result.passed, result.message
 
 
 def test_bench_delays_match_a_hand_deck(typ_skew, tmp_path):
@@ -164,6 +186,22 @@ def test_bench_delays_match_a_hand_deck(typ_skew, tmp_path):
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         assert abs(bench[(edge, "Q_N")] - hand[names[(other, "Q_N")]]) / hand[names[(other, "Q_N")]] > 0.02
         assert abs(bench[(edge, "Q")] - hand[names[(edge, "Q_N")]]) / hand[names[(edge, "Q_N")]] > 0.02
+
+
+def test_skew_within_limit_behind_kit_buffers_at_typ(tmp_path):
+    assert subckt_ports(required(BUFFER).read_text(), "sg13g2_buf_1") == ["X", "A", "VDD", "VSS"]
+    text = required(CASES / "split_kit_buffer_typ.sp").read_text()
+    if "{buffer}" not in text:
+        pytest.fail("split_kit_buffer_typ.sp has no {buffer}")
+    (tmp_path / "split_kit_buffer_typ.sp").write_text(text.replace("{buffer}", str(required(BUFFER))))
+    names = ["a_rise_to_q", "a_rise_to_q_n", "a_fall_to_q", "a_fall_to_q_n", "a_rise_slew"]
+    hand = printed(ngspice(hand_deck("split_kit_buffer_typ.sp", NETLIST, tmp_path), tmp_path / "run"), names)
+
+    # the second buffer's 20% to 80% edge on A, loaded by the split and 5 fF, is near the nominal slew
+    assert 0.8 * NOMINAL_SLEW_NS < hand["a_rise_slew"] * 1e9 < 1.6 * NOMINAL_SLEW_NS
+    result = worst_skew(delays(*((hand[f"a_{edge}_to_q"] * 1e12, hand[f"a_{edge}_to_q_n"] * 1e12)
+                                 for edge in ("rise", "fall"))))
+    assert result.passed, result.message
 
 
 def test_saved_skew_reads_back(tmp_path):

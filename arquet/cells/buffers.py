@@ -31,14 +31,14 @@ def buf():
 
 def split():
     # Q_N takes A through a transmission gate held on by gates at VDD and VSS, whose delay stands
-    # in for the first inverter of Q, so both rails end in inverters of nearly one size and stay
-    # matched at any load rather than only at the 5 fF that a weakened Q_N driver is tuned for
+    # in for the first inverter of Q, so both rails end in inverters of one size and stay matched
+    # over a range of loads rather than only at the 5 fF that a weakened Q_N driver is tuned for
     return static_cell(
         "arq_split_1", ["A"], ["Q", "Q_N"],
-        [Device("N1", "nmos", "n1", "A", "VSS", 1), Device("P1", "pmos", "n1", "A", "VDD", 3),
-         Device("N2", "nmos", "Q", "n1", "VSS", 2), Device("P2", "pmos", "Q", "n1", "VDD", 3),
-         Device("N3", "nmos", "n2", "VDD", "A", 1), Device("P3", "pmos", "n2", "VSS", "A", 1)]
-        + inverter("4", "n2", "Q_N", 2),
+        inverter("1", "A", "n1")
+        + [Device("N2", "nmos", "Q", "n1", "VSS", 2), Device("P2", "pmos", "Q", "n1", "VDD", 3),
+           Device("N3", "nmos", "n2", "VDD", "A", 1), Device("P3", "pmos", "n2", "VSS", "A", 1),
+           Device("N4", "nmos", "Q_N", "n2", "VSS", 2), Device("P4", "pmos", "Q_N", "n2", "VDD", 3)],
         {"Q": "A", "Q_N": "!A"},
         about="single-rail to dual-rail input stage Q = A and Q_N = !A, Q through two inverters and Q_N through "
               "an always-on transmission gate and an inverter",

@@ -5,8 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from arquet.files import replace_text
+from arquet.sim import waveform
 from arquet.sim.deck import DeckError, net, number, subckt_ports
-from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, NOMINAL_SLEW_NS, SLEW_HIGH, SLEW_LOW
+from arquet.sim.grid import DELAY_THRESHOLD, MAX_STEP_PS, NOMINAL_SLEW_NS
 from arquet.sim.measure import SimError, parse, run_batch
 
 CELL = "arq_split_1"
@@ -14,12 +15,12 @@ PORTS = ("A", "Q", "Q_N", "VDD", "VSS")
 RAILS = ("Q", "Q_N")
 EDGES = ("rise", "fall")
 
-# the specification's limit, at typ into this load on each rail
+# the specification's limit, at every corner into this load on each rail
 LIMIT = 0.10
 LOAD_FF = 5
 
-# A rises at the first time and falls at the second, a window apart, so each rail crosses
-# its 50% level once each way
+# A follows the driver waveform of the characterisation, rising at the first time and falling at the
+# second, a window apart, so each rail crosses its 50% level once each way
 EDGE_NS = (0.1, 1.1)
 WINDOW_NS = 1.0
 TIMEOUT_S = 300
@@ -44,12 +45,7 @@ def describe(name):
     return f"delay from A to {rail}, A {edge}"
 
 
-def ramp_ns():
-    """The full swing of a straight ramp whose 20% to 80% time is the nominal slew."""
-    return NOMINAL_SLEW_NS / (SLEW_HIGH - SLEW_LOW)
-
-
-def deck_text(netlist, corner, pdk_root=None):
+def deck_text(netlist, corner, pdk_root=None, load_ff=LOAD_FF):
     """The ngspice deck that times A to Q and A to Q_N on both edges of A."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     netlist = Path(netlist).resolve()
@@ -63,18 +59,19 @@ def deck_text(netlist, corner, pdk_root=None):
     vdd = corner.vdd
 
     # stimulus
-    ramp = ramp_ns()
+    driver = waveform.driver()
     rise, fall = EDGE_NS
-    points = [(0, 0), (rise, 0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0)]
+    points = ([(0, 0)] + driver.edge(NOMINAL_SLEW_NS, rise, 0, vdd)
+              + driver.edge(NOMINAL_SLEW_NS, fall, vdd, 0))
     stimulus = " ".join(f"{number(time)}n {number(level)}" for time, level in points)
     stop_ns = fall + WINDOW_NS
 
-    lines = [f"* {CELL} rail skew at {corner.name}, {NOMINAL_SLEW_NS} ns on A, {LOAD_FF} fF on Q and Q_N"]
+    lines = [f"* {CELL} rail skew at {corner.name}, {NOMINAL_SLEW_NS} ns on A, {number(load_ff)} fF on Q and Q_N"]
     lines += corner.models(pdk_root)
     lines += [f".temp {number(corner.temp)}", f'.include "{netlist}"']
     lines.append(f"xcell {' '.join(net(port) for port in ports)} {CELL}")
     lines += [f"vvdd vdd 0 {number(vdd)}", "vvss vss 0 0", f"va a 0 pwl({stimulus})"]
-    lines += [f"cload_{net(rail)} {net(rail)} 0 {number(LOAD_FF)}f" for rail in RAILS]
+    lines += [f"cload_{net(rail)} {net(rail)} 0 {number(load_ff)}f" for rail in RAILS]
     lines.append(".option method=gear noinit")
     lines.append(".control")
     lines.append(f"tran 1p {number(stop_ns)}n 0 {MAX_STEP_PS}p")
@@ -123,11 +120,11 @@ def worst_skew(delays, where=""):
     return Skew(dict(delays), skew, edge, later, passed, message)
 
 
-def measure_skew(netlist, corner, folder, pdk_root=None):
+def measure_skew(netlist, corner, folder, pdk_root=None, load_ff=LOAD_FF):
     """Runs the deck in the folder and returns the worst skew of the extracted cell at the corner."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     title = f"{CELL} skew at {corner.name}"
-    log = run_batch(deck_text(netlist, corner, pdk_root), folder, title, pdk_root, TIMEOUT_S)
+    log = run_batch(deck_text(netlist, corner, pdk_root, load_ff), folder, title, pdk_root, TIMEOUT_S)
     return worst_skew(parse_delays(log, title), title)
 
 

@@ -130,8 +130,9 @@ def write(cell, area, results, corners, skews=None):
     if skews:
         lines += ["## Rail skew", "",
                   f"The skew is the difference between the delays from A to Q and from A to Q_N over the larger, "
-                  f"the worst of both edges of A, with {SKEW_LOAD_FF} fF on each rail and an input transition of "
-                  f"{NOMINAL_SLEW_NS} ns, from the run {run}. The specification bounds it at typ.", ""]
+                  f"the worst of both edges of A, with {SKEW_LOAD_FF} fF on each rail and A driven by the edge of the "
+                  f"timing tables at an input transition of {NOMINAL_SLEW_NS} ns, from the run {run}. The "
+                  f"specification bounds it at typ and slow.", ""]
         rows = []
         for corner in corners:
             if corner.name in skews:

@@ -13,7 +13,7 @@ Single-rail to dual-rail input stage Q = A and Q_N = !A, Q through two inverters
 
 | pin | direction | function | capacitance at typ (fF) | capacitance at slow (fF) |
 |---|---|---|---|---|
-| A | input |  | 9.61 | 9.45 |
+| A | input |  | 8.09 | 7.96 |
 | Q | output | A |  |  |
 | Q_N | output | !A |  |  |
 | VDD | inout | power |  |  |
@@ -29,15 +29,15 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Q | any | 104.4 | 79.3 | 29.1 | 22.2 | 8.24 |
-| A | Q_N | any | 90.8 | 118.0 | 32.4 | 46.3 | 8.24 |
+| A | Q | any | 89.7 | 83.7 | 26.5 | 22.9 | 6.63 |
+| A | Q_N | any | 78.3 | 90.5 | 32.8 | 37.7 | 6.63 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | Q | any | 161.1 | 116.9 | 44.6 | 34.9 | 6.75 |
-| A | Q_N | any | 137.6 | 180.5 | 45.9 | 68.1 | 6.75 |
+| A | Q | any | 136.3 | 123.5 | 40.2 | 35.6 | 5.42 |
+| A | Q_N | any | 117.0 | 138.3 | 47.5 | 55.0 | 5.42 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
 
@@ -47,17 +47,17 @@ Leakage is the power that every source, VDD and the inputs, delivers in each sta
 
 | state | typ (pW) | slow (pW) |
 |---|---|---|
-| !A | 122.9 | 585.1 |
-| A | 168.6 | 983.0 |
+| !A | 114.0 | 582.6 |
+| A | 135.6 | 733.6 |
 
 ## Rail skew
 
-The skew is the difference between the delays from A to Q and from A to Q_N over the larger, the worst of both edges of A, with 5 fF on each rail and an input transition of 0.05 ns, from the run `arquet sim --all`. The specification bounds it at typ.
+The skew is the difference between the delays from A to Q and from A to Q_N over the larger, the worst of both edges of A, with 5 fF on each rail and A driven by the edge of the timing tables at an input transition of 0.05 ns, from the run `arquet sim --all`. The specification bounds it at typ and slow.
 
 | corner | skew | edge | later rail | A to Q (ps) | A to Q_N (ps) |
 |---|---|---|---|---|---|
-| typ | 7.1% | A rise | Q_N | 105.8 | 113.9 |
-| slow | 9.0% | A rise | Q_N | 163.9 | 180.1 |
+| typ | 3.0% | A rise | Q_N | 101.7 | 104.8 |
+| slow | 3.0% | A rise | Q_N | 154.8 | 159.6 |
 
 ## Layout
 
