@@ -42,8 +42,8 @@ The last column names the test that covers a finding now, or else the key of the
      - CI overruns 60 minutes on 2 cores.
      - 118 side-state runs at each of 49 grid points in two corners make 11,564 transients of 0.15 s (10 ps step) to 1.16 s (1 ps step) each, about 29 CPU-minutes at best.
      - blocks CI on 2 cores
-     - The 10 ps step is checked against 1 ps, every side state runs at five grid points and the full grid only in the slowest, and the budgets are stated for 2 cores. The 1 ps check found that a 10 ps bound moved the A to G rise delay of arq_pg_dcvspg_1 by 1.09%, so ``arquet sim`` bounds the step at 5 ps, which moves it by 0.27%.
-     - tests/test_sim_checks.py test_one_ps_step_moves_a_to_g_delay_under_one_percent, tests/test_sim_units.py test_slowest_picks_the_greater_total_in_either_order and test_slowest_ranks_by_total_not_by_one_point, and the run of ``arquet sim --all`` with 400 transients a corner for arq_pg_dcvspg_1
+     - The 10 ps step is checked against 1 ps, and the budgets are stated for 2 cores. The 1 ps check found that a 10 ps bound moved the A to G rise delay of arq_pg_dcvspg_1 by 1.09%, so ``arquet sim`` bounds the step at 5 ps, which moves it by 0.27%.
+     - tests/test_sim_checks.py test_one_ps_step_moves_a_to_g_delay_under_one_percent, the run of ``arquet sim --all`` with 400 transients a corner for arq_pg_dcvspg_1, and the miss:ci_budget row of the pending list
    * - R6
      - OpenROAD stops before routing without a single-input buffer.
      - ``repair_design`` and ``repair_timing`` on a library of dual-rail cells stopped with RSZ-0022 (no buffers found), also when a dont_use buffer was present.
@@ -294,6 +294,12 @@ The runs below found faults in the project's own work after the reviews. Each ch
      - wrong result
      - The bench takes the driver edge and both rails end in equal inverters.
      - tests/test_split_skew.py
+   * - F10
+     - The CMOS sum's S fall tables followed the faster side state at fast, light points.
+     - B to S fall at slow took 303.3 ps against the table's 286.5 ps.
+     - wrong result
+     - Each point takes its slowest state from a full grid in every state.
+     - tests/test_side_states.py
 
 Findings of the fourth review's probe
 -------------------------------------
@@ -368,7 +374,7 @@ The fourth review tried the commands as a new user would, on a fresh clone of th
      - ``arquet sim`` on any cell with more than one side state
      - two ngspice sessions a cell and corner, screening and table, where the architecture asks for one
      - weak budget
-     - tests/test_sim_units.py test_each_cell_and_corner_runs_in_one_session and test_merge_grid_runs_only_in_the_states_its_session_picked
+     - tests/test_sim_units.py test_each_cell_and_corner_runs_in_one_session and test_every_allowed_state_of_the_merge_runs_the_full_grid
    * - P13
      - ``arquet sim arq_sum_dcvs_1``
      - every transient ran for its full 4 ns of settling whether or not the outputs had settled

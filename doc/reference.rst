@@ -317,7 +317,7 @@ Each cell also has the supply pins VDD and VSS. The pass trees come from the dua
 
 Both trees of the sum pass through the same two nodes, which gives the paper's 8 nMOS where a tree for each rail alone would take 12. The merge passes VDD through the nMOS on G to GO and through the nMOS on P_N to n2, and its cross-coupled pMOS restore the level that those devices lose. The datasheets give each cell's trees and device count, and the LEF gives the pin shapes.
 
-The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn by the same generator in the same template. arq_sum_dcvs_1 is the static DCVS sum of the paper's Table I. One nMOS tree of depth 3 pulls S or S_N to VSS, its A level onto the nodes where B xor C is 1 and 0, its B level onto the nodes where C is 1 and 0, and its C level to VSS. Each tree device is three units wide, so each path conducts like one unit device, and the cross-coupled pMOS that hold the other output high are one unit each. The architecture gives them two units, but with two the extracted latch flipped 2.0 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ and 9.6 ns after at slow, because the tree could not pull its side far enough below VDD against a pMOS held fully on. With one unit it flips in 0.45 ns and 0.80 ns in the same runs, which were ngspice runs of the screening deck of ``arquet sim`` on the two extracted layouts. The latch still flips only once the tree has won that fight, so ``arquet sim`` lets each of its runs settle for up to 4 ns instead of 0.4 ns and ends it once both outputs have reached their rails. Its datasheet gives its delays, which are several times those of arq_sum_dcvspg_1.
+The two rival sums answer the project's question beside arq_sum_dcvspg_1, drawn by the same generator in the same template. arq_sum_dcvs_1 is the static DCVS sum of the paper's Table I. One nMOS tree of depth 3 pulls S or S_N to VSS, its A level onto the nodes where B xor C is 1 and 0, its B level onto the nodes where C is 1 and 0, and its C level to VSS. Each tree device is three units wide, so each path conducts like one unit device, and the cross-coupled pMOS that hold the other output high are one unit each. The architecture gives them two units, but with two the extracted latch flipped 2.0 ns after C fell at A = 0 and B = 1 into 0.5 fF at typ and 9.6 ns after at slow, because the tree could not pull its side far enough below VDD against a pMOS held fully on. With one unit it flips in 0.45 ns and 0.80 ns in the same runs, which were ngspice runs of ``arquet sim`` on the two extracted layouts. The latch still flips only once the tree has won that fight, so ``arquet sim`` lets each of its runs settle for up to 4 ns instead of 0.4 ns and ends it once both outputs have reached their rails. Its datasheet gives its delays, which are several times those of arq_sum_dcvspg_1.
 
 arq_sum_cmos_1 is the eight-and-eight sum stage of a static mirror adder with its output inverter. It takes the complement of its own carry out, CO_N, as the paper's circuit does, and its stage pulls low when (A + B + C) CO_N + A B C is true. Each nMOS path, A, B or C in series with CO_N at two units each and A, B and C in series at three units each, conducts like one unit device, each pMOS is twice its nMOS, and the inverter is of one and two units. The stage's pull-up mirrors the pull-down, so the cell is placed gate over gate.
 
@@ -546,14 +546,14 @@ Characterisation
 Sessions
 ~~~~~~~~
 
-Each cell and corner takes one ngspice session, which loads the models once and runs all of its transients and operating points in turn from one control block. The session first runs every side state that could time a group at five points of the table, the four corners and the centre, and measures pin charge and leakage. Its control script then sums each candidate's delays over the five points, keeps the first of the greatest sums as the slowest side state of the group and edge, prints the pick, and sweeps the full 7 by 7 grid only in the states picked. The characteriser checks each pick against the printed delays, allowing for their rounding, and refuses a session whose grid runs do not match its picks. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores the process may use. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because a 10 ps bound once moved a delay by more than the 1% that the step test in tests/test_sim_checks.py allows, as row R5 of the design review table records. The session, its deck and its log stay under build/sim/CELL/CORNER/session/, beside result.json, which holds the measured tables, the SHA-256 of the netlist they came from and the session's CPU time.
+Each cell and corner takes one ngspice session, which loads the models once and runs all of its transients and operating points in turn from one control block. The session measures pin charge and leakage and then sweeps the full 7 by 7 grid in every side state that any group allows. Sessions of different cells and corners run in parallel, one ngspice thread each, up to ``--jobs`` at once, which defaults to the number of cores the process may use. The transient step is bounded at 5 ps, within the 10 ps of the architecture, because a 10 ps bound once moved a delay by more than the 1% that the step test in tests/test_sim_checks.py allows, as row R5 of the design review table records. The session, its deck and its log stay under build/sim/CELL/CORNER/session/, beside result.json, which holds the measured tables with the side state of each point, the SHA-256 of the netlist they came from and the session's CPU time.
 
 Arcs and side states
 ~~~~~~~~~~~~~~~~~~~~
 
 The two rails of a dual-rail pair switch together, so the pair is one input variable with two pins, and a single-rail input is a variable of its own. Each output has an arc from every input pin that reaches it through a gate or through a pass device's source or drain, also by way of the cell's inner nets, such as the node between the two inverters of arq_buf_1, so a complement pin has arcs of its own and a dummy gate has none. A side state holds every other variable at 0 or 1. An arc is timed in each side state in which switching its variable changes the output, and its sense there follows from the Liberty function. An arc whose states all have one sense is one timing group without a ``when``. An arc whose sense changes with the state, such as A to P, becomes one group for each sense, with a ``when`` that is the minimal sum of products of the states it covers, written over the true pins.
 
-Each group and output edge takes the slowest of the side states that its ``when`` allows. The slowest is the state whose delays, summed over the five screening points, are greatest, and the first state listed wins a tie. A group with one allowed state skips the screening.
+At each point of its tables, a group and output edge takes the slowest of the side states that its ``when`` allows, the state with the greatest delay there, and the first state listed wins a tie. The transition and the energy at that point come from the same state. OpenSTA uses a group in every state that it allows, so each point needs the slowest of them, and a table can follow one state at fast inputs and light loads and another elsewhere, as A, B and C to S falling of arq_sum_cmos_1 do. tests/test_side_states.py simulates every group with more than one allowed state again in each of its states, at 0.05 ns and 2 fF and at 0.01 ns and 0.5 fF at typ and at 0.05 ns and 2 fF at slow, and holds each table to the delay of the slowest state and to that state's transition within 5% or 2 ps. Where two states' delays lie within 2 ps of each other, either may stand as the slowest.
 
 Stimulus and measurements
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -626,7 +626,7 @@ Library page
 Run size
 ~~~~~~~~
 
-``arquet sim`` prints each session's count of transients and operating points, its CPU time and its wall time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state and skip the screening, while the merge and the three sums screen every group with more than one allowed state. arq_sum_dcvs_1 takes the longest, because of its longer runs. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
+``arquet sim`` prints each session's count of transients and operating points, its CPU time and its wall time, and the wall time of the whole run. The groups of arq_pg_dcvspg_1 and of the static cells each allow one side state, while the merge and the three sums sweep the grid in every state that any of their groups allows. These four take the longest, arq_sum_dcvs_1 also because of its longer runs. The tie cells have no arc and take one operating point for their leakage, and the tap and fill cells take no run.
 
 Commands
 --------

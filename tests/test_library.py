@@ -8,8 +8,8 @@ import pytest
 from arquet import ROOT
 from arquet.cells import CELLS
 from arquet.cells import kit
-from arquet.sim.arcs import arcs
-from arquet.sim.characterise import group_events
+from arquet.sim.arcs import arcs, switching
+from arquet.sim.characterise import FORMAT, group_events
 from arquet.sim.grid import LOADS_FF, SLEWS_NS, corners
 from arquet.sim.library import load_result
 from arquet import characterisation as command
@@ -301,9 +301,10 @@ def fake_result(cell, corner_name, delays=None, energy=0.001):
         for edge in ("rise", "fall"):
             delay = (delays or {}).get((arc.pin, arc.output, edge), 0.05)
             event = group_events(cell, arc, edge == "rise")[0]
-            entry[edge] = {"state": event.label(), "delay": grid(delay), "slew": grid(0.03), "energy": grid(energy)}
+            entry[edge] = {"states": [[event.label()] * len(LOADS_FF) for _ in SLEWS_NS], "delay": grid(delay),
+                           "slew": grid(0.03), "energy": grid(energy)}
         groups.append(entry)
-    return {"format": 1, "cell": cell.name, "corner": corner_name,
+    return {"format": FORMAT, "cell": cell.name, "corner": corner_name,
             "capacitance_pf": {pin: {"rise": 0.0012345, "fall": 0.0011} for pin in cell.inputs},
             "leakage_nw": [{"when": "", "value": 0.04}, {"when": "", "value": 0.06}], "groups": groups}
 
@@ -329,12 +330,29 @@ def test_nominal_figures_count_every_arc_of_a_switching():
     assert figures["leakage_pw"] == pytest.approx(50.0)
 
 
+def test_nominal_energy_counts_the_arcs_of_the_side_state_at_the_nominal_point():
+    cell = CELLS["arq_merge_dcvspg_1"]()
+    result = fake_result(cell, "typ")
+    arc = next(arc for arc in arcs(cell) if (arc.pin, arc.output) == ("P", "GO"))
+    fewer, more = group_events(cell, arc, True)
+    assert (len(switching(cell, fewer)), len(switching(cell, more))) == (4, 8)
+    entry = next(entry for entry in result["groups"] if (entry["pin"], entry["output"]) == ("P", "GO"))
+    entry["rise"]["states"] = [[fewer.label()] * len(LOADS_FF) for _ in SLEWS_NS]
+    entry["rise"]["states"][SLEWS_NS.index(0.05)][LOADS_FF.index(2)] = more.label()
+    falling = group_events(cell, arc, False)[0]
+    figures = library.nominal_figures(cell, result)
+    found = next(figure for figure in figures["arcs"] if (figure["pin"], figure["output"]) == ("P", "GO"))
+    assert found["energy_fj"] == pytest.approx((8 + len(switching(cell, falling))) * 0.001 * 1000)
+
+
 @pytest.mark.parametrize("damage, message", [
     (lambda result: result["groups"].pop(), "lacks negative_unate arc from A to Q_N"),
     (lambda result: result["groups"].append(dict(result["groups"][0], when="A")), "extra negative_unate arc"),
     (lambda result: result["groups"].append(result["groups"][0]), "holds an arc twice"),
     (lambda result: result["capacitance_pf"].pop("A_N"), "has no 'A_N'"),
-    (lambda result: result["groups"][0]["rise"].update(state="A rise at nothing"), "has no 'A rise at nothing'"),
+    (lambda result: result["groups"][0]["rise"]["states"][2].__setitem__(2, "A rise at nothing"),
+     "has no 'A rise at nothing'"),
+    (lambda result: result["groups"][0]["rise"]["states"].pop(), "side states: the table is not 7 by 7"),
     (lambda result: result["groups"][0]["fall"]["delay"][2].__setitem__(2, "0.0x4"), "'0.0x4' is not a number"),
     (lambda result: result.update(leakage_nw=[]), "has no leakage"),
 ])

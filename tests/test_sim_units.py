@@ -13,7 +13,8 @@ from arquet import ROOT
 from arquet.cells import CELLS
 from arquet import characterisation as command
 from arquet.sim.arcs import Event, Variable, arcs, charged_by_input, side_states, switching, variables, when_text
-from arquet.sim.characterise import PICK_TOLERANCE, check_settled, checked_pick, internal_energy, largest, leakage_nw, run_session
+from arquet.sim.characterise import (check_settled, group_events, internal_energy, largest, leakage_nw, run_session,
+                                     slowest)
 from arquet.sim.deck import DeckError, DeckWriter, Transient, number, subckt_ports
 from arquet.sim.grid import MAX_STEP_PS, Corner, CornerError, corners
 from arquet.sim.library import area_from_lef, load_result
@@ -133,16 +134,6 @@ def test_parser_fails_on_a_log_that_ends_inside_a_stop():
         parse(log, SHORT_LOG_NAMES, "short log")
 
 
-def test_parser_leaves_out_an_optional_measure_but_not_an_expected_one():
-    log = SHORT_LOG.read_text()
-    names = [name for name in SHORT_LOG_NAMES if name != "m3"]
-    assert parse(log, names, optional=["m3"])["m3"] == 4.350659e-11
-    assert "m3" not in parse(log.replace(M3, ""), names, optional=["m3"])
-    first = next(line for line in log.splitlines() if line.startswith("m1 "))
-    with pytest.raises(SimError, match="1 measures missing: m1"):
-        parse(log.replace(first, ""), names, optional=["m3"])
-
-
 @pytest.mark.parametrize("problem, named", [
     ("Error: measure  delay_a_g_rise_0  trig(TARG) : out of interval",
      "delay from A to G, A rise at B=1, 0.05 ns, 2 fF"),
@@ -158,74 +149,22 @@ def test_parser_names_the_arc_of_a_failed_run(problem, named):
     assert problem in str(error.value) and named in str(error.value)
 
 
-# side-state pick
+# slowest side state at a point
 
-RISE_AT_B0, RISE_AT_B1 = event("A", True, B=0), event("A", True, B=1)
-
-
-def picked_deck(candidates, delays, picked):
-    """A deck of one pick between two side states, and the values of a log in which ngspice picked
-    the candidate at the index given."""
-    writer = DeckWriter(pg_cell(), TYP, built(NETLIST))
-    kept = {}
-    values = {}
-    for candidate in candidates:
-        kept[candidate] = []
-        for delay in delays[candidate]:
-            writer.transient(Transient(candidate, 0.05, 2), keep=True)
-            name = writer.deck_name(len(writer.runs) - 1, "delay", "A", "P")
-            kept[candidate].append(name)
-            values[name] = delay
-    writer.pick(0, [(f"need_{index}", kept[c]) for index, c in enumerate(candidates)], "A to P",
-                pin="A", output="P", rises=True)
-    values["pick_0"] = picked
-    return writer.write("one pick"), values, kept
+@pytest.mark.parametrize("delays, expected", [
+    ([65e-12, 66e-12], 1), ([66e-12, 65e-12], 0), ([40e-12, 90e-12, 50e-12], 1), ([50e-12, 40e-12, 90e-12], 2),
+])
+def test_slowest_state_is_the_greatest_delay_in_either_order(delays, expected):
+    assert slowest(delays) == expected
 
 
-@pytest.mark.parametrize("candidates", [(RISE_AT_B0, RISE_AT_B1), (RISE_AT_B1, RISE_AT_B0)])
-def test_pick_of_the_greater_total_is_taken_in_either_order(candidates):
-    delays = {RISE_AT_B0: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12],
-              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 66e-12]}
-    deck, values, kept = picked_deck(candidates, delays, candidates.index(RISE_AT_B1))
-    assert checked_pick(deck, values, 0, list(candidates), kept, "one pick") == RISE_AT_B1
+def test_equal_delays_keep_the_first_state():
+    assert slowest([7e-11, 7e-11]) == 0
 
 
-@pytest.mark.parametrize("candidates", [(RISE_AT_B0, RISE_AT_B1), (RISE_AT_B1, RISE_AT_B0)])
-def test_pick_of_the_smaller_total_fails_in_either_order(candidates):
-    delays = {RISE_AT_B0: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12],
-              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 66e-12]}
-    deck, values, kept = picked_deck(candidates, delays, candidates.index(RISE_AT_B0))
-    with pytest.raises(SimError, match="sums to more over the screening points"):
-        checked_pick(deck, values, 0, list(candidates), kept, "one pick")
-
-
-def test_pick_within_the_rounding_of_printed_delays_is_taken():
-    total = 325e-12
-    delays = {RISE_AT_B0: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12],
-              RISE_AT_B1: [50e-12, 60e-12, 70e-12, 80e-12, 65e-12 + 0.9 * PICK_TOLERANCE * total]}
-    candidates = [RISE_AT_B0, RISE_AT_B1]
-    deck, values, kept = picked_deck(candidates, delays, 0)
-    assert checked_pick(deck, values, 0, candidates, kept, "one pick") == RISE_AT_B0
-    delays[RISE_AT_B1][-1] = 65e-12 + 1.1 * PICK_TOLERANCE * total
-    deck, values, kept = picked_deck(candidates, delays, 0)
-    with pytest.raises(SimError):
-        checked_pick(deck, values, 0, candidates, kept, "one pick")
-
-
-@pytest.mark.parametrize("picked", [2, -1, 0.5])
-def test_pick_outside_the_candidates_fails(picked):
-    delays = {RISE_AT_B0: [1e-11] * 5, RISE_AT_B1: [1e-11] * 5}
-    deck, values, kept = picked_deck([RISE_AT_B0, RISE_AT_B1], delays, picked)
-    with pytest.raises(SimError, match="ngspice picked side state"):
-        checked_pick(deck, values, 0, [RISE_AT_B0, RISE_AT_B1], kept, "one pick")
-
-
-def test_pick_keeps_the_first_of_equal_totals_in_the_session(tmp_path):
-    """The control script compares with a strict greater-than, so equal sums keep the first."""
-    deck, _, _ = picked_deck([RISE_AT_B0, RISE_AT_B1], {RISE_AT_B0: [1e-11] * 5, RISE_AT_B1: [1e-11] * 5}, 0)
-    lines = deck.text.splitlines()
-    assert "let pick_0 = 0" in lines and "if total_0_1 > best_0" in lines
-    assert lines.index("if $pick_0 = 1") > lines.index('set pick_0 = "$&pick_0"')
+def test_slowest_of_no_state_fails():
+    with pytest.raises(SimError, match="no side state"):
+        slowest([])
 
 
 @pytest.mark.parametrize("states, expected", [
@@ -386,15 +325,22 @@ def test_each_cell_and_corner_runs_in_one_session(name, corner):
     assert result["cpu_s"] > 0
 
 
-def test_merge_grid_runs_only_in_the_states_its_session_picked():
-    log = built(BUILD / "sim" / "arq_merge_dcvspg_1" / "typ" / "session" / "deck.log").read_text()
-    deck = built(BUILD / "sim" / "arq_merge_dcvspg_1" / "typ" / "session" / "deck.sp").read_text()
-    picks = re.findall(r"^pick_\d+ = (\S+)$", log, re.MULTILINE)
-    guarded = re.findall(r"^if \$need_\d+ = 1$", deck, re.MULTILINE)
-    assert picks and guarded
-    ran = {int(run) for run in re.findall(r"^supply_(\d+)\s*=", log, re.MULTILINE)}
-    written = {int(run) for run in re.findall(r"^meas tran supply_(\d+) ", deck, re.MULTILINE)}
-    assert ran < written
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_every_allowed_state_of_the_merge_runs_the_full_grid(corner):
+    cell = CELLS["arq_merge_dcvspg_1"]()
+    events = {event for group in arcs(cell) for rises in (True, False) for event in group_events(cell, group, rises)}
+    deck = built(BUILD / "sim" / cell.name / corner / "session" / "deck.sp").read_text()
+    labels = re.findall(r"^\* run \d+: (.*), [\d.]+ ns, [\d.]+ fF$", deck, re.MULTILINE)
+    assert {label: labels.count(label) for label in set(labels)} == {event.label(): 49 for event in events}
+
+
+def test_cmos_sum_s_fall_takes_each_side_state_where_it_is_slowest():
+    result = json.loads(built(BUILD / "sim" / "arq_sum_cmos_1" / "typ" / "result.json").read_text())
+    for group in result["groups"]:
+        if group["output"] == "S" and group["pin"] in ("A", "B", "C"):
+            states = group["fall"]["states"]
+            assert len({label for row in states for label in row}) == 2, group["pin"]
+            assert "CO_N=1" in states[0][0] and "CO_N=0" in states[-1][-1]
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -407,10 +353,11 @@ def test_dcvs_runs_end_at_their_breakpoint_once_settled(corner):
                        re.MULTILINE)
     ends = {int(run): float(value) for run, value in re.findall(r"^end_(\d+) = (\S+)$", log, re.MULTILINE)}
     assert len(stops) == len(re.findall(r"^tran ", deck, re.MULTILINE)) and ends
-    full = {int(run): float(value) for run, value in re.findall(r"^\* run (\d+): .*\n(?:.*\n)*?tran 1p (\S+) ", deck,
-                                                                re.MULTILINE)}
-    opens = {int(run): float(value) for run, value in re.findall(r"^\* run (\d+): .*\n(?:.*\n)*?alter @vwindow\[pwl\] = "
-                                                                 r"\[ 0 0 (\S+) 0 ", deck, re.MULTILINE)}
+    # each pattern stays inside one run, so that an operating point without a tran line ends it
+    within = r"^\* run (\d+): .*\n(?:(?!\* run ).*\n)*?"
+    full = {int(run): float(value) for run, value in re.findall(within + r"tran 1p (\S+) ", deck, re.MULTILINE)}
+    opens = {int(run): float(value)
+             for run, value in re.findall(within + r"alter @vwindow\[pwl\] = \[ 0 0 (\S+) 0 ", deck, re.MULTILINE)}
     for run, end in ends.items():
         assert opens[run] <= end <= full[run] * (1 + 1e-9), run
     assert sum(end < full[run] * 0.99 for run, end in ends.items()) > len(ends) / 2

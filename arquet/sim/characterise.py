@@ -8,15 +8,12 @@ from arquet import processes
 from arquet.files import replace_text
 from arquet.sim import arcs as arcs_module
 from arquet.sim.deck import DeckWriter, Transient
-from arquet.sim.grid import LOADS_FF, MAX_STEP_PS, NOMINAL_SLEW_NS, SCREEN_POINTS, SLEWS_NS
+from arquet.sim.grid import LOADS_FF, MAX_STEP_PS, NOMINAL_SLEW_NS, SLEWS_NS
 from arquet.sim.measure import SimError, parse, run_batch
 
 # an output counts as settled within this share of the supply at the end of a run
 SETTLED = 0.02
-
-# the share by which a pick may trail the greatest sum of printed delays, for their rounding
-PICK_TOLERANCE = 2e-5
-FORMAT = 1
+FORMAT = 2
 
 
 @dataclass(frozen=True)
@@ -31,10 +28,9 @@ def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def run_session(deck, folder, title, pdk_root=None, optional=(), usage=None):
+def run_session(deck, folder, title, pdk_root=None, usage=None):
     log = run_batch(deck.text, folder, title, pdk_root, usage=usage)
-    return parse(log, [name for name in deck.names() if name not in set(optional)], title, deck.describe,
-                 optional)
+    return parse(log, deck.names(), title, deck.describe)
 
 
 def group_events(cell, group, output_rises):
@@ -45,13 +41,14 @@ def measured(deck, values, run, kind, pin=None, output=None):
     return values[deck.find(run, kind, pin, output)]
 
 
-def slowest(candidates, delays):
-    """The event whose delays summed over the screening points are greatest; ties keep the first."""
-    best, best_total = None, None
-    for event in candidates:
-        total = sum(delays[event])
-        if best_total is None or total > best_total:
-            best, best_total = event, total
+def slowest(delays):
+    """The index of the greatest of the candidates' delays at one point; ties keep the first."""
+    if not delays:
+        raise SimError("no side state to take the slowest of")
+    best = 0
+    for index, delay in enumerate(delays):
+        if delay > delays[best]:
+            best = index
     return best
 
 
@@ -115,120 +112,42 @@ def state_when(cell, assignment):
     return "&".join(name if value else f"!{name}" for name, value in assignment)
 
 
-def checked_pick(deck, values, key, candidates, kept, title):
-    """The candidate that ngspice picked, held against the sums of the printed delays, which may
-    differ from those it compared only in their last printed digit."""
-    picked = values[f"pick_{key}"]
-    if picked != int(picked) or not 0 <= picked < len(candidates):
-        raise SimError(f"{title}: ngspice picked side state {picked} of {len(candidates)} for "
-                       f"{deck.describe(f'pick_{key}')}")
-    totals = [sum(values[name] for name in kept[event]) for event in candidates]
-    chosen = int(picked)
-    greatest = max(totals)
-    if totals[chosen] < greatest - PICK_TOLERANCE * abs(greatest):
-        raise SimError(f"{title}: ngspice picked {candidates[chosen].label()} for "
-                       f"{deck.describe(f'pick_{key}')}, but {candidates[totals.index(greatest)].label()} "
-                       f"sums to more over the screening points")
-    return candidates[chosen]
-
-
 def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
-    """Every arc of one cell at one corner in one ngspice session: the screening of each side state,
-    the pin charges and leakage, the pick of the slowest side state of each group and edge inside the
-    session, and then the full grid in the states picked."""
+    """Every arc of one cell at one corner in one ngspice session: the pin charges and leakage, and
+    the full grid in every side state that a group allows, from which each point of a group's
+    tables takes its slowest state."""
     cell, corner = job.cell, job.corner
     title = f"{cell.name} at {corner.name}"
     groups = arcs_module.arcs(cell)
     variables = arcs_module.variables(cell)
-    count = {"transients": 0, "operating points": 0}
     until_settled = cell.settle_ns is not None
-
-    def transient(event, slew_ns, load_ff):
-        return Transient(event, slew_ns, load_ff, cell.settle_ns, until_settled)
-
-    # screening
     writer = DeckWriter(cell, corner, job.netlist, pdk_root, max_step_ps)
-    contested = {}
-    for group, rises in itertools.product(groups, (True, False)):
-        candidates = group_events(cell, group, rises)
-        if len(candidates) > 1:
-            contested[(group, rises)] = candidates
-    screened = {}
-    for candidates in contested.values():
-        for event in candidates:
-            screened.setdefault(event, [])
-    for event in screened:
-        for row, column in SCREEN_POINTS:
-            writer.transient(transient(event, SLEWS_NS[row], LOADS_FF[column]), keep=True)
-            screened[event].append(len(writer.runs) - 1)
 
     # capacitance and leakage
     for variable in variables:
         for side in arcs_module.side_states(cell, variable):
             for rising in (True, False):
-                writer.transient(transient(arcs_module.Event(variable.name, rising, side), NOMINAL_SLEW_NS, 0),
+                event = arcs_module.Event(variable.name, rising, side)
+                writer.transient(Transient(event, NOMINAL_SLEW_NS, 0, cell.settle_ns, until_settled),
                                  capacitance=True)
     states = list(itertools.product((0, 1), repeat=len(variables)))
     for bits in states:
         writer.leakage(tuple((v.name, bit) for v, bit in zip(variables, bits)))
-    screening_runs = len(writer.runs)
 
-    # slowest side state of each group and edge
-    events = list(dict.fromkeys(event for group in groups for rises in (True, False)
-                                for event in group_events(cell, group, rises)))
-    flags = {event: f"need_{index}" for index, event in enumerate(events)}
-    alone = {candidates[0] for group in groups for rises in (True, False)
-             for candidates in [group_events(cell, group, rises)] if len(candidates) == 1}
-    for event in screened:
-        writer.flag(flags[event], event in alone)
-    kept = {}
-    for key, ((group, rises), candidates) in enumerate(contested.items()):
-        names = {event: [writer.deck_name(run, "delay", group.pin, group.output) for run in screened[event]]
-                 for event in candidates}
-        kept[(group, rises)] = names
-        writer.pick(key, [(flags[event], names[event]) for event in candidates], f"{group.pin} to {group.output}",
-                    pin=group.pin, output=group.output, rises=rises)
-
-    # full grid in the picked states
+    # full grid in every allowed side state
+    candidates = {(group, rises): group_events(cell, group, rises)
+                  for group, rises in itertools.product(groups, (True, False))}
     index = {}
-    for event in events:
-        if event in screened:
-            writer.when(flags[event])
+    for event in dict.fromkeys(event for events in candidates.values() for event in events):
         for row, column in itertools.product(range(len(SLEWS_NS)), range(len(LOADS_FF))):
-            writer.transient(transient(event, SLEWS_NS[row], LOADS_FF[column]))
+            writer.transient(Transient(event, SLEWS_NS[row], LOADS_FF[column], cell.settle_ns, until_settled))
             index[(event, row, column)] = len(writer.runs) - 1
-        if event in screened:
-            writer.end()
     deck = writer.write(f"{cell.name} characterisation at {corner.name}")
-    optional = [m.name for m in deck.measures if m.run >= screening_runs and deck.runs[m.run].event in screened]
     usage = {}
-    values = run_session(deck, job.folder / "session", f"{title}, session", pdk_root, optional, usage)
-
-    # runs of the grid that the picks need, and no others
-    chosen = {}
-    for key, ((group, rises), candidates) in enumerate(contested.items()):
-        chosen[(group, rises)] = checked_pick(deck, values, key, candidates, kept[(group, rises)], title)
-    for group, rises in itertools.product(groups, (True, False)):
-        if (group, rises) not in chosen:
-            [chosen[(group, rises)]] = group_events(cell, group, rises)
-    needed = set(chosen.values())
-    for event in screened:
-        runs = [index[(event, row, column)] for row, column in itertools.product(range(len(SLEWS_NS)),
-                                                                                range(len(LOADS_FF)))]
-        names = [m.name for run in runs for m in deck.by_run.get(run, [])]
-        present = [name for name in names if name in values]
-        if event in needed and len(present) != len(names):
-            raise SimError(f"{title}: the grid of {event.label()}, picked as slowest, is missing "
-                           f"{len(names) - len(present)} measures, first {deck.describe(next(n for n in names if n not in values))}")
-        if event not in needed and present:
-            raise SimError(f"{title}: the grid of {event.label()} ran although no pick chose it "
-                           f"({deck.describe(present[0])})")
+    values = run_session(deck, job.folder / "session", f"{title}, session", pdk_root, usage=usage)
     check_settled(cell, corner, deck, values, f"{title}, session")
-    executed = [run for run in range(len(deck.runs)) if isinstance(deck.runs[run], Transient)
-                and (run < screening_runs or deck.runs[run].event in needed)]
-    count["transients"] = len(executed)
-    count["operating points"] = len(states)
-    ends = {run: values[deck.find(run, "end")] * 1e9 for run in executed if until_settled}
+    transients = [run for run in range(len(deck.runs)) if isinstance(deck.runs[run], Transient)]
+    ends = {run: values[deck.find(run, "end")] * 1e9 for run in transients if until_settled}
 
     leakage = leakage_nw(cell, corner, deck, values)
     capacitance = {}
@@ -239,24 +158,29 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
             found = capacitance.setdefault(measure.pin, {"rise": 0.0, "fall": 0.0})
             found[edge] = largest(found[edge], picofarads)
 
+    # each point from its slowest allowed state
     results = []
     for group in groups:
         entry = {"pin": group.pin, "output": group.output, "sense": group.sense, "when": group.when}
         for rises in (True, False):
-            event = chosen[(group, rises)]
-            grid = {"delay": [], "slew": [], "energy": []}
+            events = candidates[(group, rises)]
+            grid = {"states": [], "delay": [], "slew": [], "energy": []}
             for row in range(len(SLEWS_NS)):
-                line = {"delay": [], "slew": [], "energy": []}
+                line = {key: [] for key in grid}
                 for column in range(len(LOADS_FF)):
-                    run = index[(event, row, column)]
-                    line["delay"].append(measured(deck, values, run, "delay", group.pin, group.output) * 1e9)
+                    runs = [index[(event, row, column)] for event in events]
+                    delays = [measured(deck, values, run, "delay", group.pin, group.output) for run in runs]
+                    pick = slowest(delays)
+                    run = runs[pick]
+                    line["states"].append(events[pick].label())
+                    line["delay"].append(delays[pick] * 1e9)
                     line["slew"].append(measured(deck, values, run, "slew", output=group.output) * 1e9)
                     line["energy"].append(internal_energy(cell, corner, deck.runs[run],
                                                           measured(deck, values, run, "supply"), leakage,
                                                           ends.get(run)))
                 for key in grid:
                     grid[key].append(line[key])
-            entry["rise" if rises else "fall"] = {"state": event.label(), **grid}
+            entry["rise" if rises else "fall"] = grid
         results.append(entry)
 
     return {
@@ -269,7 +193,7 @@ def characterise(job, max_step_ps=MAX_STEP_PS, pdk_root=None):
         "capacitance_pf": dict(sorted(capacitance.items(), key=lambda item: cell.inputs.index(item[0]))),
         "leakage_nw": [{"when": state_when(cell, state), "value": leakage[state]} for state in leakage],
         "groups": results,
-        "counts": count,
+        "counts": {"transients": len(transients), "operating points": len(states)},
         "cpu_s": round(usage.get("cpu_s", 0.0), 2),
     }
 

@@ -84,9 +84,6 @@ class Deck:
         measure = next((m for m in self.measures if m.name == name), None)
         if measure is None:
             return f"no measure {name}"
-        if measure.kind == "pick":
-            edge = "rising" if measure.rises else "falling"
-            return f"slowest side state from {measure.pin} to {measure.output}, output {edge}"
         run = self.runs[measure.run]
         where = run.label() if isinstance(run, Transient) else state_label(run)
         subject = {"delay": f"delay from {measure.pin} to {measure.output}",
@@ -134,13 +131,6 @@ class DeckWriter:
         self.control.append(statement.format(name=name))
         return name
 
-    def deck_name(self, run, kind, pin=None, output=None):
-        for measure in self.measures:
-            if measure.run == run and measure.kind == kind and pin in (None, measure.pin) \
-                    and output in (None, measure.output):
-                return measure.name
-        raise DeckError(f"run {run} has no {kind} measure for {pin or 'any pin'} and {output or 'any output'}")
-
     def begin(self, run, label):
         self.runs.append(run)
         self.control += ["", f"* run {len(self.runs) - 1}: {label}"]
@@ -150,8 +140,7 @@ class DeckWriter:
             level = self.vdd * values[pin]
             self.control.append(f"alter @v{net(pin)}[pwl] = {pwl([(0, level), (1, level)])}")
 
-    def transient(self, run, capacitance=False, keep=False):
-        """One run; keep leaves its delays in ngspice variables for a later pick in the same session."""
+    def transient(self, run, capacitance=False):
         cell, event = self.cell, run.event
         self.begin(run, run.label() + (", pin charge" if capacitance else ""))
         start = 0 if event.rising else 1
@@ -185,11 +174,9 @@ class DeckWriter:
             pin_edge = "rise" if after[pin] else "fall"
             out_edge = "rise" if value else "fall"
             switched[output] = value
-            name = self.measure("delay", f"meas tran {{name}} trig v({net(pin)}) val={half} {pin_edge}=1 "
-                                f"targ v({net(output)}) val={half} {out_edge}=last",
-                                f"{net(pin)}_{net(output)}_{out_edge}", pin=pin, output=output, rises=bool(value))
-            if keep:
-                self.control.append(f'set keep_{name} = "$&{name}"')
+            self.measure("delay", f"meas tran {{name}} trig v({net(pin)}) val={half} {pin_edge}=1 "
+                         f"targ v({net(output)}) val={half} {out_edge}=last",
+                         f"{net(pin)}_{net(output)}_{out_edge}", pin=pin, output=output, rises=bool(value))
         for output, value in switched.items():
             if value:
                 first, second, edge = low, high, "rise"
@@ -237,37 +224,6 @@ class DeckWriter:
             else:
                 clauses.append(f"when v({net(output)}) < {number(self.vdd * SETTLED_BAND)}")
         return "stop " + " ".join(clauses)
-
-    def pick(self, key, candidates, subject, **fields):
-        """The slowest of the candidate events, chosen inside the session: each candidate's kept delays
-        are summed, the first of the greatest sums wins, and each candidate's need flag is raised when
-        it wins. candidates holds (flag, kept measure names) pairs."""
-        totals = []
-        for index, (_, names) in enumerate(candidates):
-            total = f"total_{key}_{index}"
-            self.control.append(f"let {total} = " + " + ".join(f"$keep_{name}" for name in names))
-            totals.append(total)
-        name = f"pick_{key}"
-        if name in self.taken:
-            raise DeckError(f"{self.cell.name}: two picks named {name}")
-        self.taken.add(name)
-        self.measures.append(Measure(name, -1, "pick", **fields))
-        self.control += ["", f"* pick {key}: {subject}", f"let {name} = 0", f"let best_{key} = {totals[0]}"]
-        for index, total in enumerate(totals[1:], 1):
-            self.control += [f"if {total} > best_{key}", f"let {name} = {index}", f"let best_{key} = {total}", "end"]
-        self.control += [f"print {name}", f'set {name} = "$&{name}"']
-        for index, (flag, _) in enumerate(candidates):
-            self.control += [f"if ${name} = {index}", f"set {flag} = 1", "end"]
-        return name
-
-    def flag(self, flag, raised=False):
-        self.control.append(f"set {flag} = {int(raised)}")
-
-    def when(self, flag):
-        self.control.append(f"if ${flag} = 1")
-
-    def end(self):
-        self.control.append("end")
 
     def leakage(self, assignment):
         self.begin(assignment, "leakage in " + state_label(assignment))

@@ -6,9 +6,6 @@ from arquet import ROOT
 SLEWS_NS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0)
 LOADS_FF = (0.5, 1, 2, 5, 10, 20, 50)
 
-# the four corners of the table and its centre
-SCREEN_POINTS = ((0, 0), (0, 6), (6, 0), (6, 6), (3, 3))
-
 NOMINAL_SLEW_NS = 0.05
 NOMINAL_LOAD_FF = 2
 

@@ -75,12 +75,11 @@ def run_batch(text, folder, title, pdk_root=None, timeout=TIMEOUT_S, usage=None)
     return log
 
 
-def parse(log, expected, where="", describe=None, optional=()):
-    """Measured values by name, from the log of one ngspice session; the optional names are those of
-    runs that the session itself may leave out."""
+def parse(log, expected, where="", describe=None):
+    """Measured values by name, from the log of one ngspice session."""
     prefix = f"{where}: " if where else ""
     values = {}
-    wanted = set(expected) | set(optional)
+    wanted = set(expected)
     problem = None
     stepping = None
     stopped = 0

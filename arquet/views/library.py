@@ -139,12 +139,16 @@ def finite(value, what):
     return float(value)
 
 
-def nominal(table, what):
+def nominal_entry(table, what):
     """The entry of a characterised table at the nominal transition and load."""
     if not isinstance(table, list) or len(table) != len(SLEWS_NS) \
             or any(not isinstance(row, list) or len(row) != len(LOADS_FF) for row in table):
         raise SimError(f"{what}: the table is not {len(SLEWS_NS)} by {len(LOADS_FF)}")
-    return finite(at_nominal(table), what)
+    return at_nominal(table)
+
+
+def nominal(table, what):
+    return finite(nominal_entry(table, what), what)
 
 
 def nominal_figures(cell, result):
@@ -185,7 +189,7 @@ def nominal_figures(cell, result):
                 figure["slew_ps"][edge] = nominal(timed["slew"], f"{label}, {edge} slew") * 1000
                 share = nominal(timed["energy"], f"{label}, {edge} energy")
                 events = {event.label(): event for event in group_events(cell, arc, edge == "rise")}
-                event = events[timed["state"]]
+                event = events[nominal_entry(timed["states"], f"{label}, {edge} side states")]
             except (KeyError, TypeError) as error:
                 raise SimError(f"{label}: the {edge} of the characterisation has no {error}") from None
             figure["energy_fj"] += share * len(switching(cell, event)) * 1000

@@ -61,11 +61,11 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 | P | GO_N | any | 116.3 | 67.5 | 106.8 | 48.3 | 3.86 |
 | P_N | GO_N | any | 116.3 | 67.5 | 106.8 | 48.3 | 3.86 |
 | GI_N | GO_N | any | 110.6 | 74.6 | 160.3 | 51.4 | 5.23 |
-| P | PO | any | 112.2 | 67.6 | 99.8 | 55.3 | 3.13 |
-| P_N | PO | any | 112.2 | 67.6 | 99.8 | 55.3 | 3.13 |
-| PI | PO | any | 97.2 | 63.7 | 146.6 | 51.9 | 4.54 |
-| P | PO_N | any | 112.1 | 68.0 | 101.6 | 57.1 | 3.08 |
-| P_N | PO_N | any | 112.1 | 68.0 | 101.6 | 57.1 | 3.08 |
+| P | PO | any | 112.2 | 67.6 | 99.8 | 55.3 | 3.08 |
+| P_N | PO | any | 112.2 | 67.6 | 99.8 | 55.3 | 3.08 |
+| PI | PO | any | 97.2 | 63.7 | 146.6 | 51.9 | 4.55 |
+| P | PO_N | any | 112.1 | 68.0 | 101.6 | 57.1 | 3.13 |
+| P_N | PO_N | any | 112.1 | 68.0 | 101.6 | 57.1 | 3.13 |
 | PI_N | PO_N | any | 96.8 | 64.9 | 146.3 | 52.9 | 4.55 |
 
 ### slow, ss, 1.08 V, 125 C
@@ -81,12 +81,12 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 | G_N | GO_N | any | 160.3 | 100.2 | 178.4 | 92.8 | 2.40 |
 | P | GO_N | any | 176.9 | 99.3 | 170.0 | 73.9 | 2.99 |
 | P_N | GO_N | any | 176.9 | 99.3 | 170.0 | 73.9 | 2.99 |
-| GI_N | GO_N | any | 170.3 | 106.1 | 229.4 | 74.5 | 4.43 |
+| GI_N | GO_N | any | 170.3 | 106.1 | 229.4 | 74.5 | 4.44 |
 | P | PO | any | 169.0 | 97.1 | 157.1 | 83.1 | 2.37 |
 | P_N | PO | any | 169.0 | 97.1 | 157.1 | 83.1 | 2.37 |
 | PI | PO | any | 152.6 | 90.7 | 210.3 | 77.6 | 3.89 |
-| P | PO_N | any | 168.8 | 97.6 | 160.4 | 86.0 | 2.33 |
-| P_N | PO_N | any | 168.8 | 97.6 | 160.4 | 86.0 | 2.33 |
+| P | PO_N | any | 168.8 | 97.6 | 160.4 | 86.0 | 2.37 |
+| P_N | PO_N | any | 168.8 | 97.6 | 160.4 | 86.0 | 2.37 |
 | PI_N | PO_N | any | 151.9 | 92.7 | 209.5 | 79.3 | 3.89 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.

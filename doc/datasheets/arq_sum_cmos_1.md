@@ -29,18 +29,18 @@ Delays and output slews are taken at an input transition of 0.05 ns and a load o
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | S | any | 186.2 | 186.7 | 44.2 | 48.3 | 25.11 |
-| B | S | any | 195.3 | 186.2 | 42.1 | 43.6 | 25.31 |
-| C | S | any | 208.6 | 196.0 | 43.2 | 44.1 | 28.67 |
+| A | S | any | 186.2 | 190.8 | 44.2 | 56.4 | 25.79 |
+| B | S | any | 195.3 | 192.7 | 42.1 | 55.6 | 27.81 |
+| C | S | any | 208.6 | 198.3 | 43.2 | 56.0 | 30.68 |
 | CO_N | S | any | 199.5 | 192.1 | 43.0 | 43.9 | 28.14 |
 
 ### slow, ss, 1.08 V, 125 C
 
 | from | to | when | rise delay (ps) | fall delay (ps) | rise slew (ps) | fall slew (ps) | energy, rise plus fall (fJ) |
 |---|---|---|---|---|---|---|---|
-| A | S | any | 300.5 | 290.2 | 70.7 | 77.8 | 20.74 |
-| B | S | any | 314.7 | 286.5 | 67.2 | 70.4 | 20.83 |
-| C | S | any | 337.6 | 301.6 | 68.9 | 71.2 | 23.39 |
+| A | S | any | 300.5 | 298.6 | 70.7 | 89.1 | 21.12 |
+| B | S | any | 314.7 | 303.3 | 67.2 | 88.5 | 22.58 |
+| C | S | any | 337.6 | 313.6 | 68.9 | 89.2 | 24.80 |
 | CO_N | S | any | 324.9 | 297.6 | 68.8 | 71.2 | 22.67 |
 
 The energy of an arc is its share of the internal energy of one switching, from VDD, less leakage and less the load's CV2 where VDD charges it, split evenly over the arcs that the switching times.
