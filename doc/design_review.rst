@@ -300,6 +300,12 @@ The runs below found faults in the project's own work after the reviews. Each ch
      - wrong result
      - Each point takes its slowest state from a full grid in every state.
      - tests/test_side_states.py
+   * - F11
+     - Two timing statements lacked their conditions.
+     - Without pass-pin loads OpenSTA gave 0.875 of ngspice, and a DCVS edge 6 ns after a switching took 82.5 ps against 69.8 ps from rest.
+     - wrong document
+     - Both conditions are stated.
+     - README.md and doc/reference.rst
 
 Findings of the fourth review's probe
 -------------------------------------

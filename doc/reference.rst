@@ -560,6 +560,8 @@ Stimulus and measurements
 
 Every input edge follows the driver waveform of the sign-off configuration, the list under [models] waveform in signoff/arquet.toml, which the characteriser reads from there. The list is the rising output of an extracted sg13g2_buf_1 at typ driving one like input, itself driven by a like buffer so that its edge is a real one. Its time is in units of its 20% to 80% time, its early dip below the start is clipped to 0, and its tail is cut where it reaches 99.5% and closed at 1, so that it rises strictly. ``python3 -m arquet.sim.waveform`` derives it by simulation and prints it, and ``--write`` puts it into the configuration. A rising pin follows the list scaled so that its 20% to 80% time is the Liberty input transition, and a falling pin follows its mirror, VDD times 1 less the share of swing, as signoff does, so a pair is driven by one rising and one mirrored edge.
 
+Each run starts from the operating point of its side state. The tree nodes of arq_sum_dcvs_1 and arq_sum_dcvspg_1 keep the charge of their last switching, so an edge soon after a switching of the same pin can take longer or shorter than the table by more than the sign-off's 5%.
+
 Every output carries the same load capacitor. A run lasts 0.4 ns plus 0.06 ns for each fF of load after the edge has closed at the rail, and every output must then lie within 2% of VDD of its rail, or the run fails. arq_sum_dcvs_1 is given up to 4 ns in place of the 0.4 ns, for the reason given under Cells, but each of its runs ends at a breakpoint once the default length has passed and both outputs lie within 0.5% of VDD of their rails. A window source opens the breakpoint, because ngspice drops a breakpoint on the time itself when that time lies before the end of the previous run. ngspice then names the pause either by ``pause requested`` or by ``Too many iterations without convergence``, and the reader accepts those lines only in turn after the line of the breakpoint that was met. The run's energy is then taken up to the breakpoint, with the leakage subtracted over the same time. Each run in a deck opens with a blank line and a comment that names it, and its measures are named after their kind, arc and run, such as delay_a_g_rise_3.
 
 .. list-table::
@@ -602,7 +604,7 @@ The index of every table is the same.
    * - limits
      - max_capacitance of 50 fF on every output and default_max_transition of 1 ns, the tops of the index
 
-B and B_N of arq_pg_dcvspg_1 pass data, and so do the carry and data pins of the merge and sum and the input of arq_split_1. Their capacitance is measured with the outputs unloaded, so a driver of a pass pin also charges the load behind it, which that figure leaves out, and each datasheet says so.
+B and B_N of arq_pg_dcvspg_1 pass data, and so do the carry and data pins of the merge and sum and the input of arq_split_1. Their capacitance is measured with the outputs unloaded, so a driver of a pass pin also charges the load behind it, which that figure leaves out, and each datasheet says so. Static timing that does not add that load to the net driving a pass pin times paths through pass pins short.
 
 A real buffer's falling edge is not the mirror of its rising edge, and a pass pin's driver sees the load behind the pin. tests/test_waveform.py therefore drives one gate pin, A of arq_pg_dcvspg_1, and one pass pin, its B, with a real extracted sg13g2_buf_1 and with the list scaled to that buffer's measured transition, and compares the delays to G on both edges. The rising edge must agree within 2%, and the falling edge's difference is reported. Each miss over 2% stays as a strict expected failure of that test and as a miss: row of the pending list, which gives its figures.
 

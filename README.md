@@ -37,7 +37,7 @@ So far they say this. The DCVSPG cells are clean in the kit's DRC and LVS, abut 
 
 ## What the project cannot answer yet
 
-The current-mode XOR2 and its bias cell, the critical charge study and the DCVS sum at the pMOS width of its own least delay are not built. OpenSTA's timing of the DCVSPG block also lies more than 20% above ngspice's with the shaped driver edge of the characterisation. The generator gives each pin one landing on the Metal2 track grid, so 22 pins have fewer than two on-grid access points and 11 pins have Metal2 between tracks, which the library page counts beside the kit's cells. Each of these stands as a row in signoff/pending.
+The current-mode XOR2 and its bias cell, the critical charge study and the DCVS sum at the pMOS width of its own least delay are not built. OpenSTA's timing of the DCVSPG block, with the load behind each pass pin added to the net that drives it as `arquet demo sta` does, also lies more than 20% above ngspice's with the shaped driver edge of the characterisation. The generator gives each pin one landing on the Metal2 track grid, so 22 pins have fewer than two on-grid access points and 11 pins have Metal2 between tracks, which the library page counts beside the kit's cells. Each of these stands as a row in signoff/pending.
 
 ## Tools the project needs
 
