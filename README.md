@@ -10,10 +10,10 @@ Both commands do all set-up on a fresh machine. They install the package and its
 
 | command | what it does | wall time on 2 cores |
 |---|---|---|
-| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline, compares the three sums in chains of like cells and signs the library off | about 37 minutes |
-| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus, density and antenna checks and the sign-off | about 44 minutes |
+| `make all` | the main job: checks the rule table, builds, extracts and characterises every cell, routes the demonstrator demo/cla8, the comparison block demo/cla8_dcvspg and the kit baseline demo/cla8_kit, checks both own blocks in Icarus and cla8 for density, measures the comparison block and the baseline, compares the three sums in chains of like cells and signs the library off | about 63 minutes |
+| `make test` | the tests: the same build, extraction, characterisation, routing and measurements, then pytest, the Icarus, density and antenna checks and the sign-off | about 75 minutes |
 
-The times come from the steps that .ci/run printed on a fresh clone of the change that brought one ngspice session a cell and corner, pinned to two cores with taskset while other work ran on the machine's other cores, which took 2627 s in all: apt 5 s, set-up 8 s, the rule check 2 s, cell build 149 s, extraction 7 s, characterisation with the kit cells of the library page 984 s, the three block flows at once 582 s, the comparison of the sums 89 s, pytest 418 s, the Icarus check 19 s, block timing 64 s, fill and density 12 s, the buffer depth study 25 s and `signoff run` 253 s. Characterisation, the flows and pytest each take longer than their lines of the CI budget, as signoff/pending records under miss:ci_budget. On 8 cores the same steps took 1289 s in a local run of the change that added antenna data, about half as long.
+The times come from the steps that .ci/run printed on a fresh clone of the change that takes each table point from its slowest side state, pinned to two cores with taskset while a second clean run used the machine's other six cores for its first 40 minutes, which took 4523 s in all: apt 5 s, set-up 9 s, the rule check 2 s, cell build 221 s, extraction 11 s, characterisation with the kit cells of the library page 1986 s, the three block flows at once 988 s, the comparison of the sums 98 s, pytest 717 s, the Icarus check 30 s, block timing 56 s, fill and density 16 s, the buffer depth study 37 s and `signoff run` 329 s. On two cores `make test` therefore runs past the 60 minutes of CI, and characterisation, the flows and pytest each take longer than their lines of the CI budget, as signoff/pending records under miss:ci_budget. The second run, on six cores beside it, took 2514 s.
 
 Every step runs as many drawing processes, ngspice sessions or flow threads at once as there are cores that the process may use, so `taskset -c 0,1 make test` keeps the whole run on two cores. `make test JOBS=2` gives the same limit on a shared machine without pinning, and `--jobs N` does it for a single `arquet build`, `sim`, `study` or `compare`. Ctrl-C stops any `arquet` command within a few seconds, with exit 130, its ngspice and OpenROAD processes ended and no view half written.
 
