@@ -5,7 +5,7 @@ import pytest
 from arquet import ROOT, processes
 from arquet.cells import entry
 from arquet.sim import arcs as arcs_module
-from arquet.sim.characterise import run_session
+from arquet.sim.characterise import group_events, run_session
 from arquet.sim.deck import DeckWriter, Transient
 from arquet.sim.grid import corners
 from test_sim_checks import PDK_ROOT, arc_group, required, table
@@ -29,7 +29,7 @@ def contested(cell):
     """Each group and output edge that its side states can time in more than one way."""
     found = []
     for group, rises in itertools.product(arcs_module.arcs(cell), (True, False)):
-        events = [arcs_module.event_for(cell, group, side, rises) for side in group.states]
+        events = group_events(cell, group, rises)
         if len(events) > 1:
             found.append((group, rises, events))
     return found
